@@ -1,0 +1,68 @@
+# crucds column readout macro
+
+PYTHON ?= python3
+CONFIG := signoff/crucds.toml
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CORNER ?= tt
+VDD ?=
+T ?=
+# a process name picks the named corner of that process, then VDD and T override it
+WAKE_CORNER = $(or $(if $(filter ss,$(CORNER)),slow_cold),$(if $(filter ff,$(CORNER)),fast_hot),$(CORNER))
+export TMPDIR ?= /tmp
+
+.PHONY: all seq typ corners mc core model datasheet wake test pytest signoff seq_tb pending clean
+
+all: seq
+
+# sequencer gates for the transistor benches
+seq: build/seq/sequencer.sp
+
+build/seq/sequencer.sp: rtl/sequencer.sv flow/synth.ys flow/gates_to_spice.py
+	mkdir -p build/seq
+	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/seq/typ.lib
+	yosys -q -l build/seq/synth.log -s flow/synth.ys
+	$(PYTHON) flow/gates_to_spice.py build/seq/sequencer.json $(STDCELL)/spice/sg13g2_stdcell.spice sequencer $@
+
+seq_tb:
+	mkdir -p build/seq_tb
+	iverilog -g2012 -Wall -o build/seq_tb/seq_tb.vvp rtl/sequencer.sv tb/seq_tb.sv
+	vvp -n build/seq_tb/seq_tb.vvp
+
+# one CDS cycle at typical
+typ: seq
+	signoff sim $(CONFIG) cycle --corner tt | tee build/typ.txt
+
+# every bench at every corner, and the mismatch run
+corners: seq
+	for bench in cycle settle wake pd inl stability startup; do \
+	  signoff sim $(CONFIG) $$bench || exit 1; done
+
+mc: seq
+	signoff sim $(CONFIG) offset --corner tt --samples 30
+
+# time to ready at any process, supply and temperature
+wake: seq
+	signoff sim $(CONFIG) wake --corner $(WAKE_CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
+
+core model datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: seq
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: seq pytest signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Settling of the held output 800 ns into amplify, against its own final value."""
+import sys
+
+from records import RecordError, at, crossings, emit, load, mean, run_dir
+from rows import half
+
+SETTLE_TIME = 800e-9
+AMPLIFY = 4e-6
+FINAL_WINDOW = 100e-9
+LEAST_STEP = 0.5
+
+
+def figures(record):
+    time, vout = record["time"], record["vout"]
+    rises = crossings(time, record["tx"], half(record["tx"]), rising=True)
+    if len(rises) != 1:
+        raise RecordError(f"expected one transfer, found {len(rises)}")
+    start = rises[0]
+    final = mean(time, vout, start + AMPLIFY - FINAL_WINDOW, start + AMPLIFY)
+    step = final - at(time, vout, start)
+    if abs(step) < LEAST_STEP:
+        raise RecordError(f"output step of {step:.3f} V is too small to judge settling")
+    return {
+        "err_pct": 100 * abs(at(time, vout, start + SETTLE_TIME) - final) / abs(step),
+        "step_v": step,
+    }
+
+
+def main(argv):
+    record = load(run_dir(argv) / "settle.txt", ("tx", "vout"))
+    for name, value in figures(record).items():
+        emit(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except RecordError as error:
+        sys.exit(f"settle: {error}")
