@@ -1,0 +1,42 @@
+* crucds cycle: two frames, each woken from power-down, one CDS row at a 0.4 V column step
+.include ../spice/cds.sp
+.include ../spice/column.sp
+.include ../build/seq/sequencer.sp
+.include column_line.sp
+.include photodiode.sp
+.include harness.sp
+
+* frames of 8.5 us: wake, row from 2.47 us to 6.47 us, 2 us of power-down
+.param tc=50n frame=8.5u wake=1.03u row=3.5u awake={frame-2u} qfull=4.1
+
+* clock trains of the two frames in series
+vclk1 clk_drv clk_mid pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n {floor(awake/tc)})
+vclk2 clk_mid 0 pulse(0 {vddl} {frame+wake+20n} 1n 1n 24n 50n {floor(awake/tc)})
+vpd pd_src 0 pulse({vddl} 0 {wake} 2n 2n {awake} {frame} 2)
+vq q 0 {qfull}
+
+* row phases in cycles: sel 0-80, rst 0-10, az 0-20, tx 22-24, hold 16-40
+vsel sel_src 0 pulse(0 {vdd} {row} 2n 2n {80*tc} {frame} 2)
+vrst rst_src 0 pulse(0 {vdd} {row} 2n 2n {10*tc} {frame} 2)
+vaz az_src 0 pulse(0 {vdd} {row} 2n 2n {20*tc} {frame} 2)
+vtx tx_src 0 pulse(0 {vdd} {row+22*tc} 2n 2n {2*tc} {frame} 2)
+vhold hold_src 0 pulse(0 {vdd} {row+16*tc} 2n 2n {24*tc} {frame} 2)
+
+.control
+set num_threads=1
+save v(sel_src) v(az_src) v(tx_src) v(hold_src) v(col) v(vout) v(vref) v(ready) i(vavdd) i(vpix)
+tran 0.5n 16.1u 0 2n uic
+set wr_singlescale
+set wr_vecnames
+let sel = v(sel_src)
+let az = v(az_src)
+let tx = v(tx_src)
+let hold = v(hold_src)
+let col = v(col)
+let vout = v(vout)
+let vref = v(vref)
+let ready = v(ready)
+let idd = -(i(vavdd) + i(vpix))
+wrdata cycle.txt sel az tx hold col vout vref ready idd
+.endc
+.end

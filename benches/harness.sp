@@ -1,0 +1,44 @@
+* column bench fixture: supplies, source impedances, column line, photodiode and loads
+* The deck that includes it drives the ideal nodes clk_drv, pd_src, rst_src, tx_src, sel_src,
+* az_src, hold_src and q. The clock runs only while the column is awake, as a counted pulse train.
+
+* supplies ramp in 0.5 us with pd high, each through its own sense source
+* The deck starts with uic from every node at 0 V, because a DC operating point of the whole
+* column with its latches and self-biased core does not converge.
+vavdd avdd_src 0 pwl(0 0 0.5u {vdd})
+ravdd avdd_src avdd 0.5
+vpix pix_src 0 pwl(0 0 0.5u {vdd})
+rpix pix_src vdd_pix 0.5
+vvddl vddl_src 0 pwl(0 0 0.5u {vddl})
+rvddl vddl_src vddl 0.5
+cdavdd avdd 0 100p $ board and package decoupling
+cdpix vdd_pix 0 100p
+cdvddl vddl 0 20p
+
+* clock at vddl, 100 ohm
+rclk clk_drv clk 100
+
+* power-down and the avdd phases, 1 kohm
+rpd pd_src pd 1k
+rrst rst_src rst 1k
+rtx tx_src tx 1k
+rsel sel_src sel 1k
+raz az_src az 1k
+rhold hold_src hold 1k
+
+* reference, 2 kohm into 10 pF of line
+vvref vref_src 0 0.7
+rvref vref_src vref 2k
+cvref vref 0 10p
+
+xdut avdd vdd_pix vddl 0 clk pd rst tx sel az hold vref pd_node pix_col col vout ready column
+
+* column line, the other rows' followers parked at a dark level
+xline pix_col col rows 0 column_line
+vrows rows 0 1.0 $ other rows' followers, their selects stay off at any level
+xdiode pd_node 0 tx q photodiode
+
+* next stage on vout and a flag load on ready
+xnext 0 vout 0 0 sg13_hv_nmos w=4u l=1u
+cnext vout 0 50f
+cready ready 0 10f

@@ -1,0 +1,29 @@
+* crucds pd: the whole column active, then in power-down with the clock stopped
+.include ../spice/cds.sp
+.include ../spice/column.sp
+.include ../build/seq/sequencer.sp
+.include column_line.sp
+.include photodiode.sp
+.include harness.sp
+
+.param wake=1.03u sleep=4.03u
+
+vclk clk_drv 0 pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n {floor((sleep-wake)/tc)})
+vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0 {sleep} 0 {sleep+2n} {vddl})
+vq q 0 0
+vsel sel_src 0 0
+vrst rst_src 0 0
+vaz az_src 0 0
+vtx tx_src 0 0
+vhold hold_src 0 0
+
+.control
+set num_threads=1
+save i(vavdd) i(vpix)
+tran 1n 24u 0 20n uic
+set wr_singlescale
+set wr_vecnames
+let idd = -(i(vavdd) + i(vpix))
+wrdata pd.txt idd
+.endc
+.end

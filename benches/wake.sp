@@ -1,0 +1,52 @@
+* crucds wake: the whole column from power-down, row deselected, bench phases idle
+.include ../spice/cds.sp
+.include ../spice/column.sp
+.include ../build/seq/sequencer.sp
+.include column_line.sp
+.include photodiode.sp
+.include harness.sp
+
+.param wake=2.03u
+
+vclk clk_drv 0 pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n)
+vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0)
+vq q 0 0
+vsel sel_src 0 0
+vrst rst_src 0 0
+vaz az_src 0 0
+vtx tx_src 0 0
+vhold hold_src 0 0
+
+* bench replicas of the bias users, gates copied from the lines without loading them
+breadsup rsup 0 v = v(avdd)
+bgbn gbn 0 v = v(xdut.vbn)
+bgcn gcn 0 v = v(xdut.vcn)
+bgbp gbp 0 v = v(xdut.vbp)
+bgcp gcp 0 v = v(xdut.vcp)
+vdbn dbn 0 1.5
+xrbn dbn gbn 0 0 sg13_hv_nmos w=3u l=1u
+vdcn dcn 0 2.0
+xrcn_c dcn gcn scn 0 sg13_hv_nmos w=3u l=1u
+xrcn_s scn gbn 0 0 sg13_hv_nmos w=3u l=1u
+vdbp dbp 0 1.5
+xrbp dbp gbp rsup rsup sg13_hv_pmos w=12u l=1u
+vdcp dcp 0 1.0
+xrcp_c dcp gcp scp rsup sg13_hv_pmos w=12u l=1u
+xrcp_s scp gbp rsup rsup sg13_hv_pmos w=12u l=1u
+
+.control
+set num_threads=1
+save v(pd_src) v(ready) i(vavdd) i(vdbn) i(vdcn) i(vdbp) i(vdcp)
+tran 0.5n 12.3u 0 2n uic
+set wr_singlescale
+set wr_vecnames
+let pd = v(pd_src)
+let ready = v(ready)
+let i_vbn = -i(vdbn)
+let i_vcn = -i(vdcn)
+let i_vbp = i(vdbp)
+let i_vcp = i(vdcp)
+let i_avdd = -i(vavdd)
+wrdata wake.txt pd ready i_vbn i_vcn i_vbp i_vcp i_avdd
+.endc
+.end

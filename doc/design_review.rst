@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and got only the
+specification and the plan. Each finding below is a failing case worked by hand through the plan,
+its fix, and the bench or test that now covers it. A second reading of the plan added case S1.
+"Covered by" names the run that exercises the case. Where that run is not built yet or misses its
+limit, the row of signoff/pending says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 26 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Auto-zero loop at fast_hot with hold open sees about 0.82 pF, so it crosses over near 63 MHz.
+       With the fold pole at 88 MHz and the PMOS mirror doublet the margin is 42 to 56 degrees.
+     - blocks stability_autozero
+     - Output branches at 20 uA, fold and mirror poles placed at 3.5 and 4 times the auto-zero
+       crossover at fast_hot with the light load and the S_az resistance counted.
+     - stability bench, S_hold open, every corner
+   * - R2
+     - The settling budget started at the charge transfer and left out the column pole. A late tx
+       edge kicks the floating diffusion again, which gives 600 to 710 ns at slow_hot.
+     - degrades margin
+     - tx held for cycles 22 to 24 only, 15 uA sink, follower sized for a column time constant of
+       25 ns or less at slow_hot, two-pole budget.
+     - settle bench, every corner
+   * - R3
+     - Static shifters and drivers always have one off device across the rail. With 2 to 5 nA/um
+       at fast_hot they would leak 50 to 140 nA.
+     - blocks powerdown_current
+     - Long or stacked off legs where the width is large, and a tally of off widths at fast_hot.
+       The kit's models give about 0.2 nA/um for a 0.45 um hv NMOS at fast_hot, well under the
+       figure assumed in the case.
+     - pd bench, every corner
+   * - R4
+     - In power-down the OTA output and the summing node float as a 1.3 pF island, so the supply
+       current never settles inside the run.
+     - blocks the pd check
+     - OTA output clamped to vss in power-down, the summing node follows through the forced S_az,
+       the clock stops, and the pd figure is printed only once the current has stopped moving.
+     - pd bench; tests/test_pd.py on a moving record
+   * - R5
+     - 75 dB at the 0.7 V end is not reachable, and a single-gain model misses the transistors by
+       3.3 mV on the 1.6 V step.
+     - can block model_agreement
+     - Gain of 66 dB over 0.7 to 2.3 V and 72 dB mid-swing from a .dc sweep. The model will carry
+       gain as a function of the output.
+     - benches/ota_dc.sp; the model bench is not built yet
+   * - R6
+     - A PMOS reset leaks 0.3 to 1.5 nA into the floating diffusion at fast_hot, which drifts the
+       output by about 180 mV before hold.
+     - blocks function at the hot corners
+     - PMOS reset ruled out. The NMOS reset stays, and its fallback is an isolated p-well.
+     - cycle and settle benches at slow_cold and slow_hot
+   * - R7
+     - At 0.7 V the PMOS half of a transmission gate is off, so nothing cancels the NMOS charge of
+       S_az, about 10 mV per um of width at the output at fast_hot.
+     - blocks function above about 1.2 um
+     - NMOS S_az of 1 um with a half-size dummy, and a 10 to 20 ns az falling edge shaped in the
+       level shifter.
+     - cycle bench at fast_hot
+   * - R8
+     - With hold open in reset the auto-zero loop sees about 1 pF and crosses over at 45 to
+       49 MHz, giving 52 to 59 degrees.
+     - blocks stability_autozero
+     - C_hold keeps the previous row until cycle 16, then the loop precharges it. The stability
+       bench takes the light load.
+     - stability bench
+   * - R9
+     - Every overdrive of a constant-gm bias is 2.2 to 2.6 times larger hot than cold, so a stack
+       sized at slow_cold leaves the ends of the swing in triode at the hot corners.
+     - blocks function and INL hot
+     - Overdrive-set limits are checked hot and threshold-set limits at slow_cold.
+     - inl and cycle benches at every corner; benches/ota_dc.sp at slow_hot and fast_hot
+   * - R10
+     - Filtered bias lines start from their rails after power-down and need 6.9 time constants to
+       reach 1 mV. Reading only the avdd total hides a line that is off.
+     - blocks wake above 245 ns
+     - No series filter on any bias line (see S1). The wake bench reads every current-setting line
+       through a bench replica and the avdd total.
+     - wake bench, every corner
+   * - R11
+     - A start-up device left just below threshold still passes a few percent of the core current,
+       and a dead bias gives a meaningless ratio.
+     - false pass
+     - The startup figure prints only if the start-up node reached its off level and the core
+       runs at more than half its current in both runs. The wake figure takes the last ready edge.
+     - startup bench; tests/test_wake.py; the start-up fault is not planted yet
+   * - R12
+     - The up-shifter's weakest case (ss, -40 C, avdd 3.6 V, vddl 1.08 V) lies in no corner.
+     - failure locks the macro
+     - Pull-downs of 6 um against a 0.3/3 um latch, over twice the latch current there.
+     - level shifter run at that crossing, recorded in doc/failures.rst
+   * - R13
+     - Power-on with pd low leaves the counter random, and a rising bias_ok never restarts it.
+     - breaks the ready rule
+     - Level-sensitive wait: every cycle with the synchronised bias_ok low clears the count.
+     - tb/seq_tb.sv, unknown start with pd low
+   * - R14
+     - The offset bench as a whole column draws mismatch on the transfer gate too, which is pixel
+       fixed-pattern noise and not column offset.
+     - can block offset
+     - The offset bench drives the column line from the bench through the follower's output
+       impedance.
+     - offset bench
+   * - R15
+     - The noise table called the auto-zero term kT/Cs.
+     - cosmetic
+     - The term is the OTA and switch noise sampled by the auto-zero loop, with weight 1 at the
+       input.
+     - noise bench
+   * - S1
+     - A 2 pF filter capacitor isolated by an off switch leaks empty over a 1 ms frame gap at
+       fast_hot, so the filter then needs 6.9 time constants and the wake-up passes 2 us. A short
+       power-down in the bench hides it, and the fallback had no timing input on the bias.
+     - blocks wake
+     - No isolated filter capacitor and no series filter resistor. Any capacitor on a line sits
+       directly on it, is discharged by the clamp in power-down and is counted in every wake-up.
+     - wake bench, which starts with every line clamped

@@ -1,0 +1,110 @@
+Design failures
+===============
+
+Each note is a failure met while building the first cut on transistors, with its cause and fix.
+Figures are from the schematic runs named in each note.
+
+Pixel and column
+----------------
+
+Column levels at slow_cold (the plan's fallback test)
+   The pixel chain was measured first, with the real bias and the 1080-row line
+   (benches/pixel_levels.sp, second row, 5 fC). The column sits at 1.125 V at reset and 0.646 V
+   at full signal at slow_cold, against 0.5 V and 0.1 V in the plan, and the sink keeps 94% of its
+   reset-level current at full signal (96.5% at slow_hot, 96% at tt, 97% at fast_hot). That is
+   above the 80% bound, so the isolated p-well fallback is not taken and the reset device stays in
+   the substrate.
+
+Isolated p-well reset, tried and reverted
+   With the body tied to the source, the gate-to-well capacitance kicked the floating diffusion
+   down 0.7 V when rst fell, and the higher column starved the select device (column gain 0.5 to
+   0.6, time constant 35 to 50 ns). The substrate reset was restored, since the headroom test
+   above passes without the fallback.
+
+First frame bootstrapped
+   A first frame that starts from a low floating diffusion has its reset bootstrapped about
+   0.5 V high, and the next soft reset then does nothing. The benches measure CDS differences
+   only, and pixel_levels reads a later row with the floating diffusion started near a signal
+   level.
+
+Floating diffusion above the rail in the operating point
+   With rst high, the slow_cold operating point put the floating diffusion at 3.43 V, so the next
+   row was never reset. pixel_levels sets an initial condition on it, and the column benches start
+   every node at 0 V.
+
+Dark step from the transfer gate
+   With equal transfer and reset devices the dark reset left the floating diffusion at the
+   transfer gate's channel level, a 3 to 7 mV dark step. A longer, narrower transfer gate
+   (0.3/1 um) sits 120 to 170 mV lower and stays off in a dark frame.
+
+Select junctions on the line
+   A 2 um single-finger select device loaded the line with 1.34 pF through the 1079 copies.
+   Two fingers with the column on the shared inner drain, at 1.5 um, give 0.71 pF.
+
+Sink as one device
+   One 9 um sink drew about 8% less than three 3 um units. The sink is now three unit instances.
+
+Photodiode model
+   The tx gating slope of 50 mV leaked about 40 nA through the park and reload paths, which
+   stalled the transfer at 0.15 fC of 3 fC (fixed with a 20 mV slope). A refund for the pd node's
+   own capacitance set above the real 0.2 fF made the count run ahead of the sink (set to
+   0.18 fF). A refund for the tx overlap kick overshot and gave a 2 to 3 mV dark step, so it was
+   removed, and the 0.04 fC dead zone it was meant to cover is stated in the model.
+
+Bias
+----
+
+bias_ok pulse at pd release
+   The start-up node was clamped low in power-down, so the bias_ok NOR saw both inputs low and
+   pulsed for about 7 ns when pd fell. The node is now clamped high and the kick devices are held
+   off by series enables on pd_hv_b.
+
+Start-up deadlock
+   Kicking the PMOS gate line alone cannot start the loop, because vcp sits at avdd and blocks the
+   PMOS cascodes. A second, weak kick acts on vcp.
+
+Slow cascode lines
+   The first vcn and vcp generators were long diodes (1/10 um at 1.25 uA). vcp came out at
+   1.47 V, leaving 0.7 V across the source device, vcn left only 3 mV of headroom, and the low gm
+   made the wake-up 275 ns. A unit-density diode over a triode device gives 94 to 174 mV of
+   headroom and a 130 ns wake-up.
+
+Kick overshoot
+   A 1/1 um kick drove the core to ten times its final current and stopped the transient with
+   "timestep too small". The kick devices are 4 um long.
+
+Start-up pull-up and detector threshold
+   One 1/40 um hv PMOS pulled up with 2 uA, so two 0.5/40 um devices are placed in series for
+   about 0.5 uA. A 0.7 um sense device set bias_ok at 38% of the core current, and 0.6 um sets
+   it at 46%.
+
+Level shifters and drivers
+--------------------------
+
+az falling edge too fast
+   A 0.3/6 um pull-down gave a 4 to 8 ns az fall, against the 10 to 20 ns that lets the loop absorb
+   the S_az charge. At 0.3/12 um the fall is 13 ns at tt, 12 ns at slow_cold and 16 ns at
+   fast_hot. At ff and -40 C it is 8.5 ns, which is below the target and is kept as a known case.
+
+Weakest up-shifter case
+   At ss, -40 C, avdd 3.6 V and vddl 1.08 V the up-shifters switch with 6 um pull-downs against a
+   0.3/3 um latch, pd_hv following pd in 2.2 ns. This crossing was run once on the level shifter
+   alone, outside CI.
+
+Benches
+-------
+
+No operating point for the whole column
+   The DC operating point of the whole column (sequencer latches, self-biased core, bench
+   photodiode) did not converge. The column benches start with uic from 0 V and ramp the supplies
+   in 0.5 us with pd high, as the datasheet requires of a real power-up.
+
+Gated clock stopped the transient
+   A behavioural source that gated the clock gave ngspice no breakpoints at the clock corners, and
+   the transient stopped with "timestep too small" at a clock edge. The clock is now a counted
+   pulse train for each awake window, two trains in series where a bench has two frames.
+
+Wake figure overwritten
+   The wake script stored the ready time under the same name as the total, so a slow bias line
+   was hidden by the ready edge. Its test with a slow line caught it, and the ready time is now
+   printed as t_flag_us.
