@@ -6,7 +6,7 @@
 .include photodiode.sp
 .include harness.sp
 
-.param wake=1.03u sleep=4.03u
+.param tc=50n wake=1.03u sleep=4.03u
 
 vclk clk_drv 0 pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n {floor((sleep-wake)/tc)})
 vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0 {sleep} 0 {sleep+2n} {vddl})

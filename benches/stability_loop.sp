@@ -1,22 +1,4 @@
-* cds loop phase margin in auto-zero and amplify
-.param probe_v=1 probe_i=0
-
-* ota with the loop cut at its output
-* This wrapper takes the name ota, so both cds instances pick it up, and the real amplifier is
-* included inside it. The cut sits at the ota output ahead of Cf and S_az and is probed by
-* Middlebrook's double injection. The 10 Mohm pair only gives the amplify copy a dc path that holds
-* its output near 1.5 V. Its corner is near 60 kHz, and in auto-zero it draws 80 nA through S_az.
-.subckt ota inp inn out avdd vss vbp vcp vcn vbn pd_hv
-.include ../spice/ota.sp
-xcore inp inn core avdd vss vbp vcp vcn vbn pd_hv ota
-vprobe out core dc 0 ac {probe_v}
-iprobe vss core dc 0 ac {probe_i}
-rdc_feedback out inn 10meg
-rdc_ground inn vss 8.75meg
-.ends ota
-
-.include ../spice/bias.sp
-.include ../spice/cds.sp
+* cds loops for the stability bench, included by measure/stability_bench.py after the cut cds
 
 * supplies and bias
 vavdd avdd 0 {vdd}
@@ -113,4 +95,3 @@ if $dc_ok > 0 and fc_amp > 0
   echo "pm_amp_deg = $&pm_amp"
 end
 .endc
-.end
