@@ -46,3 +46,35 @@ def test_bad_spectra_fail(frequency, density):
 def test_bad_ktc_fails():
     with pytest.raises(RecordError):
         noise.ktc(0.0, 300)
+
+
+def test_cds_weight_keeps_white_noise_and_removes_drift():
+    frequency = np.linspace(0, 100e6, 2000001)
+    white = noise.integrate(frequency, np.full_like(frequency, 1e-16) * noise.cds_weight(frequency, 1e-6))
+    assert white == pytest.approx(1e-16 * 100e6, rel=0.01)
+    assert noise.cds_weight([1e3], 1e-6)[0] == pytest.approx((2 * math.pi * 1e-3) ** 2 / 2, rel=1e-3)
+
+
+def test_cds_weight_interval_matters():
+    # doubling the interval quadruples the weight of slow noise
+    assert noise.cds_weight([1e3], 2e-6)[0] == pytest.approx(4 * noise.cds_weight([1e3], 1e-6)[0], rel=1e-3)
+    with pytest.raises(RecordError):
+        noise.cds_weight([1e3], 0)
+
+
+def test_load_spectrum_squares_the_density(tmp_path):
+    path = tmp_path / "s.txt"
+    path.write_text("frequency onoise_spectrum\n1 2e-8\n10 1e-8\n")
+    frequency, density = noise.load_spectrum(path)
+    assert list(frequency) == [1, 10]
+    assert density == pytest.approx([4e-16, 1e-16])
+
+
+@pytest.mark.parametrize("text", ["", "frequency onoise_spectrum\n1 x\n2 3\n", "time vout\n1 2\n2 3\n"])
+def test_bad_spectrum_files_fail(tmp_path, text):
+    path = tmp_path / "s.txt"
+    path.write_text(text)
+    with pytest.raises(RecordError):
+        noise.load_spectrum(path)
+    with pytest.raises(RecordError):
+        noise.load_spectrum(tmp_path / "absent.txt")
