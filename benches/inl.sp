@@ -1,37 +1,48 @@
-* crucds inl: nine column steps from 0 to 0.4 V after one wake-up, one row each
+* crucds inl: nine column steps from 0 to 0.4 V after one wake-up and a calibration row
 .include ../spice/cds.sp
 .include ../spice/column.sp
 .include ../build/seq/sequencer.sp
 .include column_line.sp
 .include photodiode.sp
 .include harness.sp
+.include charge_trim.sp
 
-* rows of 84 cycles, the charge stepped in eighths of the full charge before each row
-.param tc=50n period={84*tc} wake=1.03u row=3.5u qfull=4.1
+* rows of 56 cycles, the first on the starting charge, then eighths of the trimmed charge
+.param tc=50n period={56*tc} wake=1.03u row=3.5u qfull=4.1
 
 vclk clk_drv 0 pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n)
 vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0)
-vq q 0 pwl(0 0
-+ {row+1*period-100n} {qfull*0/8} {row+1*period-99n} {qfull*1/8}
-+ {row+2*period-100n} {qfull*1/8} {row+2*period-99n} {qfull*2/8}
-+ {row+3*period-100n} {qfull*2/8} {row+3*period-99n} {qfull*3/8}
-+ {row+4*period-100n} {qfull*3/8} {row+4*period-99n} {qfull*4/8}
-+ {row+5*period-100n} {qfull*4/8} {row+5*period-99n} {qfull*5/8}
-+ {row+6*period-100n} {qfull*5/8} {row+6*period-99n} {qfull*6/8}
-+ {row+7*period-100n} {qfull*6/8} {row+7*period-99n} {qfull*7/8}
-+ {row+8*period-100n} {qfull*7/8} {row+8*period-99n} {qfull*8/8})
 
-* row phases in cycles: sel 0-80, rst 0-10, az 0-20, tx 22-24, hold 16-40
-vsel sel_src 0 pulse(0 {vdd} {row} 2n 2n {80*tc} {period} 9)
-vrst rst_src 0 pulse(0 {vdd} {row} 2n 2n {10*tc} {period} 9)
-vaz az_src 0 pulse(0 {vdd} {row} 2n 2n {20*tc} {period} 9)
-vtx tx_src 0 pulse(0 {vdd} {row+22*tc} 2n 2n {2*tc} {period} 9)
-vhold hold_src 0 pulse(0 {vdd} {row+16*tc} 2n 2n {24*tc} {period} 9)
+* charge trim on the first row
+vsamres sample_reset 0 pwl(0 0 {row+19.5*tc} 0 {row+19.5*tc+1n} 1 {row+19.9*tc} 1 {row+19.9*tc+1n} 0)
+vsamsig sample_signal 0 pwl(0 0 {row+39.5*tc} 0 {row+39.5*tc+1n} 1 {row+39.9*tc} 1 {row+39.9*tc+1n} 0)
+vtrim trim 0 pwl(0 0 {row+53*tc} 0 {row+53*tc+10n} 1)
+xtrim col qfull_trimmed sample_reset sample_signal trim charge_trim qstart={qfull} target=0.4
+
+* share of the charge for each row, stepped while tx is low
+vshare share 0 pwl(0 1
++ {row+1*period-100n} {1} {row+1*period-99n} {0/8}
++ {row+2*period-100n} {0/8} {row+2*period-99n} {1/8}
++ {row+3*period-100n} {1/8} {row+3*period-99n} {2/8}
++ {row+4*period-100n} {2/8} {row+4*period-99n} {3/8}
++ {row+5*period-100n} {3/8} {row+5*period-99n} {4/8}
++ {row+6*period-100n} {4/8} {row+6*period-99n} {5/8}
++ {row+7*period-100n} {5/8} {row+7*period-99n} {6/8}
++ {row+8*period-100n} {6/8} {row+8*period-99n} {7/8}
++ {row+9*period-100n} {7/8} {row+9*period-99n} {8/8})
+bq q 0 v = v(qfull_trimmed) * v(share)
+
+* row phases in cycles: sel 0-52, rst 0-10, az 0-20, tx 22-24, hold 16-40
+vsel sel_src 0 pulse(0 {vdd} {row} 2n 2n {52*tc} {period} 10)
+vrst rst_src 0 pulse(0 {vdd} {row} 2n 2n {10*tc} {period} 10)
+vaz az_src 0 pulse(0 {vdd} {row} 2n 2n {20*tc} {period} 10)
+vtx tx_src 0 pulse(0 {vdd} {row+22*tc} 2n 2n {2*tc} {period} 10)
+vhold hold_src 0 pulse(0 {vdd} {row+16*tc} 2n 2n {24*tc} {period} 10)
 
 .control
 set num_threads=1
 save v(sel_src) v(az_src) v(tx_src) v(hold_src) v(col) v(vout)
-tran 0.5n 41.4u 0 2n uic
+tran 0.5n 31.6u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 let sel = v(sel_src)

@@ -20,7 +20,7 @@ vhold hold_src 0 0
 .control
 set num_threads=1
 save i(vavdd) i(vpix)
-tran 1n 24u 0 20n uic
+tran 1n 24u 0 5n uic
 set wr_singlescale
 set wr_vecnames
 let idd = -(i(vavdd) + i(vpix))

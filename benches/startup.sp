@@ -1,6 +1,6 @@
 * bias start-up on a supply ramp and after a power-down release
 .include ../spice/bias.sp
-.option method=gear reltol=1e-4 itl4=200
+.option itl4=200
 
 * Copy "ramp" sees avdd rise from 0 in 100 us with pd low. Copy "wake" sits
 * in power-down at full supply and is released at 100 us. Both are read at 110 us.

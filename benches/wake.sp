@@ -18,7 +18,9 @@ vtx tx_src 0 0
 vhold hold_src 0 0
 
 * bench replicas of the bias users, gates copied from the lines without loading them
-breadsup rsup 0 v = v(avdd)
+* The PMOS replicas sit on their own fixed supply, so no drain junction is forward biased while
+* avdd ramps.
+vreadsup rsup 0 {vdd}
 bgbn gbn 0 v = v(xdut.vbn)
 bgcn gcn 0 v = v(xdut.vcn)
 bgbp gbp 0 v = v(xdut.vbp)

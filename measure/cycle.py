@@ -3,16 +3,20 @@
 import sys
 
 from records import RecordError, emit, load, mean, run_dir
-from rows import OUTPUT_SPAN, find_rows, held_error
+from records import at
+from rows import OUTPUT_SPAN, column_step, find_rows, held_error
 
 
 def figures(record):
     rows = find_rows(record)
     errors = [abs(held_error(record, row)) for row in rows]
     currents = [mean(record["time"], record["idd"], row.start, row.stop) for row in rows]
+    last = rows[-1]
     return {
         "vout_err_pct": 100 * max(errors) / OUTPUT_SPAN,
         "idd_ua": 1e6 * max(currents),
+        "col_step_v": column_step(record, last),
+        "vout_held_v": at(record["time"], record["vout"], last.hold + 500e-9),
     }
 
 

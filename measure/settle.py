@@ -8,19 +8,21 @@ from rows import half
 SETTLE_TIME = 800e-9
 AMPLIFY = 4e-6
 FINAL_WINDOW = 100e-9
-LEAST_STEP = 0.5
+NOMINAL_STEP = 1.6
+STEP_TOLERANCE = 0.1
 
 
 def figures(record):
     time, vout = record["time"], record["vout"]
     rises = crossings(time, record["tx"], half(record["tx"]), rising=True)
-    if len(rises) != 1:
-        raise RecordError(f"expected one transfer, found {len(rises)}")
-    start = rises[0]
+    if len(rises) == 0:
+        raise RecordError("no transfer in the record")
+    # the last transfer is the measured one, earlier rows only trim the charge
+    start = rises[-1]
     final = mean(time, vout, start + AMPLIFY - FINAL_WINDOW, start + AMPLIFY)
     step = final - at(time, vout, start)
-    if abs(step) < LEAST_STEP:
-        raise RecordError(f"output step of {step:.3f} V is too small to judge settling")
+    if abs(abs(step) - NOMINAL_STEP) > STEP_TOLERANCE * NOMINAL_STEP:
+        raise RecordError(f"output step of {step:.3f} V is not the {NOMINAL_STEP} V step")
     return {
         "err_pct": 100 * abs(at(time, vout, start + SETTLE_TIME) - final) / abs(step),
         "step_v": step,

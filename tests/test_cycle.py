@@ -17,6 +17,8 @@ def test_worse_frame_counts_in_both_orders(order):
     result = cycle.figures(rows_record(frames(*pair)))
     assert result["vout_err_pct"] == pytest.approx(0.5, rel=1e-3)
     assert result["idd_ua"] == pytest.approx(120, rel=1e-3)
+    assert result["col_step_v"] == pytest.approx(0.4, rel=1e-6)
+    assert result["vout_held_v"] == pytest.approx(0.7 + 1.6 + pair[1]["error"], rel=1e-6)
 
 
 def test_negative_error_counts_by_size():
