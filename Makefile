@@ -62,7 +62,12 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: seq pytest signoff pending
+# each stage prints its wall time
+test:
+	@start=$$(date +%s); $(MAKE) --no-print-directory seq || exit 1; echo "== build: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory pytest || exit 1; echo "== pytest: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff || exit 1; echo "== signoff: $$(( $$(date +%s) - start )) s"
+	@$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build

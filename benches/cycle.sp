@@ -1,11 +1,10 @@
-* crucds cycle: two frames, each woken from power-down, one CDS row each
+* crucds cycle: two frames, each woken from power-down, one CDS row at a 0.4 V column step
 .include ../spice/cds.sp
 .include ../spice/column.sp
 .include ../build/seq/sequencer.sp
 .include column_line.sp
 .include photodiode.sp
 .include harness.sp
-.include charge_trim.sp
 
 * frames of 8.5 us: wake, row from 2.47 us to 6.47 us, 2 us of power-down
 .param tc=50n frame=8.5u wake=1.03u row=3.5u awake={frame-2u} qfull=4.1
@@ -14,12 +13,7 @@
 vclk1 clk_drv clk_mid pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n {floor(awake/tc)})
 vclk2 clk_mid 0 pulse(0 {vddl} {frame+wake+20n} 1n 1n 24n 50n {floor(awake/tc)})
 vpd pd_src 0 pulse({vddl} 0 {wake} 2n 2n {awake} {frame} 2)
-
-* frame 1 runs on the starting charge and trims it, frame 2 has a 0.4 V column step
-vsamres sample_reset 0 pwl(0 0 {row+19.5*tc} 0 {row+19.5*tc+1n} 1 {row+19.9*tc} 1 {row+19.9*tc+1n} 0)
-vsamsig sample_signal 0 pwl(0 0 {row+39.5*tc} 0 {row+39.5*tc+1n} 1 {row+39.9*tc} 1 {row+39.9*tc+1n} 0)
-vtrim trim 0 pwl(0 0 {row+82*tc} 0 {row+82*tc+10n} 1)
-xtrim col q sample_reset sample_signal trim charge_trim qstart={qfull} target=0.4
+vq q 0 {qfull}
 
 * row phases in cycles: sel 0-80, rst 0-10, az 0-20, tx 22-24, hold 16-40
 vsel sel_src 0 pulse(0 {vdd} {row} 2n 2n {80*tc} {frame} 2)

@@ -1,4 +1,4 @@
-* crucds inl: nine column steps from 0 to 0.4 V after one wake-up and a calibration row
+* crucds inl: nine column steps from 0 to 0.4 V after one wake-up and two calibration rows
 .include ../spice/cds.sp
 .include ../spice/column.sp
 .include ../build/seq/sequencer.sp
@@ -7,42 +7,45 @@
 .include harness.sp
 .include charge_trim.sp
 
-* rows of 56 cycles, the first on the starting charge, then eighths of the trimmed charge
-.param tc=50n period={56*tc} wake=1.03u row=3.5u qfull=4.1
+* rows of 56 cycles, two on the calibration charges, then eighths of the trimmed charge
+.param tc=50n period={56*tc} wake=1.03u row=3.5u cal1={row} cal2={row+period} qfull=4.1
 
 vclk clk_drv 0 pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n)
 vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0)
 
-* charge trim on the first row
-vsamres sample_reset 0 pwl(0 0 {row+19.5*tc} 0 {row+19.5*tc+1n} 1 {row+19.9*tc} 1 {row+19.9*tc+1n} 0)
-vsamsig sample_signal 0 pwl(0 0 {row+39.5*tc} 0 {row+39.5*tc+1n} 1 {row+39.9*tc} 1 {row+39.9*tc+1n} 0)
-vtrim trim 0 pwl(0 0 {row+53*tc} 0 {row+53*tc+10n} 1)
-xtrim col qfull_trimmed sample_reset sample_signal trim charge_trim qstart={qfull} target=0.4
+* charge trim on the first two rows
+vs1r s1r 0 pwl(0 0 {cal1+19.5*tc} 0 {cal1+19.5*tc+1n} 1 {cal1+19.9*tc} 1 {cal1+19.9*tc+1n} 0)
+vs1s s1s 0 pwl(0 0 {cal1+39.5*tc} 0 {cal1+39.5*tc+1n} 1 {cal1+39.9*tc} 1 {cal1+39.9*tc+1n} 0)
+vs2r s2r 0 pwl(0 0 {cal2+19.5*tc} 0 {cal2+19.5*tc+1n} 1 {cal2+19.9*tc} 1 {cal2+19.9*tc+1n} 0)
+vs2s s2s 0 pwl(0 0 {cal2+39.5*tc} 0 {cal2+39.5*tc+1n} 1 {cal2+39.9*tc} 1 {cal2+39.9*tc+1n} 0)
+vtrim1 trim1 0 pwl(0 0 {cal1+53*tc} 0 {cal1+53*tc+10n} 1)
+vtrim2 trim2 0 pwl(0 0 {cal2+53*tc} 0 {cal2+53*tc+10n} 1)
+xtrim col qtrim s1r s1s s2r s2s trim1 trim2 charge_trim qstart={qfull} target=0.4
 
 * share of the charge for each row, stepped while tx is low
 vshare share 0 pwl(0 1
-+ {row+1*period-100n} {1} {row+1*period-99n} {0/8}
-+ {row+2*period-100n} {0/8} {row+2*period-99n} {1/8}
-+ {row+3*period-100n} {1/8} {row+3*period-99n} {2/8}
-+ {row+4*period-100n} {2/8} {row+4*period-99n} {3/8}
-+ {row+5*period-100n} {3/8} {row+5*period-99n} {4/8}
-+ {row+6*period-100n} {4/8} {row+6*period-99n} {5/8}
-+ {row+7*period-100n} {5/8} {row+7*period-99n} {6/8}
-+ {row+8*period-100n} {6/8} {row+8*period-99n} {7/8}
-+ {row+9*period-100n} {7/8} {row+9*period-99n} {8/8})
-bq q 0 v = v(qfull_trimmed) * v(share)
++ {row+2*period-100n} {1} {row+2*period-99n} {0/8}
++ {row+3*period-100n} {0/8} {row+3*period-99n} {1/8}
++ {row+4*period-100n} {1/8} {row+4*period-99n} {2/8}
++ {row+5*period-100n} {2/8} {row+5*period-99n} {3/8}
++ {row+6*period-100n} {3/8} {row+6*period-99n} {4/8}
++ {row+7*period-100n} {4/8} {row+7*period-99n} {5/8}
++ {row+8*period-100n} {5/8} {row+8*period-99n} {6/8}
++ {row+9*period-100n} {6/8} {row+9*period-99n} {7/8}
++ {row+10*period-100n} {7/8} {row+10*period-99n} {8/8})
+bq q 0 v = v(qtrim) * v(share)
 
 * row phases in cycles: sel 0-52, rst 0-10, az 0-20, tx 22-24, hold 16-40
-vsel sel_src 0 pulse(0 {vdd} {row} 2n 2n {52*tc} {period} 10)
-vrst rst_src 0 pulse(0 {vdd} {row} 2n 2n {10*tc} {period} 10)
-vaz az_src 0 pulse(0 {vdd} {row} 2n 2n {20*tc} {period} 10)
-vtx tx_src 0 pulse(0 {vdd} {row+22*tc} 2n 2n {2*tc} {period} 10)
-vhold hold_src 0 pulse(0 {vdd} {row+16*tc} 2n 2n {24*tc} {period} 10)
+vsel sel_src 0 pulse(0 {vdd} {row} 2n 2n {52*tc} {period} 11)
+vrst rst_src 0 pulse(0 {vdd} {row} 2n 2n {10*tc} {period} 11)
+vaz az_src 0 pulse(0 {vdd} {row} 2n 2n {20*tc} {period} 11)
+vtx tx_src 0 pulse(0 {vdd} {row+22*tc} 2n 2n {2*tc} {period} 11)
+vhold hold_src 0 pulse(0 {vdd} {row+16*tc} 2n 2n {24*tc} {period} 11)
 
 .control
 set num_threads=1
 save v(sel_src) v(az_src) v(tx_src) v(hold_src) v(col) v(vout)
-tran 0.5n 31.6u 0 2n uic
+tran 0.5n 34.4u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 let sel = v(sel_src)

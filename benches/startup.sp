@@ -1,6 +1,6 @@
 * bias start-up on a supply ramp and after a power-down release
 .include ../spice/bias.sp
-.option itl4=200
+.option itl4=200 method=gear
 
 * Copy "ramp" sees avdd rise from 0 in 100 us with pd low. Copy "wake" sits
 * in power-down at full supply and is released at 100 us. Both are read at 110 us.
@@ -57,7 +57,7 @@ xload_w avdd_w vbp_w vcp_w vcn_w vbn_w line_loads
 .control
 set num_threads=1
 save i(v.xload_r.vread) i(v.xload_w.vread) v(xbias_r.startup) v(xbias_w.startup) v(ok_r) v(ok_w)
-tran 5n 110.2u 0 20n
+tran 5n 110.2u 0 5n
 
 * both copies at the read instant
 * Failing values first, because a failed meas keeps whatever was there.
