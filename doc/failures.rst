@@ -108,3 +108,29 @@ Wake figure overwritten
    The wake script stored the ready time under the same name as the total, so a slow bias line
    was hidden by the ready edge. Its test with a slow line caught it, and the ready time is now
    printed as t_flag_us.
+
+Column step differs over the corners
+   The bench photodiode charge of 4.1 fC gave column steps of 0.40 V at slow_cold but 0.30 V at
+   fast_hot, so the settle bench did not make the 1.6 V output step there (1.21 V), and a charge
+   scaled from one row overshot to 2.14 V. The charge-to-step relation of the bench photodiode is
+   not a line through zero at fast_hot, because charge is lost before the transfer gate conducts.
+   The settle and INL benches now run two calibration rows and take the charge from a secant
+   through their steps. The settle script refuses a step more than 10% away from 1.6 V, so a wrong
+   stimulus can never pass as settling. The cycle bench keeps the fixed 4.1 fC and reports its
+   column step.
+
+Sample-and-hold loading the column
+   The first charge trim sampled the column straight onto 1 pF holding capacitors, which kicked the
+   column 25 ns before the reset sample and pushed the measured step to 0.455 V. The column is now
+   sampled through a buffer.
+
+Start-up bench integration method
+   With the trapezoidal method the power-down copy of the start-up bench settled 1% away from the
+   ramp copy at slow_cold, even 30 us after release, while gear gave equal currents. With gear, a
+   20 ns maximum step stopped the run at the fast_hot release. The bench now uses gear with a 5 ns
+   maximum step. The column benches keep the trapezoidal method, because gear stopped at clock
+   edges of the standard-cell sequencer.
+
+Power-down bench step
+   With a 20 ns maximum step the power-down bench stopped with "timestep too small" during the
+   supply ramp at slow_cold. A 5 ns maximum step runs at every corner.
