@@ -2,22 +2,28 @@
 .include ../spice/cds.sp
 .include column_line.sp
 
-.param tc=50n wake=0.2u row=1.5u vcol=1.2 rfollower=8k
+.param tc=50n wake=0.7u row=2u vcol=1.2 rfollower=8k
 
-* supplies and the vddl controls that the sequencer holds steady once ready
-vavdd avdd 0 {vdd}
-vvddl vddl 0 {vddl}
-vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0)
+* supplies ramp in 0.5 us with pd high, the vddl controls that the sequencer holds once ready
+* The deck starts with uic from every node at 0 V, as the column benches do: the self-biased core
+* and the latches have no DC operating point that converges without it.
+vavdd avdd_src 0 pwl(0 0 0.5u {vdd})
+ravdd avdd_src avdd 0.5
+vvddl vddl_src 0 pwl(0 0 0.5u {vddl})
+rvddl vddl_src vddl 0.5
+cdavdd avdd 0 100p $ board and package decoupling
+cdvddl vddl 0 20p
+vpd pd_src 0 pwl(0 0 0.5u {vddl} {wake} {vddl} {wake+2n} 0)
 rpd pd_src pd 1k
 vreset cds_reset 0 0
-vrow row_en 0 {vddl}
+vrow row_en 0 pwl(0 0 0.5u {vddl})
 
 * phases at avdd through 1 kohm: az 0-20, hold 16-40, sel held high
 vaz az_src 0 pwl(0 0 {row} 0 {row+2n} {vdd} {row+20*tc} {vdd} {row+20*tc+2n} 0)
 raz az_src az 1k
 vhold hold_src 0 pwl(0 0 {row+16*tc} 0 {row+16*tc+2n} {vdd} {row+40*tc} {vdd} {row+40*tc+2n} 0)
 rhold hold_src hold 1k
-vsel sel_src 0 {vdd}
+vsel sel_src 0 pwl(0 0 0.5u {vdd})
 rsel sel_src sel 1k
 
 * reference, 2 kohm into 10 pF of line
@@ -36,15 +42,22 @@ xshift avdd vddl 0 pd cds_reset row_en az hold sel pd_hv pd_hv_b az_int az_int_b
 + sel_int bias_ok bias_ok_lv lvlshift
 xsink col vbn 0 col_sink
 xcds col vref vout az_int az_int_b hold_int hold_int_b pd_hv avdd 0 vbp vcp vcn vbn cds
+* bias routing, the same estimates as in the column
+cwvbn vbn 0 40f
+cwvcn vcn 0 30f
+cwvbp vbp 0 30f
+cwvcp vcp 0 30f
+cwpd pd_hv 0 30f
 xnext 0 vout 0 0 sg13_hv_nmos w=4u l=1u
 cnext vout 0 50f
 
 .control
 set num_threads=1
+option method=gear
 save v(vout) v(vref)
-tran 0.5n 4u 0 2n
-meas tran vout_held find v(vout) at=3.5u
-meas tran vref_held find v(vref) at=3.5u
+tran 0.5n 4.5u 0 2n uic
+meas tran vout_held find v(vout) at=4.3u
+meas tran vref_held find v(vref) at=4.3u
 if (vout_held > 0.3) & (vout_held < 1.1)
   let vos = 1000*(vout_held - vref_held)/4
   echo "vos_in_mv = $&vos"

@@ -49,8 +49,11 @@ limit, the row of signoff/pending says so.
      - 75 dB at the 0.7 V end is not reachable, and a single-gain model misses the transistors by
        3.3 mV on the 1.6 V step.
      - can block model_agreement
-     - Gain of 66 dB over 0.7 to 2.3 V and 72 dB mid-swing from a .dc sweep. The model will carry
-       gain as a function of the output.
+     - The plan's target is 66 dB over 0.7 to 2.3 V and 72 dB mid-swing from a .dc sweep. The
+       first cut reaches 61.5 dB at slow_hot and only 54.5 dB at fast_hot at the 0.7 V end
+       (benches/ota_dc.sp, schematic), so the target is not met there. It is not a row of the
+       specification; the cycle and INL benches carry its effect. The model will carry gain as a
+       function of the output.
      - benches/ota_dc.sp; the model bench is not built yet
    * - R6
      - A PMOS reset leaks 0.3 to 1.5 nA into the floating diffusion at fast_hot, which drifts the

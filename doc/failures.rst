@@ -73,6 +73,15 @@ Kick overshoot
    A 1/1 um kick drove the core to ten times its final current and stopped the transient with
    "timestep too small". The kick devices are 4 um long.
 
+Floating node in the start-up pull-up
+   Both halves of the 80 um long start-up pull-up were gated by pd_hv, so the node between them
+   floated in power-down. The offset bench then found its operating point only through ngspice's
+   transient fallback, and once started from a supply ramp 17 of its 30 mismatch samples stopped
+   with "timestep too small" on the power-down release, with that node moving fastest. Only the
+   upper half is gated now; the lower half is always on and ties the node to startup, which is
+   clamped at avdd in power-down. All 30 samples then ran (sigma 1.02 mV at tt, schematic), and
+   the startup bench still gave 0% at slow_cold.
+
 Start-up pull-up and detector threshold
    One 1/40 um hv PMOS pulled up with 2 uA, so two 0.5/40 um devices are placed in series for
    about 0.5 uA. A 0.7 um sense device set bias_ok at 38% of the core current, and 0.6 um sets

@@ -45,8 +45,10 @@ xmp6b gen_p6 vcp avdd avdd sg13_hv_pmos w=1u l=2u $ triode, 115 to 145 mV of hea
 * start-up
 * startup is high while the loop is dead and sits near 40 mV once the core
 * runs. The sense device beats the 0.5 uA pull-up at about half the core current.
-xsu_pu1 startup_mid pd_hv avdd avdd sg13_hv_pmos w=0.5u l=40u $ weak pull-up
-xsu_pu2 startup pd_hv startup_mid avdd sg13_hv_pmos w=0.5u l=40u
+* The upper device alone is gated by pd_hv. The lower one is always on, so that the node
+* between them follows startup, clamped at avdd in power-down, and never floats.
+xsu_pu1 startup_mid pd_hv avdd avdd sg13_hv_pmos w=0.5u l=40u $ weak pull-up, off in power-down
+xsu_pu2 startup vss startup_mid avdd sg13_hv_pmos w=0.5u l=40u $ second half of the 80 um length
 xsu_sense startup vbn_core vss vss sg13_hv_nmos w=0.6u l=1u
 xsu_kick_p vbp_core startup kick_p vss sg13_hv_nmos w=1u l=4u $ long to limit the overshoot
 xsu_en_p kick_p pd_hv_b vss vss sg13_hv_nmos w=1u l=1u
