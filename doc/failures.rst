@@ -143,3 +143,13 @@ Start-up bench integration method
 Power-down bench step
    With a 20 ns maximum step the power-down bench stopped with "timestep too small" during the
    supply ramp at slow_cold. A 5 ns maximum step runs at every corner.
+
+Current tolerance of the simulator
+   The first clean-clone CI run stopped two column benches with "timestep too small" at fixed
+   stimulus times: the power-down bench at tt on a sequencer clock edge, and the INL bench at
+   slow_cold. On the power-down deck the gear method, a looser reltol, a lower gmin, a tighter
+   vntol and a higher iteration limit each stopped at the same instant, while an abstol of 1 pA
+   instead of 100 pA ran through; so did the INL deck at slow_cold. The cycle bench at tt took
+   315 s with 1 pA against 310 s with 100 pA.
+   An abstol of 100 pA was also too coarse for a power-down current of 0.06 nA at slow_cold, so
+   1 pA is now the project's setting for every bench.
