@@ -40,9 +40,9 @@ signoff/pending are not built yet.
 
 | Row | Limit | Worst figure | Where | Over the corners | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typ | at most 1 % of 1.6 V | 0.082 | tt | | schematic | met |
-| function | at most 1 % of 1.6 V | 0.31 | fast_hot | 0.033 to 0.31 | schematic | met |
-| settling | at most 0.1 % of the step | 0.0050 | fast_hot | 1.1e-5 to 0.0050 | schematic | met |
+| function_typ | at most 1 % of 1.6 V | 0.084 | tt | | schematic | met |
+| function | at most 1 % of 1.6 V | 0.31 | fast_hot | 0.032 to 0.31 | schematic | met |
+| settling | at most 0.1 % of the step | 0.0050 | fast_hot | 1.3e-5 to 0.0050 | schematic | met |
 | wake | at most 2 us | 0.991 | slow_hot | 0.987 to 0.991 | schematic | met |
 | wake_stretch | at most 1 us | 0.991 | slow_hot | 0.987 to 0.991 | schematic | met |
 | powerdown_current | at most 300 nA | 14.0 | fast_hot | 0.057 to 14.0 | schematic | met |
@@ -50,7 +50,7 @@ signoff/pending are not built yet.
 | noise | at most 500 uV rms | 312.6 | slow_hot | | schematic, .noise plus kT/C | met |
 | noise_stretch | at most 350 uV rms | 312.6 | slow_hot | | schematic, .noise plus kT/C | met |
 | offset | at most 1.5 mV | 1.02 | tt, sigma of 30 samples | | schematic | met |
-| inl | at most 0.2 % of full scale | 0.082 | fast_hot | 0.032 to 0.082 | schematic | met |
+| inl | at most 0.2 % of full scale | 0.082 | fast_hot | 0.033 to 0.082 | schematic | met |
 | stability_autozero | at least 60 deg | 65.6 | fast_hot | 65.6 to 72.5 | schematic | met |
 | stability_amplify | at least 60 deg | 100.9 | tt | 100.9 to 105.3 | schematic | met |
 | startup | at most 1 % | 1.3e-5 | fast_hot | 0 to 1.3e-5 | schematic | met |
@@ -66,13 +66,15 @@ layout rule checks, the Python model, the datasheet, the pixel's own offset shar
 crossings of each block, and the four planted faults. Every figure above is of the schematic only;
 none has been resimulated from an extracted layout.
 
-Figures outside the specification's rows, from the schematic: the OTA's open-loop gain at the
-0.7 V end of the output swing is 61.5 dB at slow_hot and 54.5 dB at fast_hot (benches/ota_dc.sp),
-short of the plan's 66 dB target. The bench photodiode charge of 4.1 fC gives column steps of
-0.30 V (fast_hot) to 0.40 V (slow_cold) in the cycle bench; the settle and INL benches trim the
-charge to the step they need. The noise figure at slow_hot is 312.6 uV rms, the power sum of the sampled
-auto-zero term is 251 uV, the amplify-phase term 186 uV and the hold kT/C 18.5 uV, with the bias,
-the sink and the follower in the .noise runs.
+Figures outside the specification's rows, from the schematic. The OTA's open-loop gain at the
+0.7 V end of the output swing is 61.5 dB at slow_hot and 54.5 dB at fast_hot, short of the plan's
+66 dB target (benches/ota_dc.sp, a deck outside the sign-off configuration, run on 2026-12-25). In
+the CI run above, the
+bench photodiode charge of 4.1 fC gives column steps of 0.30 V (fast_hot) to 0.41 V (slow_cold) in
+the cycle bench; the settle and INL benches trim the charge to the step they need. The noise
+figure of 312.6 uV rms at slow_hot is the power sum of the sampled auto-zero term of 251 uV, the
+amplify-phase term of 186 uV and the hold kT/C of 18.5 uV, with the bias, the sink and the
+follower in the .noise runs.
 
 ## Using it
 
