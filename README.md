@@ -66,14 +66,13 @@ layout rule checks, the Python model, the datasheet, the pixel's own offset shar
 crossings of each block, and the four planted faults. Every figure above is of the schematic only;
 none has been resimulated from an extracted layout.
 
-Figures outside the specification's rows, from the schematic. The OTA's open-loop gain at the
-0.7 V end of the output swing is 61.5 dB at slow_hot and 54.5 dB at fast_hot, short of the plan's
-66 dB target (benches/ota_dc.sp, a deck outside the sign-off configuration, run on 2026-12-25). In
-the CI run above, the
-bench photodiode charge of 4.1 fC gives column steps of 0.30 V (fast_hot) to 0.41 V (slow_cold) in
-the cycle bench; the settle and INL benches trim the charge to the step they need. The noise
-figure of 312.6 uV rms at slow_hot is the power sum of the sampled auto-zero term of 251 uV, the
-amplify-phase term of 186 uV and the hold kT/C of 18.5 uV, with the bias, the sink and the
+Figures outside the specification's rows, from the schematic. The OTA's open-loop gain at the 0.7 V
+end of the output swing is 61.5 dB at slow_hot and 54.5 dB at fast_hot, short of the plan's 66 dB
+target (benches/ota_dc.sp, a deck outside the sign-off configuration, run on 2026-12-25). In the CI
+run above, the bench photodiode charge of 4.1 fC gives column steps of 0.30 V (fast_hot) to 0.41 V
+(slow_cold) in the cycle bench; the settle and INL benches trim the charge to the step they need.
+The noise figure of 312.6 uV rms at slow_hot is the power sum of the sampled auto-zero term of 251
+uV, the amplify-phase term of 186 uV and the hold kT/C of 18.5 uV, with the bias, the sink and the
 follower in the .noise runs.
 
 ## Using it
