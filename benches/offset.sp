@@ -53,7 +53,6 @@ cnext vout 0 50f
 
 .control
 set num_threads=1
-option method=gear
 save v(vout) v(vref)
 tran 0.5n 4.5u 0 2n uic
 meas tran vout_held find v(vout) at=4.3u
