@@ -2,8 +2,7 @@
 """Function and active current of the cycle bench: the worse of its frames."""
 import sys
 
-from records import RecordError, emit, load, mean, run_dir
-from records import at
+from records import RecordError, at, emit, load, mean, run_dir
 from rows import OUTPUT_SPAN, column_step, find_rows, held_error
 
 

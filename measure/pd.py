@@ -6,6 +6,8 @@ from records import RecordError, emit, load, mean, run_dir
 
 WINDOW = 2e-6
 SETTLED = 0.02
+# A falling current may move by up to FLOOR, a 300th of the limit, since its last value bounds the
+# settled one from above. A rising current gets no floor: it must move by less than SETTLED.
 FLOOR = 1e-9
 
 
@@ -16,7 +18,8 @@ def figures(record):
         raise RecordError("record too short for two averaging windows")
     last = mean(time, current, stop - WINDOW, stop)
     before = mean(time, current, stop - 2 * WINDOW, stop - WINDOW)
-    moving = abs(last - before) > max(SETTLED * abs(last), FLOOR)
+    rising = last - before > SETTLED * abs(last)
+    moving = rising or abs(last - before) > max(SETTLED * abs(last), FLOOR)
     result = {"idd_last_na": 1e9 * last, "idd_before_na": 1e9 * before}
     if not moving:
         result["idd_na"] = 1e9 * last

@@ -17,6 +17,21 @@ def test_moving_current_prints_nothing():
     assert "idd_na" not in pd.figures({"time": time, "idd": idd})
 
 
+def small_drift(start, end):
+    """A current of some tens of picoamperes drifting linearly, well under the floor."""
+    time = np.linspace(0, 20e-6, 2001)
+    return {"time": time, "idd": start + (end - start) * time / time[-1]}
+
+
+def test_small_rising_current_prints_nothing():
+    assert "idd_na" not in pd.figures(small_drift(50e-12, 80e-12))
+
+
+def test_small_falling_current_is_printed_as_its_last_value():
+    result = pd.figures(small_drift(80e-12, 50e-12))
+    assert result["idd_na"] == pytest.approx(0.0515, rel=0.02)
+
+
 def test_short_record_fails():
     time = np.linspace(0, 3e-6, 301)
     with pytest.raises(RecordError):
