@@ -10,7 +10,10 @@
 * rows of 56 cycles, two on the calibration charges, then eighths of the trimmed charge
 .param tc=50n period={56*tc} wake=1.03u row=3.5u cal1={row} cal2={row+period} qfull=4.1
 
-vclk clk_drv 0 pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n)
+* The clock runs for 40 cycles, through the wake-up and 1 us past ready, then stops low. From there
+* the sequencer's outputs are static and nothing analog sees the clock, whose edges took two thirds
+* of the run time on the standard cells.
+vclk clk_drv 0 pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n 40)
 vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0)
 
 * charge trim on the first two rows

@@ -8,7 +8,12 @@
 
 .param wake=2.03u
 
-vclk clk_drv 0 pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n)
+* pd is asynchronous, so the release can land anywhere in the clock period. The first edge comes
+* 48.5 ns after the release midpoint, just under one period, so the release flop passes pd on the
+* last edge that can take it and the count starts as late as it can. An edge 1 ns after the
+* release, inside the flop's recovery time, was run once by hand and its ready time recorded in
+* the design review beside this one.
+vclk clk_drv 0 pulse(0 {vddl} {wake+49n} 1n 1n 24n 50n)
 vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0)
 vq q 0 0
 vsel sel_src 0 0

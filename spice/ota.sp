@@ -29,11 +29,6 @@ xload_b load_b mirror avdd avdd sg13_hv_pmos w=14u l=0.5u ng=4 $ 0.6 of unit W/L
 xclamp_a fold_a fold_a vss vss sg13_hv_nmos w=1u l=2u $ weak, leaks under 0.5 uA at fast_hot
 xclamp_b fold_b fold_b vss vss sg13_hv_nmos w=1u l=2u $ weak, leaks under 0.5 uA at fast_hot
 
-* wire estimates
-cwire_fold_a fold_a vss 10f $ estimate, input drain to sink and cascode source
-cwire_fold_b fold_b vss 10f $ estimate, input drain to sink and cascode source
-cwire_tail tail vss 10f $ estimate, tail drain to both input sources
-
 * power-down clamp
 xpd out pd_hv vss vss sg13_hv_nmos w=2u l=0.5u $ holds out, and the summing node through S_az, at vss
 

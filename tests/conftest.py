@@ -4,4 +4,5 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))

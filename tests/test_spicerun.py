@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import pytest
 
 import noise_bench
 import spicerun
 from records import RecordError
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 CDS = """* stage
 .subckt cds a b
@@ -48,3 +52,25 @@ def test_follower_takes_the_pixel_devices():
     assert "xsel col_pix sel src 0 sg13_hv_nmos w=1u l=0.45u" in text
     with pytest.raises(RecordError):
         noise_bench.follower(pixel.replace("xsel", "xother"))
+
+
+def test_capacitances_from_the_probe_currents():
+    # 1 MHz probe: Cs 1 pF, Cf 250 fF, summing node 1.4 pF in all, so Cp is 150 fF
+    cs, cf, cp = noise_bench.read_capacitances(CASES / "capacitance.txt")
+    assert cs == pytest.approx(1e-12, rel=1e-3)
+    assert cf == pytest.approx(0.25e-12, rel=1e-3)
+    assert cp == pytest.approx(0.15e-12, rel=1e-2)
+
+
+@pytest.mark.parametrize("text", [
+    "imag(i_sum) = -8.796459e-06\nimag(i_amp) = 1.570796e-06\n",
+    "imag(i_sum) = -8.796459e-06\nimag(i_amp) = x\nimag(i_col) = 6.283185e-06\n",
+    "imag(i_sum) = -6.283185e-06\nimag(i_amp) = 1.570796e-06\nimag(i_col) = 6.283185e-06\n",
+])
+def test_bad_capacitance_records_fail(tmp_path, text):
+    path = tmp_path / "capacitance.txt"
+    path.write_text(text)
+    with pytest.raises(RecordError):
+        noise_bench.read_capacitances(path)
+    with pytest.raises(RecordError):
+        noise_bench.read_capacitances(tmp_path / "absent.txt")
