@@ -6,6 +6,10 @@ vpd pd_hv 0 0
 vpdb pd_hv_b 0 {vdd}
 xbias avdd 0 pd_hv pd_hv_b vbp vcp vcn vbn bias_ok bias
 
+* The extracted rppd bodies are nets with capacitors alone, which leave the dc matrix singular.
+* A 1 Tohm shunt on every node gives them a dc path, far too weak to move an ac figure.
+.option rshunt=1e12
+
 * auto-zero copy, az closed and hold open
 vref_az ref_src_az 0 0.7
 rref_az ref_src_az vref_az 2k
@@ -40,7 +44,8 @@ cnext_amp vout_amp 0 100f $ next stage
 set num_threads=1
 
 * operating point
-* The op can end in a transient op, so both outputs are checked before any figure is printed.
+* The op starts from the nodesets that the bench script takes from a wake-up transient, and can
+* still end elsewhere, so both outputs are checked before any figure is printed.
 op
 let out_az = v(xaz.amp)
 let out_amp = v(xamp.amp)
@@ -57,10 +62,16 @@ ac dec 40 1e3 2e9
 let tv_az = -v(xaz.xota.core) / v(xaz.amp)
 let tv_amp = -v(xamp.xota.core) / v(xamp.amp)
 
-* current injection
+* current injection, from a second operating point checked as the first
 alterparam probe_v=0
 alterparam probe_i=1
 reset
+op
+let out_az_again = v(xaz.amp)
+let out_amp_again = v(xamp.amp)
+if abs(out_az_again - 0.7) > 0.05 or abs(out_amp_again - 1.5) > 0.2
+  set dc_ok = 0
+end
 ac dec 40 1e3 2e9
 let in_az = -v.xaz.xota.vprobe#branch
 let in_amp = -v.xamp.xota.vprobe#branch
