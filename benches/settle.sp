@@ -9,7 +9,10 @@
 
 .param tc=50n wake=1.03u cal1=3.5u cal2=6.3u row=9.1u qfull=4.1
 
-vclk clk_drv 0 pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n)
+* The clock runs for 40 cycles, through the wake-up and 1 us past ready, then stops low. From there
+* the sequencer's outputs are static and nothing analog sees the clock, whose edges took two thirds
+* of the run time on the standard cells.
+vclk clk_drv 0 pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n 40)
 vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0)
 
 * two calibration rows of 56 cycles trim the charge for a 0.4 V column step

@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and got only the
 specification and the plan. Each finding below is a failing case worked by hand through the plan,
 its fix, and the bench or test that now covers it. A second reading of the plan added case S1.
+Cases V1 to V7 come from a review of the first cut on transistors, in a second table below.
 "Covered by" names the run that exercises the case. Where that run is not built yet or misses its
 limit, the row of signoff/pending says so.
 
@@ -126,3 +127,82 @@ limit, the row of signoff/pending says so.
      - No isolated filter capacitor and no series filter resistor. Any capacitor on a line sits
        directly on it, is discharged by the clamp in power-down and is counted in every wake-up.
      - wake bench, which starts with every line clamped
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was read whole (netlists, benches, measurement scripts, sign-off
+configuration and CI script) together with the cycle, settle and wake records of a clean-clone CI
+run. V2, V3 and V5 are built with the model and the datasheet, which come after the drawn core;
+their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 26 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The INL bench (34 us of the whole column, 11 rows) took about 11 minutes a corner and set
+       CI's critical path, with four cores idle for its last 8 minutes. The extracted core, two
+       analog configurations and the planted faults would push CI past 30 minutes.
+     - blocks the CI time target
+     - The INL and settle benches stop the clock 40 cycles after its first edge, 1 us past ready,
+       since from there the sequencer's outputs are static and nothing analog sees the clock. The
+       INL run at tt on the schematic went from 13 min 16 s to 4 min 17 s, with the figure moving
+       from 0.0464% to 0.0476% of full scale. The cycle, wake and power-down benches keep the clock
+       as before. make test prints the wall time of every configuration.
+     - clean-clone CI wall time, printed for every configuration by make test
+   * - V2
+     - Ready comes 0.987 to 0.991 us after the release at the first cut's clock phase, 1% inside
+       the 1 us stretch row, because the 16-cycle count starts only after the synchroniser.
+     - degrades margin (stretch row)
+     - Not built yet: the count from the first edge that samples bias_ok high comes with the
+       sequencer's reset test and stock flow. Until then the stretch row reads missed at the
+       worst phase (V6).
+     - wake bench at every corner; seq_tb (not built yet)
+   * - V3
+     - The column settles with a 65 ns time constant at tt, set by the pixel follower (12 um, 4
+       fingers) and select (2 x 1.5 um), which fit a pixel of about 10 um pitch or more.
+     - misleading datasheet
+     - Not built yet: the datasheet states the pitch the pixel was sized for.
+     - datasheet (not built yet)
+   * - V4
+     - The auto-zero term is 251 of the 312.6 uV rms at slow_hot on the schematic, with 12% margin
+       to the stretch row, and extraction adds capacitance to the fold and summing nodes.
+     - degrades margin (stretch row)
+     - Every noise term is printed again on the extracted core (after V7). At slow_hot on the extracted core (sign-off run
+       of crucds.toml on 2026-12-25, OTA and bias extracted, sink and follower schematic) the terms
+       are 240.1 uV for the auto-zero loop, 80.8 uV for the reset kT/C, 182.2 uV for amplify and
+       18.5 uV for the hold sample, 312.6 uV rms in all, against 323.6 uV on the schematic.
+     - noise bench on the extracted core; make core prints it beside the schematic's
+   * - V5
+     - Active current is 124 uA at tt and 182 uA at fast_hot, and the row is set at tt alone.
+     - missing information
+     - Not built yet: supply current over the corners goes in the datasheet.
+     - datasheet (not built yet)
+   * - V6
+     - The wake bench started the clock 19.5 ns after the release, one phase of many. With the
+       first edge just under a period later, ready comes about 30 ns later, over the 1 us stretch
+       row that the bench printed as met.
+     - false pass (stretch row)
+     - The bench's first edge comes 48.5 ns after the release. At slow_hot on the schematic this
+       gives 1.0205 us against 0.973 us for an edge 1 ns after the release (inside the release
+       flop's recovery, run once by hand on 2026-12-25, where the flop still took the edge), so
+       the bench phase is the later one. The stretch row now reads missed until V2 is built.
+     - wake bench at every corner
+   * - V7
+     - The reset sample freezes Cs (sum - col) + Cf (sum - amp) + Cp sum on the summing node, and
+       the bench took v(col) - v(sum) alone, leaving out the Cp share of the OTA noise and the
+       reset sample's kT/C.
+     - false pass (stretch row), margin overstated
+     - The auto-zero output is the whole charge expression, with Cs, Cf and Cp measured by an ac
+       probe of the summing node in the same run. The switch's own .noise is taken out of the
+       spectrum and kT (Cs + Cf + Cp) / Cs^2 is added once, or the switch's share where that is
+       larger. At slow_hot on the schematic (Cs 1107 fF, Cf 277 fF, Cp 88 fF) the switch's own
+       share is 44.3 uV against 81.3 uV for the node, and the estimate goes from 312.6 to
+       323.6 uV rms.
+     - noise bench; tests/test_noise.py with a known Cp, which a weight of 1 fails

@@ -153,3 +153,47 @@ Current tolerance of the simulator
    315 s with 1 pA against 310 s with 100 pA.
    An abstol of 100 pA was also too coarse for a power-down current of 0.06 nA at slow_cold, so
    1 pA is now the project's setting for every bench.
+
+Drawn core
+----------
+
+Split fingers in the drawn bias
+   The first drawing of the bias split each 3 um NMOS unit into two 1.5 um fingers and each 12 um
+   PMOS unit into two 6 um fingers. DRC and LVS passed, since LVS merges parallel devices, but the
+   startup bench on the extracted bias read 2.33 uA instead of 3.68 uA at slow_cold, with core_r
+   at 60 mV instead of 70 mV. The kit's model does not scale a narrower finger with its width alone,
+   so a split unit is not the schematic's device. Every unit is now drawn with the schematic's own
+   finger width, and the extracted figures agree with the schematic within 0.2% at slow_cold.
+
+First DRC and LVS of the OTA
+   The first drawing failed TGO.e, pSD.b, M1.b (notches at the gate stubs) and V1.b, and LVS failed
+   because some track labels sat off their metal. Each was fixed in the drawing.
+
+Dead bias in the stability bench's operating point
+   With the extracted bias, the stability bench stopped at slow_cold with no loop crossing, because
+   its operating point had the bias dead: the loop off, vcp at 0.25 V and vbn_core at 1.6 V, held
+   up by junction leakage alone, so the start-up sense device saw a running core and let go. Gmin
+   and source stepping failed, since the extracted rppd bodies are nets with capacitors alone, and
+   the transient fallback, then a 100 us supply ramp as a transient op, both landed in that state.
+   A full set of nodesets at the running state did not help while the matrix stayed singular. A
+   wake-up from power-down never reaches the dead state, because every line starts clamped and the
+   kick runs before vbn_core can float up, as the startup bench shows at every corner. The bench now
+   wakes the same circuit from power-down in a 30 us transient, seeds the operating point with its
+   final node voltages, and gives every node a 1 Tohm shunt to ground. Both operating points of the
+   run are checked before a margin is printed.
+
+Benches
+-------
+
+INL bench time
+   The INL bench took 13 min 16 s at tt on the schematic, two thirds of it in the standard-cell
+   sequencer switching on every clock edge while the rows ran. The clock now stops 40 cycles after
+   its first edge, 1 us past ready, and the same run took 4 min 17 s. The figure moved from 0.0464%
+   to 0.0476% of full scale, within the run-to-run spread of the time step.
+
+Noise of the reset sample
+   The noise bench took v(col) - v(sum) as the reset sample, which leaves out the feedback and
+   parasitic charge on the summing node and most of the S_az noise. With the whole charge
+   expression, the switch's own .noise share at slow_hot is 44.3 uV rms against 81.3 uV for
+   kT (Cs + Cf + Cp) / Cs^2, so the switch's share is replaced by the larger figure. On the schematic
+   the estimate went from 312.6 to 323.6 uV rms.

@@ -250,7 +250,7 @@ def draw_ota(layout):
     pair_x, row2_y = 2.6, upper.y("out") + 2.2
     row1_y = row2_y + 10 + 2.6
     channel = Tracks(ota, {"fold_a": row2_y + 10.7, "tail": row2_y + 11.3, "fold_b": row2_y + 11.9})
-    gates2 = Tracks(ota, {"inp": row2_y - 0.95, "inn": row2_y - 1.55})
+    gates2 = Tracks(ota, {"inn": row2_y - 0.95, "inp": row2_y - 1.55})
     gates1 = Tracks(ota, {"inp": row1_y + 10.95, "inn": row1_y + 11.55})
     units = [(10, 0.5, 1)] + [(20, 0.5, 2)] * 4 + [(10, 0.5, 1)]
     row2 = row(ota, "pmosHV", units, pair_x, row2_y, pair_gap, "below")

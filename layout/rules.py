@@ -96,7 +96,10 @@ def tie_distance(layout, cell):
 
 
 def wide_space(layout, cell, rule, reach=None):
-    """Smallest space in um between wide metal and other metal of its layer over the rule's run, or None."""
+    """Smallest space in um between wide metal and other metal of its layer over the rule's run.
+
+    None where the layer has no wide line, infinity where no neighbour lies within reach.
+    """
     metal = region(layout, cell, rule.layer)
     if metal.is_empty():
         return None
@@ -108,13 +111,12 @@ def wide_space(layout, cell, rule, reach=None):
     reach = reach or 4 * rule.space
     pairs = metal.space_check(int(round(reach / dbu)), False, db.Region.Projection, None,
                               int(round(rule.run / dbu)) + 1, None)
-    nearest = None
+    nearest = math.inf
     wide_edges = wide.edges()
     for pair in pairs.each():
         beside = [db.Edges([edge]).interacting(wide_edges) for edge in (pair.first, pair.second)]
         if any(not edges.is_empty() for edges in beside):
-            space = pair.distance() * dbu
-            nearest = space if nearest is None else min(nearest, space)
+            nearest = min(nearest, pair.distance() * dbu)
     return nearest
 
 
@@ -139,7 +141,9 @@ def report(result):
     for rule, space in result["spaces"]:
         what = f"  {rule.name} wider than {rule.width:g} um, run over {rule.run:g} um:"
         if space is None:
-            lines.append(f"{what} no wide line with a neighbour within {4 * rule.space:g} um")
+            lines.append(f"{what} no such line")
+        elif math.isinf(space):
+            lines.append(f"{what} no neighbour within {4 * rule.space:g} um")
         else:
             verdict = "met" if space >= rule.space - 1e-9 else "violated"
             lines.append(f"{what} smallest space {space:.3f} um (at least {rule.space:g}), {verdict}")

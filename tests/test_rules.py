@@ -77,12 +77,20 @@ def test_space_beside_wide_metal2(tmp_path, space):
     assert rules.violated(result) == (space < 0.24)
 
 
-def test_narrow_lines_and_short_runs_are_not_wide_spacing(tmp_path):
-    shapes = [(METAL1, 0, 0, 0.2, 3), (METAL1, 0.41, 0, 0.61, 3),
-              (METAL1, 10, 0, 10.5, 3), (METAL1, 10.71, 0, 10.91, 0.8)]
+def test_narrow_lines_are_not_wide_spacing(tmp_path):
+    shapes = [(METAL1, 0, 0, 0.2, 3), (METAL1, 0.41, 0, 0.61, 3), (METAL1, 10, 0, 10.3, 3)]
     result = rules.measure(write(tmp_path / "m.gds", shapes))
     assert first_space(result, "Metal1", 0.3) is None
     assert not rules.violated(result)
+    assert "no such line" in rules.report(result)
+
+
+def test_a_short_run_beside_wide_metal_is_not_counted(tmp_path):
+    shapes = [(METAL1, 10, 0, 10.5, 3), (METAL1, 10.71, 0, 10.91, 0.8)]
+    result = rules.measure(write(tmp_path / "m.gds", shapes))
+    assert math.isinf(first_space(result, "Metal1", 0.3))
+    assert not rules.violated(result)
+    assert "no neighbour within" in rules.report(result)
 
 
 def test_missing_or_garbled_layout_fails(tmp_path):
