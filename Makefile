@@ -10,9 +10,12 @@ T ?=
 WAKE_CORNER = $(or $(if $(filter ss,$(CORNER)),slow_cold),$(if $(filter ff,$(CORNER)),fast_hot),$(CORNER))
 export TMPDIR ?= /tmp
 
-.PHONY: all seq typ corners mc core model datasheet wake test pytest signoff seq_tb pending clean
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-all: seq
+.PHONY: all seq layout typ corners mc core model datasheet wake test pytest signoff seq_tb pending clean
+
+all: seq layout
 
 # sequencer gates for the transistor benches
 seq: build/seq/sequencer.sp
@@ -22,6 +25,13 @@ build/seq/sequencer.sp: rtl/sequencer.sv flow/synth.ys flow/gates_to_spice.py
 	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/seq/typ.lib
 	yosys -q -l build/seq/synth.log -s flow/synth.ys
 	$(PYTHON) flow/gates_to_spice.py build/seq/sequencer.json $(STDCELL)/spice/sg13g2_stdcell.spice sequencer $@
+
+# drawn OTA and bias, and their pictures in doc/
+layout: build/layout/ota.gds build/layout/bias.gds
+
+build/layout/ota.gds build/layout/bias.gds &: layout/core.py
+	mkdir -p build/layout
+	klayout -zz -r layout/core.py
 
 seq_tb:
 	mkdir -p build/seq_tb
@@ -38,24 +48,37 @@ corners: seq
 	  signoff sim $(CONFIG) $$bench || exit 1; done
 
 mc: seq
-	signoff sim $(CONFIG) offset --corner tt --samples 30
+	signoff sim $(CONFIG) offset --corner tt --samples 30 -j 3 --out build/mc/offset30
+	signoff sim $(CONFIG) offset --corner tt --samples 300 -j 3 --out build/mc/offset300
+	signoff sim benches/hand.toml pixel_offset --corner tt --samples 30 -j 3 --out build/mc/pixel_offset
 
 # time to ready at any process, supply and temperature
 wake: seq
 	signoff sim $(CONFIG) wake --corner $(WAKE_CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
-core model datasheet:
+# drawn core: extraction, our own rule figures, settle and noise beside the schematic's
+core: seq layout
+	signoff extract signoff/ota.toml ota bias
+	$(PYTHON) layout/rules.py build/layout/ota.gds build/layout/bias.gds
+	signoff sim $(CONFIG) settle noise --out build/core/extracted
+	signoff sim $(CONFIG) settle noise --schematic --out build/core/schematic
+	@echo "== row, corner, schematic, extracted"
+	@$(PYTHON) measure/beside.py build/core/schematic/spec/values.csv build/core/extracted/spec/values.csv
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
+	  start=$$(date +%s); \
 	  signoff run $$config || exit 1; \
+	  echo "== $$config: $$(( $$(date +%s) - start )) s"; \
 	done
 
 pending:
@@ -64,7 +87,7 @@ pending:
 
 # each stage prints its wall time
 test:
-	@start=$$(date +%s); $(MAKE) --no-print-directory seq || exit 1; echo "== build: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory seq layout || exit 1; echo "== build: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest || exit 1; echo "== pytest: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff || exit 1; echo "== signoff: $$(( $$(date +%s) - start )) s"
 	@$(MAKE) --no-print-directory pending
