@@ -62,7 +62,7 @@ core: seq layout
 	$(PYTHON) layout/rules.py build/layout/ota.gds build/layout/bias.gds
 	signoff sim $(CONFIG) settle noise --out build/core/extracted
 	signoff sim $(CONFIG) settle noise --schematic --out build/core/schematic
-	@echo "== row, corner, schematic, extracted"
+	@echo "== row, corner, schematic, extracted OTA and bias"
 	@$(PYTHON) measure/beside.py build/core/schematic/spec/values.csv build/core/extracted/spec/values.csv
 
 model datasheet:

@@ -40,8 +40,8 @@ def beside(first, second):
         raise RecordError(f"the runs differ in their figures: {missing}")
     lines = []
     for key in sorted(first):
-        (one, unit, one_netlist), (other, _, other_netlist) = first[key], second[key]
-        lines.append(f"{key[0]:<14} {key[1]:<10} {one:>10.4g} ({one_netlist})  {other:>10.4g} ({other_netlist})  {unit}")
+        (one, unit, _), (other, _, _) = first[key], second[key]
+        lines.append(f"{key[0]:<14} {key[1]:<10} {one:>10.4g} {other:>10.4g}  {unit}")
     return lines
 
 

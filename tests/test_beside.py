@@ -16,8 +16,8 @@ def test_figures_stand_side_by_side(tmp_path):
     schematic = table(tmp_path, "a.csv", "settling,slow_cold,0.004,% of the step,schematic\nnoise,slow_hot,323.6,uV rms,schematic\n")
     extracted = table(tmp_path, "b.csv", "noise,slow_hot,331.2,uV rms,configured\nsettling,slow_cold,0.006,% of the step,configured\n")
     lines = beside.beside(beside.read_values(schematic), beside.read_values(extracted))
-    assert lines[0].split()[:6] == ["noise", "slow_hot", "323.6", "(schematic)", "331.2", "(configured)"]
-    assert lines[1].split()[:6] == ["settling", "slow_cold", "0.004", "(schematic)", "0.006", "(configured)"]
+    assert lines[0].split()[:4] == ["noise", "slow_hot", "323.6", "331.2"]
+    assert lines[1].split()[:4] == ["settling", "slow_cold", "0.004", "0.006"]
 
 
 def test_a_figure_missing_from_one_run_fails(tmp_path):
