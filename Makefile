@@ -39,21 +39,21 @@ seq_tb:
 	vvp -n build/seq_tb/seq_tb.vvp
 
 # one CDS cycle at typical
-typ: seq
+typ: seq layout
 	signoff sim $(CONFIG) cycle --corner tt | tee build/typ.txt
 
 # every bench at every corner, and the mismatch run
-corners: seq
+corners: seq layout
 	for bench in cycle settle wake pd inl stability startup; do \
 	  signoff sim $(CONFIG) $$bench || exit 1; done
 
-mc: seq
-	signoff sim $(CONFIG) offset --corner tt --samples 30 -j 3 --out build/mc/offset30
-	signoff sim $(CONFIG) offset --corner tt --samples 300 -j 3 --out build/mc/offset300
-	signoff sim benches/hand.toml pixel_offset --corner tt --samples 30 -j 3 --out build/mc/pixel_offset
+mc: seq layout
+	signoff sim $(CONFIG) offset --corner tt --samples 30 --out build/mc/offset30
+	signoff sim $(CONFIG) offset --corner tt --samples 300 --out build/mc/offset300
+	signoff sim benches/hand.toml pixel_offset --corner tt --samples 30 --out build/mc/pixel_offset
 
 # time to ready at any process, supply and temperature
-wake: seq
+wake: seq layout
 	signoff sim $(CONFIG) wake --corner $(WAKE_CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
 # drawn core: extraction, our own rule figures, settle and noise beside the schematic's

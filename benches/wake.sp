@@ -41,6 +41,11 @@ vdcp dcp 0 1.0
 xrcp_c dcp gcp scp rsup sg13_hv_pmos w=12u l=1u
 xrcp_s scp gbp rsup rsup sg13_hv_pmos w=12u l=1u
 
+* A tighter truncation error keeps the trapezoidal steps from collapsing on the supply node at a
+* clock edge, which stopped the run with ff MOS at -40 C and 3.6 V. It costs about half again the
+* run time.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(pd_src) v(ready) i(vavdd) i(vdbn) i(vdcn) i(vdbp) i(vdcp)

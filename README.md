@@ -29,57 +29,84 @@ then flags ready.
 Every block is a hand-written SPICE subcircuit in `spice/` on the kit's sg13_hv MOS, cap_cmim and
 rppd. The column line and the photodiode are bench models in `benches/`. The sequencer is
 `rtl/sequencer.sv`, synthesised by Yosys and run in the transistor benches as the kit's
-standard-cell SPICE.
+standard-cell SPICE. The OTA and the bias are drawn by `layout/core.py` with the kit's PCells, and
+every bench simulates their extracted netlists.
 
 ## Results
 
-Figures are from the schematic (no layout is drawn yet), from `signoff run signoff/crucds.toml`
-as `make test` runs it in `.ci/run` on 2026-12-25, at the corners of the specification (tt, slow_hot,
-slow_cold, fast_hot). The verdict of that run is SIGNOFF OPEN, not signed off: the rows and parts in
-signoff/pending are not built yet.
+@RESULTS@
 
-| Row | Limit | Worst figure | Where | Over the corners | Source | Status |
-|---|---|---|---|---|---|---|
-| function_typ | at most 1 % of 1.6 V | 0.084 | tt | | schematic | met |
-| function | at most 1 % of 1.6 V | 0.31 | fast_hot | 0.032 to 0.31 | schematic | met |
-| settling | at most 0.1 % of the step | 0.0050 | fast_hot | 1.3e-5 to 0.0050 | schematic | met |
-| wake | at most 2 us | 0.991 | slow_hot | 0.987 to 0.991 | schematic | met |
-| wake_stretch | at most 1 us | 0.991 | slow_hot | 0.987 to 0.991 | schematic | met |
-| powerdown_current | at most 300 nA | 14.0 | fast_hot | 0.057 to 14.0 | schematic | met |
-| active_current | at most 160 uA | 123.6 | tt | | schematic | met |
-| noise | at most 500 uV rms | 312.6 | slow_hot | | schematic, .noise plus kT/C | met |
-| noise_stretch | at most 350 uV rms | 312.6 | slow_hot | | schematic, .noise plus kT/C | met |
-| offset | at most 1.5 mV | 1.02 | tt, sigma of 30 samples | | schematic | met |
-| inl | at most 0.2 % of full scale | 0.082 | fast_hot | 0.033 to 0.082 | schematic | met |
-| stability_autozero | at least 60 deg | 65.6 | fast_hot | 65.6 to 72.5 | schematic | met |
-| stability_amplify | at least 60 deg | 100.9 | tt | 100.9 to 105.3 | schematic | met |
-| startup | at most 1 % | 1.3e-5 | fast_hot | 0 to 1.3e-5 | schematic | met |
-| model_agreement | at most 3 mV | | | | | pending: the Python model is not built yet |
-| sequencer_bench | at most 0 errors | 0 | | | RTL in Icarus | met |
-| sequencer_checks | at least 100 | 3252 | | | RTL in Icarus | met |
-| sequencer_reset | at most 0 unknown outputs | | | | | pending: the reset test is not built yet |
-| flow_drc, flow_antenna | at most 0 | | | | | pending: the OpenROAD flow of the sequencer is not built yet |
-| setup and hold slack, slow and fast | at least 0 ns | | | | | pending: the OpenROAD flow of the sequencer is not built yet |
+## Drawn core
 
-Not yet built, and listed in signoff/pending: the drawn and extracted OTA and bias core, our own
-layout rule checks, the Python model, the datasheet, the pixel's own offset share, the hand-run
-crossings of each block, and the four planted faults. Every figure above is of the schematic only;
-none has been resimulated from an extracted layout.
+`layout/core.py` draws the OTA and the bias with klayout.db and the kit's PCells into
+`build/layout/` (the GDS is never committed). The OTA's input pair is a two-row common-centroid
+array (ABBA over BAAB) in its own n-well on the tail, with dummies at both ends. The folding
+sinks, the NMOS cascodes and the PMOS mirror load with its cascodes are interdigitated pairs
+(ABBAABBA) with end dummies. In the bias, the unit devices of each mirror are interleaved with
+dummies, the four units of the degenerated branch sit two on each side of the diode unit, and the
+rppd has a dummy strip on each side.
 
-Figures outside the specification's rows, from the schematic. The OTA's open-loop gain at the 0.7 V
-end of the output swing is 61.5 dB at slow_hot and 54.5 dB at fast_hot, short of the plan's 66 dB
-target (benches/ota_dc.sp, a deck outside the sign-off configuration, run on 2026-12-25). In the CI
-run above, the bench photodiode charge of 4.1 fC gives column steps of 0.30 V (fast_hot) to 0.41 V
-(slow_cold) in the cycle bench; the settle and INL benches trim the charge to the step they need.
-The noise figure of 312.6 uV rms at slow_hot is the power sum of the sampled auto-zero term of 251
-uV, the amplify-phase term of 186 uV and the hold kT/C of 18.5 uV, with the bias, the sink and the
-follower in the .noise runs.
+| Cell | Size | DRC, LVS | Configuration |
+|---|---|---|---|
+| ota | 52.1 x 41.9 um | zero errors, match | signoff/ota.toml: auto-zero phase margin on the extracted OTA |
+| bias | 62.6 x 84.6 um | zero errors, match | signoff/bias.toml: start-up on the extracted bias |
+
+![OTA](doc/ota.png) ![bias](doc/bias.png)
+
+`layout/rules.py` measures two of the kit's rules on the drawn GDS for the datasheet. The kit's
+DRC under `signoff` is the gate.
+
+| Cell | Largest N+ to substrate tie (LU.b, at most 20 um) | Smallest space beside wide metal |
+|---|---|---|
+| ota | 11.95 um | Metal1 0.72 um (at least 0.22); no wide line on Metal2 to TopMetal2 |
+| bias | 13.15 um | Metal1 0.49 um (at least 0.22), Metal2 0.65 um (at least 0.24); none wider elsewhere |
+
+`make core` draws both cells, extracts them (`signoff extract`, capacitance only), prints the rule
+figures, and runs settle at every corner and noise at slow_hot on the extracted netlists and on the
+schematic, side by side. On a clean clone on 2026-12-25 it took 4 min 40 s and printed:
+
+| Row | Corner | Schematic | Extracted OTA and bias |
+|---|---|---|---|
+| settling (% of the step) | tt | 9.3e-6 | 3.4e-8 |
+| settling | slow_hot | 0.0037 | 0.0040 |
+| settling | slow_cold | 1.2e-4 | 9.7e-5 |
+| settling | fast_hot | 0.0048 | 0.0051 |
+| noise (uV rms) | slow_hot | 323.6 | 312.6 |
+
+## Mismatch
+
+`make mc` runs three mismatch runs at tt with fixed seeds (sample N uses seed N). The column offset
+is referred to the column line, after auto-zero, with the column driven from the bench through the
+follower's output impedance, so the pixel's own share is left out of it. That share, mostly the
+transfer gate's and the reset device's charge, is measured by a deck of its own (two dark rows
+of the pixel, the line, the sink and the bias, with the column sampled at the reset and signal
+instants). It is pixel fixed-pattern noise, printed beside the column offset and gating nothing.
+The runs below were made on 2026-12-25 with the commands of `make mc`. The extracted runs used the
+OTA as first drawn, before its inn gate track was moved beside inp.
+
+| Run | Netlist | Samples | Mean (mV) | Sigma (mV) | Wall time |
+|---|---|---|---|---|---|
+| column offset | extracted OTA and bias | 30 | -0.41 | 0.74 | 1 min 49 s on 3 cores |
+| column offset | extracted OTA and bias | 300 | -0.48 | 0.78 | 16 min 33 s on 3 cores |
+| column offset | schematic | 300 | -0.54 | 0.84 | 8 min 44 s on 3 cores |
+| pixel share | extracted bias, schematic pixel | 30 | 0.47 | 0.016 | 32 s on 3 cores |
+| pixel share | extracted bias, schematic pixel | 300 | 0.47 | 0.022 | 6 min 5 s on 3 cores |
+
+The 30-sample CI figure of the offset row is in the results table above. The pixel share has a
+tail: in a 30-sample schematic run two samples set the whole sigma (0.097 mV), so 30 samples do not
+pin it down, though every run lies far below the 1.5 mV of the column offset row.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the six crossings of the supply and
+temperature ranges that no corner holds, and with the passives against the transistors. The runs,
+their figures and dates are in doc/crossings.rst.
 
 ## Using it
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Yosys with
-`read_slang`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on these
-machines. Only a `SIGNOFF PASS` from `signoff run` is signed off. Anything else, including
+`read_slang`, KLayout, Python 3 with NumPy, pytest and the klayout module, and `signoff`, the
+sign-off command installed on these machines. Only a `SIGNOFF PASS` from `signoff run` is signed off. Anything else, including
 `SIGNOFF OPEN` with items on the pending list, is not.
 
 On a fresh machine these two commands build everything from source and run it:
@@ -91,17 +118,19 @@ make test    # pytest, then signoff run on each configuration in signoff/, then 
 
 `make wake CORNER=ss VDD=3.0 T=-40` reports the time from power-down release to ready at any
 process (tt, ss, ff or a named corner), supply and temperature. `make corners` runs every column
-bench at the four corners and `make mc` the offset bench under 30 fixed-seed mismatch samples.
-`make core`, `make model` and `make datasheet` are not built yet and stop with an error.
+bench at the four corners, `make mc` the three mismatch runs above, and `make core` the drawn core
+against the schematic. `make model` and `make datasheet` are not built yet and stop with an error.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice | one block a file: pixel, col_sink, bias, ota, lvlshift, the parent cds and the top column |
-| benches | ngspice decks, the bench fixture and the bench-side photodiode and column line |
+| benches | ngspice decks, the bench fixture, the bench-side photodiode and column line, and the hand-run configuration of crossings and extra benches (hand.toml) |
 | rtl, tb | the sequencer and its self-checking testbench |
 | flow | synthesis of the sequencer and the gate netlist writer |
+| layout | the drawing of the OTA and the bias, its picture writer and our own rule measurement |
 | measure | Python figures of the benches, each with pytest cases in tests/ |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review, design failures |
+| signoff | the sign-off configurations (crucds, ota, bias), the locked limits and the pending list |
+| tests | pytest cases, their inputs in tests/cases, and the planted faults in tests/faults |
+| doc | design review, design failures, crossings, pictures of the drawn cells |
