@@ -121,13 +121,13 @@ def deck(header, netlist, configuration, weights=None):
     if configuration == "amplify":
         cds = cut_instance(cds, "cds", "xota", "ota_dc")
     text = fixture(header, netlist, cds, settings["az"], settings["az_b"], column(settings["vfd"]))
-    saved = "onoise_spectrum"
+    saved, lets = "onoise_spectrum", ""
     if configuration == "autozero":
         on_column, on_output, on_summing = weights
         text += (f"breset reset_sample 0 v = {on_column:.6g} * (v(xc.sum) - v(col))"
                  f" + {on_output:.6g} * (v(xc.sum) - v(xc.amp)) + {on_summing:.6g} * v(xc.sum)\n")
         saved += " " + " ".join(SWITCH_NAMES)
-    lets = "".join(f"let {name} = {vector}\n" for name, vector in zip(SWITCH_NAMES, SWITCHES)) if configuration == "autozero" else ""
+        lets = "".join(f"let {name} = {vector}\n" for name, vector in zip(SWITCH_NAMES, SWITCHES))
     return text + f"""
 .control
 set num_threads=1
