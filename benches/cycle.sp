@@ -10,8 +10,11 @@
 .param tc=50n frame=8.5u wake=1.03u row=3.5u awake={frame-2u} qfull=4.1
 
 * clock trains of the two frames in series
-vclk1 clk_drv clk_mid pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n {floor(awake/tc)})
-vclk2 clk_mid 0 pulse(0 {vddl} {frame+wake+20n} 1n 1n 24n 50n {floor(awake/tc)})
+* Each train runs for 40 cycles, through the wake-up and 1 us past ready, then stops low before the
+* row. From there the sequencer's outputs are static and nothing analog sees the clock, whose edges
+* took most of the run time on the standard cells.
+vclk1 clk_drv clk_mid pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n 40)
+vclk2 clk_mid 0 pulse(0 {vddl} {frame+wake+20n} 1n 1n 24n 50n 40)
 vpd pd_src 0 pulse({vddl} 0 {wake} 2n 2n {awake} {frame} 2)
 vq q 0 {qfull}
 

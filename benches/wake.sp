@@ -13,7 +13,10 @@
 * last edge that can take it and the count starts as late as it can. An edge 1 ns after the
 * release, inside the flop's recovery time, was run once by hand and its ready time recorded in
 * the design review beside this one.
-vclk clk_drv 0 pulse(0 {vddl} {wake+49n} 1n 1n 24n 50n)
+* The clock runs for 60 cycles, to about 2 us past ready, then stops low: ready must hold through
+* those cycles, and the bias currents, on avdd and apart from the clock, settle to their final
+* values 10 us after the release with long steps.
+vclk clk_drv 0 pulse(0 {vddl} {wake+49n} 1n 1n 24n 50n 60)
 vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0)
 vq q 0 0
 vsel sel_src 0 0
@@ -49,7 +52,10 @@ xrcp_s scp gbp rsup rsup sg13_hv_pmos w=12u l=1u
 .control
 set num_threads=1
 save v(pd_src) v(ready) i(vavdd) i(vdbn) i(vdcn) i(vdbp) i(vdcp)
-tran 0.5n 12.3u 0 2n uic
+* The run ends half a nanosecond off the 2 ns step grid: with the clock stopped, the last steps
+* fell on whole nanoseconds, and an end at 12.3 us left a last step of 2.5e-21 s that ngspice
+* refused as too small at ff MOS, -40 C and 3.6 V.
+tran 0.5n 12.3005u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 let pd = v(pd_src)

@@ -153,8 +153,12 @@ their rows say so.
      - The INL and settle benches stop the clock 40 cycles after its first edge, 1 us past ready,
        since from there the sequencer's outputs are static and nothing analog sees the clock. The
        INL run at tt on the schematic went from 13 min 16 s to 4 min 17 s, with the figure moving
-       from 0.0464% to 0.0476% of full scale. The cycle, wake and power-down benches keep the clock
-       as before. make test prints the wall time of every configuration.
+       from 0.0464% to 0.0476% of full scale. A clean-clone CI run with the extracted core still
+       ran past 30 minutes, with each cycle run near 17 minutes and each wake run near 19 minutes
+       among eight parallel runs, so the cycle bench's two clock trains stop 40 cycles after their
+       first edge and the wake bench's clock 60 cycles after it, 2 us past ready. The power-down
+       bench keeps its clock, which stops at its own power-down. make test prints the wall time of
+       every configuration.
      - clean-clone CI wall time, printed for every configuration by make test
    * - V2
      - Ready comes 0.987 to 0.991 us after the release at the first cut's clock phase, 1% inside

@@ -197,3 +197,18 @@ Noise of the reset sample
    expression, the switch's own .noise share at slow_hot is 44.3 uV rms against 81.3 uV for
    kT (Cs + Cf + Cp) / Cs^2, so the switch's share is replaced by the larger figure. On the schematic
    the estimate went from 312.6 to 323.6 uV rms.
+
+CI time with the extracted core
+   A clean-clone CI run with the extracted OTA and bias ran past 30 minutes: among eight parallel
+   runs each cycle run took about 17 minutes and each wake run about 19 minutes, most of it in the
+   standard-cell sequencer on every clock edge. The cycle bench's two clock trains now stop 40
+   cycles after their first edge, and the wake bench's clock 60 cycles after it, 2 us past ready.
+   Alone on the machine, the cycle run at tt took 6 min 6 s and gave 0.1735% against 0.1732% of
+   1.6 V before; the wake run gave 1.0155 us at tt and 1.0114 us with ff MOS at -40 C and 3.6 V,
+   as before, the latter in 5 min 46 s.
+
+Last step of the wake run
+   With the clock stopped, the wake run with ff MOS at -40 C and 3.6 V wrote every point to
+   12.3 us and then stopped with "timestep too small" on a last step of 2.5e-21 s, because its
+   2 ns steps fell on whole nanoseconds and the end sat on one of them. The run now ends at
+   12.3005 us.
