@@ -159,7 +159,8 @@ their rows say so.
        first edge and the wake bench's clock 60 cycles after it, 2 us past ready. The power-down
        bench keeps its clock, which stops at its own power-down. make test prints the wall time of
        every configuration.
-     - clean-clone CI wall time, printed for every configuration by make test
+     - clean-clone CI run of 699a9fa on 2026-12-25, 24 min 15 s in all: bias 109 s, crucds
+       1309 s, ota 26 s, as make test printed them
    * - V2
      - Ready comes 0.987 to 0.991 us after the release at the first cut's clock phase, 1% inside
        the 1 us stretch row, because the 16-cycle count starts only after the synchroniser.
@@ -178,10 +179,11 @@ their rows say so.
      - The auto-zero term is 251 of the 312.6 uV rms at slow_hot on the schematic, with 12% margin
        to the stretch row, and extraction adds capacitance to the fold and summing nodes.
      - degrades margin (stretch row)
-     - Every noise term is printed again on the extracted core (after V7). At slow_hot on the extracted core (sign-off run
-       of crucds.toml on 2026-12-25, OTA and bias extracted, sink and follower schematic) the terms
-       are 240.1 uV for the auto-zero loop, 80.8 uV for the reset kT/C, 182.2 uV for amplify and
-       18.5 uV for the hold sample, 312.6 uV rms in all, against 323.6 uV on the schematic.
+     - Every noise term is printed again on the extracted core (after V7). At slow_hot in the
+       clean-clone CI run of 699a9fa on 2026-12-25 (OTA and bias extracted, sink and follower
+       schematic) the terms are 240.0 uV for the auto-zero loop, 80.8 uV for the reset kT/C
+       (Cp 71 fF), 182.4 uV for amplify and 18.5 uV for the hold sample, 312.6 uV rms in all,
+       against 323.6 uV on the schematic.
      - noise bench on the extracted core; make core prints it beside the schematic's
    * - V5
      - Active current is 124 uA at tt and 182 uA at fast_hot, and the row is set at tt alone.

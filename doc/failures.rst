@@ -169,6 +169,15 @@ First DRC and LVS of the OTA
    The first drawing failed TGO.e, pSD.b, M1.b (notches at the gate stubs) and V1.b, and LVS failed
    because some track labels sat off their metal. Each was fixed in the drawing.
 
+Inverting input coupled to the output
+   With the first drawing of the OTA, the cycle bench's function error at tt went from 0.084% of
+   1.6 V on the schematic to 0.31%. The lower gate track of the inverting input ran beside the
+   output track, 0.62 fF between them, which in amplify adds to the 250 fF feedback capacitor and
+   lowers the gain. The two gate tracks of the lower row now swap places, so the non-inverting
+   input's track lies between the inverting input's and the output; the coupling is 0.26 fF and
+   the function error at tt 0.173% in the CI run of 699a9fa. The rest of the rise over the
+   schematic is not traced to a single capacitance here.
+
 Dead bias in the stability bench's operating point
    With the extracted bias, the stability bench stopped at slow_cold with no loop crossing, because
    its operating point had the bias dead: the loop off, vcp at 0.25 V and vbn_core at 1.6 V, held

@@ -34,7 +34,63 @@ every bench simulates their extracted netlists.
 
 ## Results
 
-@RESULTS@
+Figures are from `signoff run signoff/crucds.toml` as `make test` ran it in `.ci/run` on a clean
+clone of commit 699a9fa on 2026-12-25 (24 min 15 s in all, 1309 s for this configuration), at the
+corners of the specification (tt, slow_hot, slow_cold, fast_hot). In every bench the OTA and the
+bias are their extracted netlists (capacitance only) and the other blocks their schematics; the
+stability and startup rows run on the OTA and bias alone, both extracted. The verdict of that run
+is SIGNOFF OPEN, not signed off: the rows and parts in signoff/pending are not built yet. The same
+run gave SIGNOFF PASS for signoff/ota.toml and signoff/bias.toml (DRC, LVS, their row and their
+planted fault).
+
+| Row | Limit | Worst figure | Where | Over the corners | Source | Status |
+|---|---|---|---|---|---|---|
+| function_typ | at most 1 % of 1.6 V | 0.173 | tt | | extracted OTA and bias, other blocks schematic | met |
+| function | at most 1 % of 1.6 V | 0.385 | fast_hot | 0.118 to 0.385 | extracted OTA and bias, other blocks schematic | met |
+| settling | at most 0.1 % of the step | 0.0051 | fast_hot | 3.4e-8 to 0.0051 | extracted OTA and bias, other blocks schematic | met |
+| wake | at most 2 us | 1.020 | slow_hot | 1.015 to 1.020 | extracted OTA and bias, other blocks schematic | met |
+| wake_fast_cold (own row) | at most 2 us | 1.011 | ff MOS, -40 C, 3.6 V | | extracted OTA and bias, other blocks schematic | met |
+| wake_stretch | at most 1 us | 1.020 | slow_hot | 1.015 to 1.020 | extracted OTA and bias, other blocks schematic | missed (stretch, gates nothing) |
+| powerdown_current | at most 300 nA | 12.65 | fast_hot | 0.094 to 12.65 | extracted OTA and bias, other blocks schematic | met |
+| active_current | at most 160 uA | 123.7 | tt | | extracted OTA and bias, other blocks schematic | met |
+| noise | at most 500 uV rms | 312.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met |
+| noise_stretch | at most 350 uV rms | 312.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met |
+| offset | at most 1.5 mV | 0.74 | tt, sigma of 30 samples | | extracted OTA and bias, other blocks schematic | met |
+| inl | at most 0.2 % of full scale | 0.074 | fast_hot | 0.032 to 0.074 | extracted OTA and bias, other blocks schematic | met |
+| stability_autozero | at least 60 deg | 65.7 | fast_hot | 65.7 to 72.5 | extracted OTA and bias | met |
+| stability_amplify | at least 60 deg | 101.1 | tt | 101.1 to 105.4 | extracted OTA and bias | met |
+| startup | at most 1 % | 1.3e-5 | fast_hot | 0 to 1.3e-5 | extracted bias | met |
+| model_agreement | at most 3 mV | | | | | pending: the Python model is not built yet |
+| sequencer_bench | at most 0 errors | 0 | | | RTL in Icarus | met |
+| sequencer_checks | at least 100 | 3252 | | | RTL in Icarus | met |
+| sequencer_reset | at most 0 unknown outputs | | | | | pending: the reset test is not built yet |
+| flow_drc, flow_antenna | at most 0 | | | | | pending: the OpenROAD flow of the sequencer is not built yet |
+| setup and hold slack, slow and fast | at least 0 ns | | | | | pending: the OpenROAD flow of the sequencer is not built yet |
+
+Not yet built, and listed in signoff/pending: the Python model and its agreement row, the
+sequencer's reset test and stock flow, the datasheet, and the planted model and logic faults.
+
+The function error at tt rose from 0.084% on the schematic (first cut) to 0.173% with the drawn
+OTA. Most of the rise came from the coupling of the inverting input's gate track to the output in
+the first drawing (0.62 fF), which held 0.31% at tt; with the track moved beside the non-inverting
+input (0.26 fF) the figure came down to 0.173%. At fast_hot it is 0.385%.
+
+The wake stretch row is missed by 2% at the worst clock phase, because the 16-cycle count starts
+only after the synchroniser's two cycles; counting from the first edge that samples bias_ok high
+comes with the sequencer work (design review, case V2).
+
+The noise figure of 312.6 uV rms at slow_hot is the power sum of the sampled auto-zero term of
+240.0 uV, the reset sample's kT/C of 80.8 uV (kT(Cs + Cf + Cp)/Cs^2 with Cs 1107 fF, Cf 277 fF and
+Cp 71 fF from the extracted netlist, larger than the switch's own .noise share of 44.3 uV), the
+amplify-phase term of 182.4 uV and the hold kT/C of 18.5 uV, with the bias, the sink and the
+follower in the .noise runs.
+
+Figures outside the specification's rows. The OTA's open-loop gain at the 0.7 V end of the output
+swing is 61.5 dB at slow_hot and 54.5 dB at fast_hot on the schematic, short of the plan's 66 dB
+target (benches/ota_dc.sp, a deck outside the sign-off configuration, run on 2026-12-25). In the CI
+run above, the bench photodiode charge of 4.1 fC gives column steps of 0.30 V (fast_hot) to 0.41 V
+(slow_cold) in the cycle bench; the settle and INL benches trim the charge to the step they need.
+The active current is 123.7 uA at tt and 182.4 uA at fast_hot (cycle bench).
 
 ## Drawn core
 
