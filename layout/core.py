@@ -405,7 +405,7 @@ def tie_row(cell, kind, x1, x2, y, pitch=5.0):
     """A row of 1 um ptap1 or ntap1 cells along a rail centred at y."""
     x = x1
     while x + 1.0 <= x2:
-        pcell(cell, kind, {"w": "1u", "l": "1u"}, x, y - 0.5)
+        ties(cell, kind, x, y - 0.5, 1, 1)
         x += pitch
 
 

@@ -2,7 +2,6 @@
 """Noise per CDS sample at the column, from .noise of the auto-zero and amplify configurations."""
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -106,10 +105,12 @@ def capacitance_deck(header, netlist):
 .control
 set num_threads=1
 ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
-let i_sum = i(v.xc.xota.vsum)
-let i_amp = i(v.xc.xota.vamp)
-let i_col = i(vcol_probe)
-print imag(i_sum) imag(i_amp) imag(i_col) > capacitance.txt
+let i_sum = imag(i(v.xc.xota.vsum))
+let i_amp = imag(i(v.xc.xota.vamp))
+let i_col = imag(i(vcol_probe))
+echo "i_sum_imag = $&i_sum"
+echo "i_amp_imag = $&i_amp"
+echo "i_col_imag = $&i_col"
 .endc
 .end
 """
@@ -144,19 +145,12 @@ setplot noise1
 """
 
 
-def read_capacitances(path):
-    """Cs, Cf and Cp in F from the probe currents of the capacitance deck."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no capacitance record")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"^\s*imag\((i_\w+)\)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
+def capacitances(figures):
+    """Cs, Cf and Cp in F from the imaginary parts of the probe currents that the capacitance deck printed."""
+    values = {name: figures[f"{name}_imag"] for name in ("i_sum", "i_amp", "i_col") if f"{name}_imag" in figures}
     missing = [name for name in ("i_sum", "i_amp", "i_col") if name not in values]
     if missing:
-        raise RecordError(f"{path}: no {', '.join(missing)}")
+        raise RecordError(f"the capacitance run printed no {', '.join(missing)}")
     total = noise.capacitance(1j * values["i_sum"], PROBE_FREQUENCY)
     cs = noise.capacitance(1j * values["i_col"], PROBE_FREQUENCY)
     cf = noise.capacitance(1j * values["i_amp"], PROBE_FREQUENCY)
@@ -173,8 +167,7 @@ def main():
         raise RecordError("SIGNOFF_TEMP is not set")
 
     # summing node capacitances
-    run(capacitance_deck(header, netlist), folder, "capacitance")
-    cs, cf, cp = read_capacitances(Path(folder) / "capacitance.txt")
+    cs, cf, cp = capacitances(run(capacitance_deck(header, netlist), folder, "capacitance"))
     emit("cs_ff", 1e15 * cs)
     emit("cf_ff", 1e15 * cf)
     emit("cp_ff", 1e15 * cp)

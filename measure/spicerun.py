@@ -48,8 +48,16 @@ def run(deck, folder, name):
     errors = [line for line in log.splitlines() if line.lower().startswith("error") or "fatal" in line.lower()]
     if result.returncode != 0 or errors:
         raise RecordError(f"{name}: ngspice failed: {(errors or ['exit %d' % result.returncode])[0]}")
+    return read_figures(Path(folder) / f"{name}.log")
+
+
+def read_figures(path):
+    """{name: value} of the name = value lines that a deck printed into its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such log")
     figures = {}
-    for line in log.splitlines():
+    for line in path.read_text().splitlines():
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))

@@ -56,21 +56,21 @@ def test_follower_takes_the_pixel_devices():
 
 def test_capacitances_from_the_probe_currents():
     # 1 MHz probe: Cs 1 pF, Cf 250 fF, summing node 1.4 pF in all, so Cp is 150 fF
-    cs, cf, cp = noise_bench.read_capacitances(CASES / "capacitance.txt")
+    cs, cf, cp = noise_bench.capacitances(spicerun.read_figures(CASES / "capacitance.log"))
     assert cs == pytest.approx(1e-12, rel=1e-3)
     assert cf == pytest.approx(0.25e-12, rel=1e-3)
     assert cp == pytest.approx(0.15e-12, rel=1e-2)
 
 
 @pytest.mark.parametrize("text", [
-    "imag(i_sum) = -8.796459e-06\nimag(i_amp) = 1.570796e-06\n",
-    "imag(i_sum) = -8.796459e-06\nimag(i_amp) = x\nimag(i_col) = 6.283185e-06\n",
-    "imag(i_sum) = -6.283185e-06\nimag(i_amp) = 1.570796e-06\nimag(i_col) = 6.283185e-06\n",
+    "i_sum_imag = -8.796459e-06\ni_amp_imag = 1.570796e-06\n",
+    "i_sum_imag = -8.796459e-06\ni_amp_imag = x\ni_col_imag = 6.283185e-06\n",
+    "i_sum_imag = -6.283185e-06\ni_amp_imag = 1.570796e-06\ni_col_imag = 6.283185e-06\n",
 ])
 def test_bad_capacitance_records_fail(tmp_path, text):
-    path = tmp_path / "capacitance.txt"
+    path = tmp_path / "capacitance.log"
     path.write_text(text)
     with pytest.raises(RecordError):
-        noise_bench.read_capacitances(path)
+        noise_bench.capacitances(spicerun.read_figures(path))
     with pytest.raises(RecordError):
-        noise_bench.read_capacitances(tmp_path / "absent.txt")
+        noise_bench.capacitances(spicerun.read_figures(tmp_path / "absent.log"))
