@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all seq layout typ corners mc core model datasheet wake test pytest signoff seq_tb pending clean
+.PHONY: all seq layout typ corners mc core model record plots datasheet wake test pytest signoff seq_tb seq_reset seq_flow pending clean
 
 all: seq layout
 
@@ -33,10 +33,28 @@ build/layout/ota.gds build/layout/bias.gds &: layout/core.py
 	mkdir -p build/layout
 	klayout -zz -r layout/core.py
 
+# signoff runs the logic benches once for each corner, side by side, so each run has its own folder
+LOGIC_RUN = build/$@/$(or $(SIGNOFF_CORNER),base)
+
 seq_tb:
-	mkdir -p build/seq_tb
-	iverilog -g2012 -Wall -o build/seq_tb/seq_tb.vvp rtl/sequencer.sv tb/seq_tb.sv
-	vvp -n build/seq_tb/seq_tb.vvp
+	mkdir -p $(LOGIC_RUN)
+	iverilog -g2012 -Wall -o $(LOGIC_RUN)/seq_tb.vvp rtl/sequencer.sv tb/seq_tb.sv
+	vvp -n $(LOGIC_RUN)/seq_tb.vvp
+
+# reset from unknown state, RTL and gates in one run; iverilog's sorry lines on the kit's cells go to a log
+seq_reset: seq
+	mkdir -p $(LOGIC_RUN)
+	sed 's/^module sequencer(/module sequencer_gates(/' build/seq/sequencer_gates.v > $(LOGIC_RUN)/sequencer_gates.v
+	grep -q '^module sequencer_gates(' $(LOGIC_RUN)/sequencer_gates.v
+	iverilog -g2012 -o $(LOGIC_RUN)/seq_reset.vvp rtl/sequencer.sv $(LOGIC_RUN)/sequencer_gates.v \
+	  $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v tb/seq_reset.sv \
+	  2> $(LOGIC_RUN)/iverilog.log || { cat $(LOGIC_RUN)/iverilog.log >&2; exit 1; }
+	vvp -n $(LOGIC_RUN)/seq_reset.vvp > $(LOGIC_RUN)/run.log; status=$$?; cat $(LOGIC_RUN)/run.log; \
+	  test $$status -eq 0 && grep -q '^unknown_outputs = [0-9][0-9]*$$' $(LOGIC_RUN)/run.log
+
+# sequencer through the stock OpenROAD flow, with routing, antenna and slack figures
+seq_flow:
+	$(PYTHON) flow/seq_flow.py
 
 # one CDS cycle at typical
 typ: seq layout
@@ -65,9 +83,29 @@ core: seq layout
 	@echo "== row, corner, schematic, extracted OTA and bias"
 	@$(PYTHON) measure/beside.py build/core/schematic/spec/values.csv build/core/extracted/spec/values.csv
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+# record of a sign-off run in doc/record, then the plots and the datasheet drawn from it
+# make record RUN_DIR=... RUN_NAME="CI run" RUN_HOW=".ci/run on a clean clone" names the run
+RUN_DIR ?= build/signoff/crucds
+RUN_NAME ?= sign-off run
+RUN_HOW ?=
+SCHEMATIC_RUN ?= build/core/schematic
+OFFSET_RUN ?= build/mc/offset300
+
+record:
+	$(PYTHON) doc/record.py $(RUN_DIR) --out doc/record --name "$(RUN_NAME)" $(if $(RUN_HOW),--how "$(RUN_HOW)") \
+	  $(if $(wildcard $(SCHEMATIC_RUN)/spec/values.csv),--schematic $(SCHEMATIC_RUN)) \
+	  $(if $(wildcard $(OFFSET_RUN)/spec/offset),--offsets $(OFFSET_RUN))
+
+plots: model
+	$(PYTHON) doc/plots.py $(RUN_DIR) --model build/model/figures.csv \
+	  $(if $(wildcard build/model/inl_steps.csv),--model-inl build/model/inl_steps.csv)
+
+datasheet: model
+	$(PYTHON) doc/datasheet.py --model build/model/figures.csv
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each note is a failure met while building the first cut on transistors, with its cause and fix.
-Figures are from the schematic runs named in each note.
+Each note is a failure met while building crucds, with its cause and fix. Figures are from the
+runs named in each note.
 
 Pixel and column
 ----------------
@@ -221,3 +221,35 @@ Last step of the wake run
    12.3 us and then stopped with "timestep too small" on a last step of 2.5e-21 s, because its
    2 ns steps fell on whole nanoseconds and the end sat on one of them. The run now ends at
    12.3005 us.
+
+Sequencer
+---------
+
+Wake stretch row missed at the worst clock phase
+   Ready came 1.02 us after the release at slow_hot (wake bench, worst clock phase, extracted OTA
+   and bias), over the 1 us stretch row, because the 16-cycle count started only after the two
+   synchroniser cycles. While the synchronised bias_ok is low the count is now loaded with two,
+   one for each synchroniser edge, so ready rises on the 16th edge counted from the first one that
+   samples bias_ok high. The wake run at slow_hot then gave 0.920 us, with the ready flag at
+   0.899 us (signoff sim of the wake bench on 2026-12-25).
+
+Reset test that never reset
+   With pd set to 1 at time 0 in Icarus, posedge pd never fires in the RTL, so its flops stay X
+   until the clock runs, while the gate netlist resets anyway because its reset is level-sensitive.
+   The reset test drives pd from X to 1 after time 0 and stops unless every output is X before
+   the reset.
+
+Logic benches sharing a folder
+   signoff runs the command benches once for each corner, side by side, even with no_corners, and
+   seq_tb compiled into one folder for all of them. Each run now has a folder of its own, named by
+   its corner.
+
+Measurement
+-----------
+
+INL over the calibration rows
+   The INL figure took every row of the inl bench, the two calibration rows too. At fast_hot the
+   second calibration row gave a 0.4745 V step, past the 0 to 0.4 V range, and it set the end-point
+   line. The figure now takes the nine measured rows alone. Read again from the records of the
+   clean-clone CI run of 1a7fa33, fast_hot moves from 0.0741% to 0.0824% of full scale, and tt
+   stays at 0.046%.

@@ -1,8 +1,10 @@
-// Wake-up sequencer of the crucds column.
-// pd resets everything asynchronously and is released two clock edges after it falls.
-// bias_ok is synchronised in two flops, and every cycle with the synchronised bias_ok low
-// clears the count, so the wait restarts on any dip and clears any power-up state.
-// After 16 cycles with bias_ok high, cds_reset falls and row_en and ready rise together.
+// Wake-up sequencer of the crucds column. pd resets it asynchronously and is released two clock
+// edges after it falls. bias_ok passes a two-flop synchroniser, and while the synchronised bias_ok
+// is low the count is held at two for the synchroniser's edges, so cds_reset falls and row_en and
+// ready rise on the 16th edge after the first one that samples bias_ok high.
+// Only the second flop reaches the count. A dip that the first flop samples reloads it one edge
+// later, and the wait restarts from the next edge that samples bias_ok high. Any power-up state
+// clears within three cycles of bias_ok low.
 module sequencer (
     input  logic clk,
     input  logic pd,
@@ -13,6 +15,7 @@ module sequencer (
 );
 
   localparam int unsigned WAIT_CYCLES = 16;
+  localparam int unsigned SYNC_CYCLES = 2;
 
   logic [1:0] release_sync;
   logic [1:0] bias_sync;
@@ -37,10 +40,10 @@ module sequencer (
   // level-sensitive wait
   always_ff @(posedge clk or posedge run_n) begin
     if (run_n) begin
-      count <= '0;
+      count <= 4'(SYNC_CYCLES);
       done  <= 1'b0;
     end else if (!bias_sync[1]) begin
-      count <= '0;
+      count <= 4'(SYNC_CYCLES);
       done  <= 1'b0;
     end else if (!done) begin
       count <= count + 4'd1;

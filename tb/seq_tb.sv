@@ -39,21 +39,22 @@ module seq_tb;
 
   always @(posedge pd) begin
     model_release = 0;
-    model_run = 0;
+    model_run = 2;
     model_b1 = 1'b0;
     model_b2 = 1'b0;
     model_known = 1'b1;
   end
 
+  // the two synchroniser edges count towards the 16
   always @(posedge clk) begin
     if (!pd) begin
       if (model_release < 2) begin
         model_release = model_release + 1;
         model_b1 = 1'b0;
         model_b2 = 1'b0;
-        model_run = 0;
+        model_run = 2;
       end else begin
-        model_run = model_b2 ? (model_run < 16 ? model_run + 1 : 16) : 0;
+        model_run = model_b2 ? (model_run < 16 ? model_run + 1 : 16) : 2;
         model_b2 = model_b1;
         model_b1 = bias_ok;
       end
@@ -85,24 +86,27 @@ module seq_tb;
     repeat (n) @(negedge clk);
   endtask
 
-  // ready must rise exactly 16 edges after the synchronised bias_ok
+  // ready on the 16th edge from the first one after the release that samples bias_ok high
   task automatic wake_and_time(input integer bias_delay_ns);
     integer edges;
-    integer sync_edge;
+    integer first_high;
     pd = 1'b0;
-    #(bias_delay_ns) bias_ok = 1'b1;
+    fork
+      #(bias_delay_ns) bias_ok = 1'b1;
+    join_none
     edges = 0;
-    sync_edge = -1;
+    first_high = -1;
     while (ready !== 1'b1 && edges < 60) begin
       @(posedge clk);
-      #1;
       edges = edges + 1;
-      if (sync_edge < 0 && dut.bias_sync[1] === 1'b1) sync_edge = edges;
+      if (first_high < 0 && edges > 2 && bias_ok === 1'b1) first_high = edges;
+      #1;
     end
     checks = checks + 1;
-    if (sync_edge < 0 || edges - sync_edge != 16) begin
+    if (first_high < 0 || edges - first_high + 1 != 16) begin
       errors = errors + 1;
-      $display("ready after %0d edges, synchronised bias_ok at edge %0d", edges, sync_edge);
+      $display("ready on edge %0d after pd fell, bias_ok first sampled high on edge %0d",
+               edges, first_high);
     end
   endtask
 
@@ -122,7 +126,7 @@ module seq_tb;
   initial begin
     model_known = 1'b0;
     model_release = 0;
-    model_run = 0;
+    model_run = 2;
     model_b1 = 1'b0;
     model_b2 = 1'b0;
 
@@ -134,7 +138,7 @@ module seq_tb;
     model_release = 2;
     model_b1 = 1'b0;
     model_b2 = 1'b0;
-    model_run = 0;
+    model_run = 2;
     model_known = 1'b1;
     check("after unknown start");
     cycles(4);
@@ -143,6 +147,16 @@ module seq_tb;
     power_down(2000);
     cycles(2);
     wake_and_time(130);
+    cycles(10);
+
+    // bias_ok already high at the release, and one late
+    power_down(0);
+    cycles(2);
+    wake_and_time(0);
+    cycles(10);
+    power_down(0);
+    cycles(2);
+    wake_and_time(440);
     cycles(10);
 
     // pd asserted mid-count

@@ -31,8 +31,16 @@ def test_too_few_points_fail():
 
 
 def test_rows_of_a_record():
-    steps = np.linspace(0.0, 0.4, 5)
-    rows = [dict(start=1e-6 + 5e-6 * k, step=s, error=0.002 * (k == 2)) for k, s in enumerate(steps)]
+    # two calibration rows with a step past 0.4 V and a large error, which must not count
+    steps = [0.47, 0.45] + list(np.linspace(0.0, 0.4, 5))
+    errors = [0.02, -0.02, 0, 0, 0.002, 0, 0]
+    rows = [dict(start=1e-6 + 5e-6 * k, step=s, error=e) for k, (s, e) in enumerate(zip(steps, errors))]
     result = inl.figures(rows_record(rows))
     assert result["points"] == 5
     assert result["inl_pct"] == pytest.approx(100 * 0.002 / 1.6, rel=1e-3)
+
+
+def test_calibration_rows_alone_fail():
+    rows = [dict(start=1e-6 + 5e-6 * k, step=s, error=0) for k, s in enumerate([0.4, 0.39])]
+    with pytest.raises(RecordError):
+        inl.figures(rows_record(rows))

@@ -1,0 +1,1030 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.md from the record of a sign-off run, the model's figures and the project's sources."""
+import argparse
+import csv
+import datetime
+import math
+import re
+import struct
+import subprocess
+import sys
+import tomllib
+import zlib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "doc"))
+
+from records import RecordError  # noqa: E402
+from record import Record  # noqa: E402
+
+MODEL_HEADER = ["figure", "corner", "value", "unit"]
+
+# row figure of the transistor benches, and the model's figure for the same row
+MODEL_FIGURES = {
+    "model.agree_mv": "agree_mv",
+    "inl.inl_pct": "inl_pct",
+    "noise.vn_in_uv": "noise_uv",
+    "wake.t_ready_us": "wake_us",
+}
+
+# design facts that no source file holds as a number
+PIXEL_PITCH_UM = 10
+COLUMN_TIME_CONSTANT_NS = 65
+SMALL_PIXEL_UM = 3
+GATE_RATING_V = 3.3
+OTA_LOW_END_GAIN_DB = 54.5
+OTA_LOW_END_CORNER = "fast_hot"
+OTA_GAIN_TARGET_DB = 66
+
+PLOTS = ("settle", "inl", "wake", "noise", "offset", "supply")
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise RecordError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def volts(value):
+    """A supply or level in volts, with at least one decimal."""
+    text = f"{value:.2f}".rstrip("0")
+    return text + "0" if text.endswith(".") else text
+
+
+def fmt(value):
+    """A figure as the tables print it: four significant digits."""
+    if not math.isfinite(value):
+        raise RecordError(f"figure {value} is not finite")
+    text = f"{value:.4g}"
+    return "0" if text == "-0" else text
+
+
+# project sources
+
+class Sources:
+    """Project files, read at the recorded commit when one is given, else from the folder."""
+
+    def __init__(self, root, commit=None):
+        self.root, self.commit = Path(root), commit
+
+    def text(self, path):
+        if self.commit is None:
+            file = self.root / path
+            if not file.is_file():
+                raise RecordError(f"{file}: no such source")
+            return file.read_text()
+        result = subprocess.run(["git", "-C", str(self.root), "show", f"{self.commit}:{path}"], capture_output=True)
+        if result.returncode != 0:
+            raise RecordError(f"{path} at commit {self.commit[:7]}: {result.stderr.decode().strip()}")
+        return result.stdout.decode()
+
+    def toml(self, path):
+        try:
+            return tomllib.loads(self.text(path))
+        except tomllib.TOMLDecodeError as error:
+            raise RecordError(f"{path}: {error}") from None
+
+
+def subckt_ports(text, name):
+    """Ports of a subcircuit, continuation lines included."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return ports
+    raise RecordError(f"no subcircuit {name}")
+
+
+def device_size(text, name):
+    """Width in um and finger count of one MOS instance line."""
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] == name:
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            if "w" not in values:
+                raise RecordError(f"{name} has no width")
+            return spice_number(values["w"]) * 1e6, int(values.get("ng", "1"))
+    raise RecordError(f"no device {name}")
+
+
+def capacitance_sum(text, name):
+    """Sum of the capacitors inside one subcircuit, in farads."""
+    inside, total, found = False, 0.0, 0
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("c") and len(words) >= 4:
+            total += spice_number(words[3])
+            found += 1
+    if not found:
+        raise RecordError(f"no capacitor in {name}")
+    return total
+
+
+def deck_parameter(text, name):
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            match = re.search(rf"\b{name}=(\S+)", line)
+            if match:
+                return spice_number(match.group(1))
+    raise RecordError(f"no .param {name}")
+
+
+def source_value(text, name):
+    """Value of a plain dc voltage source line such as 'vvref vref_src 0 0.7'."""
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) == 4 and words[0] == name:
+            return spice_number(words[3])
+    raise RecordError(f"no dc source {name}")
+
+
+def row_phases(text):
+    """{signal: (first, last cycle)} from the deck's comment of row phases in cycles."""
+    match = re.search(r"row phases in cycles: (.*)", text)
+    if not match:
+        raise RecordError("no comment of row phases in cycles")
+    phases = {}
+    for item in match.group(1).split(","):
+        found = re.fullmatch(r"\s*(\w+) (\d+)-(\d+)\s*", item)
+        if not found:
+            raise RecordError(f"row phase {item.strip()!r} is not 'signal first-last'")
+        phases[found.group(1)] = (int(found.group(2)), int(found.group(3)))
+    for signal in ("sel", "rst", "az", "tx", "hold"):
+        if signal not in phases:
+            raise RecordError(f"no row phase for {signal}")
+    return phases
+
+
+def localparam(text, name, required=True):
+    match = re.search(rf"localparam\s+(?:int\s+unsigned\s+|int\s+)?{name}\s*=\s*(\d+)", text)
+    if not match:
+        if required:
+            raise RecordError(f"no localparam {name}")
+        return None
+    return int(match.group(1))
+
+
+def python_constant(text, name):
+    match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise RecordError(f"no constant {name}")
+    return float(match.group(1))
+
+
+class Design:
+    """The numbers that the datasheet takes from the project's sources."""
+
+    def __init__(self, sources):
+        self.limits = sources.toml("signoff/crucds.limits.toml")
+        self.config = sources.toml("signoff/crucds.toml")
+
+        # macro and pixel
+        self.ports = subckt_ports(sources.text("spice/column.sp"), "column")
+        pixel = sources.text("spice/pixel.sp")
+        self.follower = device_size(pixel, "xsf")
+        self.select = device_size(pixel, "xsel")
+        self.wait_cycles = localparam(sources.text("rtl/sequencer.sv"), "WAIT_CYCLES")
+        self.sync_cycles = localparam(sources.text("rtl/sequencer.sv"), "SYNC_CYCLES", required=False)
+
+        # bench conditions
+        cycle = sources.text("benches/cycle.sp")
+        self.cycle_time = deck_parameter(cycle, "tc")
+        self.phases = row_phases(cycle)
+        self.vref = source_value(sources.text("benches/harness.sp"), "vvref")
+        self.line_capacitance = capacitance_sum(sources.text("benches/column_line.sp"), "column_line")
+        pd_deck = sources.text("benches/pd.sp")
+        self.pd_sleep = deck_parameter(pd_deck, "sleep")
+        stop = re.search(r"^tran\s+\S+\s+(\S+)", pd_deck, re.MULTILINE)
+        if not stop:
+            raise RecordError("benches/pd.sp has no tran line")
+        self.pd_stop = spice_number(stop.group(1))
+
+        # what the measurement scripts take
+        rows = sources.text("measure/rows.py")
+        self.gain = python_constant(rows, "GAIN")
+        self.output_span = python_constant(rows, "OUTPUT_SPAN")
+        self.settle_time = python_constant(sources.text("measure/settle.py"), "SETTLE_TIME")
+        self.wake_tolerance = python_constant(sources.text("measure/wake.py"), "TOLERANCE")
+        power_down = sources.text("measure/pd.py")
+        self.pd_window = python_constant(power_down, "WINDOW")
+        self.pd_settled = python_constant(power_down, "SETTLED")
+
+        self.corners = self.limits.get("corner", [])
+        if not self.corners:
+            raise RecordError("the limits file has no corners")
+        for corner in self.corners:
+            for key in ("name", "process", "vdd", "temp"):
+                if key not in corner:
+                    raise RecordError(f"corner {corner.get('name', '?')} has no {key}")
+            if "vddl" not in corner.get("params", {}):
+                raise RecordError(f"corner {corner['name']} has no vddl")
+
+    def corner_names(self):
+        return [corner["name"] for corner in self.corners]
+
+    def span(self, key):
+        if key == "vddl":
+            values = [corner["params"]["vddl"] for corner in self.corners]
+        else:
+            values = [corner[key] for corner in self.corners]
+        return min(values), max(values)
+
+    def clock_mhz(self):
+        return 1e-6 / self.cycle_time
+
+    def spec_rows(self):
+        """Rows of the limits file in order, then the configuration's own rows."""
+        rows = [dict(row, own=False) for row in self.limits.get("spec", [])]
+        rows += [dict(row, own=True) for row in self.config.get("spec", [])]
+        for row in rows:
+            if "name" not in row or "figure" not in row or ("max" not in row and "min" not in row):
+                raise RecordError(f"spec row {row.get('name', '?')} lacks a name, figure or limit")
+        return rows
+
+    def bench(self, name):
+        for bench in self.config.get("bench", []):
+            if bench.get("name") == name:
+                return bench
+        raise RecordError(f"no bench {name} in signoff/crucds.toml")
+
+
+# model figures
+
+def read_model(path):
+    """{(figure, corner): (value, unit)} from the model's figures.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no model figures (make model writes them)")
+    with path.open(newline="") as stream:
+        rows = list(csv.reader(stream))
+    if not rows or rows[0] != MODEL_HEADER:
+        raise RecordError(f"{path}: header is not {','.join(MODEL_HEADER)}")
+    table = {}
+    for number, fields in enumerate(rows[1:], start=2):
+        if len(fields) != len(MODEL_HEADER):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields")
+        figure, corner, value, unit = fields
+        try:
+            value = float(value)
+        except ValueError:
+            raise RecordError(f"{path}:{number}: value {value!r} is not a number") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{path}:{number}: value is not finite")
+        if (figure, corner) in table:
+            raise RecordError(f"{path}:{number}: {figure} at {corner} given twice")
+        table[(figure, corner)] = (value, unit)
+    if not table:
+        raise RecordError(f"{path}: no figures")
+    return table
+
+
+class Model:
+    def __init__(self, path=None, reason=None):
+        if (path is None) == (reason is None):
+            raise RecordError("the model needs either a figures file or the reason it was not run")
+        self.reason = reason
+        self.table = read_model(path) if path is not None else {}
+        self.date = None
+        self.inl_steps = path is not None and (Path(path).parent / "inl_steps.csv").is_file()
+        if path is not None:
+            stamp = Path(path).stat().st_mtime
+            self.date = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
+
+    def label(self):
+        return f"make model, {self.date}" if self.date else f"not run: {self.reason}"
+
+    def values(self, figure, corners):
+        return [(value, corner) for (name, corner), (value, _) in self.table.items() if name == figure and corner in corners]
+
+    def terms(self, corner):
+        """Noise terms that the model prints at one corner, {term: uV}."""
+        terms = {}
+        for (name, where), (value, _) in self.table.items():
+            match = re.fullmatch(r"noise_(\w+)_uv", name)
+            if match and where == corner:
+                terms[match.group(1)] = value
+        return terms
+
+
+# picking and printing figures
+
+def worst(values, larger_is_worse):
+    """The worst (value, where) of a list; the first of equal values wins."""
+    if not values:
+        raise RecordError("no values to pick the worst from")
+    chosen = values[0]
+    for value, where in values[1:]:
+        if (value > chosen[0]) if larger_is_worse else (value < chosen[0]):
+            chosen = (value, where)
+    return chosen
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {fmt(row['min'])}{unit}")
+    if "max" in row:
+        parts.append(f"at most {fmt(row['max'])}{unit}")
+    return " and ".join(parts)
+
+
+def larger_is_worse(row):
+    if "max" in row and "min" in row:
+        raise RecordError(f"row {row['name']} has both limits, so its worst side is not defined")
+    return "max" in row
+
+
+def figure_cell(values, row):
+    if not values:
+        return "not run"
+    value, where = worst(values, larger_is_worse(row))
+    return f"{fmt(value)} ({where})"
+
+
+def row_corners(row, design):
+    return row.get("corners", design.corner_names())
+
+
+def status_text(row, status):
+    if status is None:
+        raise RecordError(f"row {row['name']} has no status in the record")
+    if status["pending"]:
+        return f"open: {status['pending']}"
+    met = status["status"] == "pass"
+    if status["stretch"] == "true" or row.get("stretch"):
+        return "met (stretch)" if met else "missed (stretch, gates nothing)"
+    if met:
+        return "met"
+    if status["status"] == "fail":
+        return "missed"
+    return f"not measured: {status['text']}"
+
+
+def row_label(row):
+    return row["name"] + (" (own row)" if row["own"] else "")
+
+
+def model_values(model, row, design):
+    """The model's figures for a row; a row set away from its corners' own conditions has none."""
+    figure = MODEL_FIGURES.get(row["figure"])
+    if figure is None or "at" in row:
+        return []
+    return model.values(figure, row_corners(row, design))
+
+
+def results_table(record, model, design):
+    """Lines of the results table: one per row of the limits file and per own row."""
+    schematic = record.schematic or []
+    lines = [
+        "| Row | Limit | Schematic [1] | Extracted OTA and bias [2] | Model [3] | Status |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in design.spec_rows():
+        name = row["name"]
+        extracted = [(entry["value"], entry["where"]) for entry in record.values if entry["row"] == name]
+        on_schematic = [(entry["value"], entry["where"]) for entry in schematic if entry["row"] == name]
+        modelled = model_values(model, row, design)
+        cells = [row_label(row), limit_text(row), figure_cell(on_schematic, row), figure_cell(extracted, row),
+                 figure_cell(modelled, row), status_text(row, record.rows.get(name))]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+# the run and its netlists
+
+def cell_list(cells):
+    names = sorted(cells)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def extracted_phrase(cells):
+    """Short words for the netlists of a run, as the captions give them."""
+    cells = set(cells)
+    if not cells:
+        return "every block from its schematic"
+    if cells == {"ota", "bias"}:
+        return "OTA and bias extracted"
+    return f"{cell_list(cells)} extracted"
+
+
+def run_netlists(record):
+    """Sentence on what the run simulated, in the project's own words for the usual mix."""
+    extracted = set(record.run["extracted"])
+    schematic = {cell for cell in record.run["schematic"] if not cell.startswith("sg13g2_")}
+    gates = any(cell.startswith("sg13g2_") for cell in record.run["schematic"])
+    if extracted == {"ota", "bias"}:
+        text = "It simulates the OTA and bias as extracted from their drawn layout and every other block from its schematic"
+    elif not extracted:
+        text = "It simulates every block from its schematic"
+    else:
+        text = (f"It simulates {cell_list(extracted)} as extracted from the drawn layout and "
+                f"{cell_list(schematic)} from the schematic")
+    return text + (", with the sequencer's gates as the kit's standard-cell SPICE." if gates else ".")
+
+
+def bench_netlists(record, design):
+    """Sentences for the benches that do not run the whole column."""
+    whole = set(record.run["extracted"]) | set(record.run["schematic"])
+    sentences = []
+    for bench, entry in sorted(record.cells.items()):
+        rows = [row["name"] for row in design.spec_rows() if row["figure"].split(".")[0] == bench]
+        if not any(entry["row"] in rows for entry in record.values):
+            continue
+        extracted, schematic = entry["extracted"].split(), entry["schematic"].split()
+        if set(extracted) | set(schematic) == whole:
+            continue
+        if not extracted and not schematic:
+            reason = design.bench(bench).get("no_corners", "it simulates no transistor cell")
+            sentences.append(f"The {bench} bench ({', '.join(rows)}) simulates no transistor, since {reason}.")
+            continue
+        parts = [f"the extracted {cell_list(extracted)}"] if extracted else []
+        if schematic:
+            parts.append(f"the schematic {cell_list(schematic)}")
+        sentences.append(f"The {bench} bench ({', '.join(rows)}) simulates only {' and '.join(parts)}.")
+    return sentences
+
+
+def png_label(path):
+    """The Source text that plots.py writes into a PNG."""
+    data = Path(path).read_bytes()
+    if data[:8] != b"\x89PNG\r\n\x1a\n":
+        raise RecordError(f"{path}: not a PNG")
+    position = 8
+    while position + 8 <= len(data):
+        length, kind = struct.unpack(">I4s", data[position:position + 8])
+        body = data[position + 8:position + 8 + length]
+        if kind == b"tEXt":
+            key, _, text = body.partition(b"\0")
+            if key == b"Source":
+                return text.decode("latin-1")
+        elif kind == b"zTXt":
+            key, _, rest = body.partition(b"\0")
+            if key == b"Source":
+                return zlib.decompress(rest[1:]).decode("latin-1")
+        position += 12 + length
+    return None
+
+
+def check_plots(folder, label):
+    for name in PLOTS:
+        path = Path(folder) / f"{name}.png"
+        if not path.is_file():
+            raise RecordError(f"{path}: no plot (make plots draws it)")
+        found = png_label(path)
+        if found != label:
+            raise RecordError(f"{path} was drawn from {found!r}, not from the recorded {label!r}; run make plots")
+    for name in ("ota", "bias"):
+        if not (Path(folder) / f"{name}.png").is_file():
+            raise RecordError(f"{folder}/{name}.png: no picture of the drawn cell")
+
+
+# the document
+
+def pending_parts(text, row_names):
+    """Lines of signoff/pending that name a part rather than a check, as (key, reason)."""
+    parts = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        words = line.split(None, 1)
+        if ":" in words[0] or words[0] in row_names:
+            continue
+        if len(words) < 2:
+            raise RecordError(f"signoff/pending: {words[0]} has no reason")
+        parts.append((words[0], words[1]))
+    return parts
+
+
+def pending_notes(text):
+    notes = {}
+    for line in text.splitlines():
+        words = line.strip().split(None, 1)
+        if len(words) == 2 and not words[0].startswith("#") and ":" not in words[0]:
+            notes[words[0]] = words[1]
+    return notes
+
+
+def corner_table(design):
+    lines = ["| Corner | MOS | avdd, vdd_pix | vddl | Temperature | Passives |", "|---|---|---|---|---|---|"]
+    for corner in design.corners:
+        passives = corner.get("res", "typical")
+        lines.append(f"| {corner['name']} | {corner['process']} | {volts(corner['vdd'])} V | "
+                     f"{volts(corner['params']['vddl'])} V | {fmt(corner['temp'])} C | {passives} |")
+    return lines
+
+
+def pin_table(design):
+    low, high = design.span("vdd")
+    logic_low, logic_high = design.span("vddl")
+    step = design.output_span / design.gain
+    top = design.vref + design.output_span
+    supply = f"{volts(low)} to {volts(high)} V"
+    pins = {
+        "avdd": ("supply", "", "analog supply of the bias, the CDS stage and the level shifters", supply),
+        "vdd_pix": ("supply", "", "pixel supply, drain of the reset device and the follower", supply),
+        "vddl": ("supply", "", "logic supply of the sequencer and the low side of the level shifters",
+                 f"{volts(logic_low)} to {volts(logic_high)} V"),
+        "vss": ("ground", "", "common ground and substrate", "0 V"),
+        "clk": ("in", "vddl", f"sequencer clock, {fmt(design.clock_mhz())} MHz, may stop while pd is high", ""),
+        "pd": ("in", "vddl", "power-down, asynchronous, active high, held high while the supplies ramp", ""),
+        "rst": ("in", "avdd", "pixel reset gate", ""),
+        "tx": ("in", "avdd", "transfer gate, rising edge starts amplify", ""),
+        "sel": ("in", "avdd", "row select, passed to the pixel only once ready is high", ""),
+        "az": ("in", "avdd", "auto-zero phase, forced on while the sequencer holds the stage in reset", ""),
+        "hold": ("in", "avdd", "hold switch closed while high, the output is held from its falling edge", ""),
+        "vref": ("in", "analog", "reference of the CDS stage and the zero of the output",
+                 f"{volts(design.vref)} V"),
+        "pd_node": ("inout", "analog", "photodiode node of the pixel, where the bench puts the charge", ""),
+        "pix_col": ("out", "analog", "pixel follower output, the far end of the column line", ""),
+        "col": ("in", "analog", "column line at the CDS input and the sink", f"step of 0 to {volts(step)} V below the reset level"),
+        "vout": ("out", "analog", "held output, vref plus 4 times the column step",
+                 f"{volts(design.vref)} to {volts(top)} V"),
+        "ready": ("out", "vddl", "macro ready, raised by the sequencer once the bias has started", ""),
+    }
+    if set(pins) != set(design.ports) or len(design.ports) != len(set(design.ports)):
+        extra = sorted(set(design.ports) ^ set(pins))
+        raise RecordError(f"the pins of column and the pin table differ: {', '.join(extra)}")
+    lines = ["| Pin | Direction | Level | Function | Range |", "|---|---|---|---|---|"]
+    for port in design.ports:
+        direction, level, meaning, span = pins[port]
+        lines.append(f"| {port} | {direction} | {level} | {meaning} | {span} |")
+    return lines
+
+
+def phase_table(design):
+    phases = design.phases
+    reset_end = phases["az"][1]
+    tx_start, tx_end = phases["tx"]
+    hold_start, hold_end = phases["hold"]
+    nanoseconds = design.cycle_time * 1e9
+    amplify = (hold_end - tx_start) * nanoseconds
+    return [
+        "| Phase | Cycles | What happens |",
+        "|---|---|---|",
+        f"| reset | {phases['sel'][0]} to {reset_end} | sel and az are high, and rst is high for cycles "
+        f"{phases['rst'][0]} to {phases['rst'][1]}. The auto-zero loop holds the output at vref plus the OTA offset. "
+        f"hold rises at cycle {hold_start}, so the loop precharges C_hold to vref. |",
+        f"| sample reset | {reset_end} | az falls, and Cs keeps the reset level of the column. |",
+        f"| signal | {tx_start} to {tx_end} | tx is high and moves the photodiode charge to the floating diffusion, "
+        f"so the column falls by up to {volts(design.output_span / design.gain)} V. |",
+        f"| amplify | from {tx_start} | The output rises by {fmt(design.gain)} times the column step. The settling "
+        f"row counts {fmt(design.settle_time * 1e9)} ns from the rising tx edge. |",
+        f"| hold | {hold_end} | hold falls after {fmt(amplify)} ns of amplify, and C_hold keeps the output until "
+        f"cycle {hold_start} of the next row. |",
+    ]
+
+
+def supply_table(record, design):
+    lines = ["| Corner | Active (uA) | Power-down (nA) |", "|---|---|---|"]
+    for corner in design.corner_names():
+        active = record.figure("cycle", corner, "idd_ua")
+        sleeping = record.figure("pd", corner, "idd_na")
+        lines.append(f"| {corner} | {fmt(active)} | {fmt(sleeping)} |")
+    return lines
+
+
+def spec_row(design, name):
+    for row in design.spec_rows():
+        if row["name"] == name:
+            return row
+    raise RecordError(f"no row {name}")
+
+
+NOISE_TERMS = (
+    ("vn_autozero_uv", "OTA and switch noise sampled by the auto-zero loop"),
+    ("vn_reset_uv", "kT/C of the reset sample"),
+    ("vn_amplify_uv", "OTA noise in amplify, divided by the gain"),
+    ("vn_hold_uv", "kT/C of the hold sample, divided by the gain"),
+)
+
+
+def noise_table(record, model, corner):
+    lines = ["| Term | Noise bench (uV rms) |", "|---|---|"]
+    for figure, text in NOISE_TERMS:
+        lines.append(f"| {text} | {fmt(record.figure('noise', corner, figure))} |")
+    lines.append(f"| total, power sum | {fmt(record.figure('noise', corner, 'vn_in_uv'))} |")
+    terms = model.terms(corner)
+    if terms:
+        lines += ["", "| Model term | Model (uV rms) |", "|---|---|"]
+        lines += [f"| {term.replace('_', ' ')} | {fmt(value)} |" for term, value in sorted(terms.items())]
+        total = model.values("noise_uv", [corner])
+        if total:
+            lines.append(f"| total | {fmt(total[0][0])} |")
+    return lines
+
+
+def sigma(values):
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+class Context:
+    """What every section reads: the record, the model, the design and the pending list."""
+
+    def __init__(self, record, model, design, pending, plots):
+        self.record, self.model, self.design, self.pending, self.plots = record, model, design, pending, plots
+        self.label = record.label()
+        self.netlists = extracted_phrase(record.run["extracted"])
+        self.rows = design.spec_rows()
+
+    def values(self, row):
+        return [(entry["value"], entry["where"]) for entry in self.record.values if entry["row"] == row]
+
+    def bench_phrase(self, bench):
+        entry = self.record.cells.get(bench)
+        if entry is None:
+            raise RecordError(f"the record holds no netlists of bench {bench}")
+        phrase = extracted_phrase(entry["extracted"].split())
+        if entry["extracted"] and entry["schematic"]:
+            phrase += f", {cell_list(entry['schematic'].split())} from the schematic"
+        return phrase
+
+
+def section_design(context):
+    design = context.design
+    step = design.output_span / design.gain
+    top = design.vref + design.output_span
+    model_source = ", build/model/figures.csv" if context.model.date else ""
+    return [
+        f"*Generated by doc/datasheet.py from doc/record ({context.label}){model_source} and the project's sources "
+        "at that commit. Do not edit.*",
+        "",
+        "# crucds column readout",
+        "",
+        "crucds reads one pixel column of an automotive CMOS image sensor on IHP SG13G2. A 4T pixel drives the "
+        "column line, which a current sink biases. A switched-capacitor stage with a gain of "
+        f"{fmt(design.gain)} takes the difference between the reset and the signal level of the column (correlated "
+        f"double sampling) and leaves it on a hold capacitor, so that a column step of 0 to {volts(step)} V gives a "
+        f"held output from {volts(design.vref)} V up to {volts(top)} V. A constant-gm bias feeds the amplifier and "
+        "the sink. It powers down to leakage between frames and restarts on every frame, and a small sequencer on "
+        "the standard cells keeps the stage in reset until the bias has started, then raises ready.",
+        "",
+        "The macro is the subcircuit column of spice/column.sp: the pixel, the sink, the bias, the level shifters, "
+        "the CDS stage and the sequencer. The column line and the photodiode charge are bench models and not part "
+        "of the macro.",
+        "",
+    ]
+
+
+def section_pins(context):
+    return ["## Pins", ""] + pin_table(context.design) + [""]
+
+
+def section_conditions(context):
+    design = context.design
+    low, high = design.span("vdd")
+    logic_low, logic_high = design.span("vddl")
+    cold, hot = design.span("temp")
+    return [
+        "## Operating conditions",
+        "",
+        f"avdd and vdd_pix run from {volts(low)} to {volts(high)} V, vddl from {volts(logic_low)} to "
+        f"{volts(logic_high)} V, and the junction from {fmt(cold)} to {fmt(hot)} C. The clock runs at "
+        f"{fmt(design.clock_mhz())} MHz and vref is {volts(design.vref)} V. Every figure below is given at the "
+        "corners of the specification:",
+        "",
+    ] + corner_table(design) + [
+        "",
+        f"The kit rates the hv MOS gates for {volts(GATE_RATING_V)} V. At a {volts(high)} V supply every switch "
+        "driver and level shifter puts the full swing on its gates, which exceeds that rating.",
+        "",
+    ]
+
+
+def section_timing(context):
+    design = context.design
+    row_cycles = design.phases["sel"][1] - design.phases["sel"][0]
+    return [
+        "## Row timing",
+        "",
+        f"One row takes {row_cycles} cycles, {fmt(row_cycles * design.cycle_time * 1e6)} us at "
+        f"{fmt(design.clock_mhz())} MHz. The phases are driven at avdd level and counted in clock cycles from the "
+        "rising edge of sel:",
+        "",
+    ] + phase_table(design) + [
+        "",
+        f"The held output is vout = vref + vos + q_az/Cf + {fmt(design.gain)} (V_reset - V_signal). The OTA offset "
+        "vos appears once at the output, and the residual charge of the auto-zero switch q_az/Cf counts in the "
+        "function rows.",
+        "",
+    ]
+
+
+WAKE_PARTS = {"flag": "the ready flag", "avdd": "the avdd total", "vbn": "the vbn line", "vcn": "the vcn line",
+              "vbp": "the vbp line", "vcp": "the vcp line"}
+
+
+def wake_setters(record):
+    """{corner: (the part that sets the wake-up figure, ready flag time, figure)} from the wake bench's times."""
+    setters = {}
+    for corner in record.corners("wake"):
+        times = {row["figure"][2:-3]: row["value"] for row in record.figures
+                 if row["bench"] == "wake" and row["corner"] == corner and row["figure"].startswith("t_")
+                 and row["figure"].endswith("_us") and row["figure"] != "t_ready_us"}
+        if "flag" not in times:
+            raise RecordError(f"the wake run at {corner} printed no t_flag_us")
+        part = worst([(value, name) for name, value in times.items()], True)[1]
+        setters[corner] = (part, times["flag"], record.figure("wake", corner, "t_ready_us"))
+    return setters
+
+
+def wake_sentence(record, tolerance):
+    setters = wake_setters(record)
+    parts = {part for part, _, _ in setters.values()}
+    flags = [flag for _, flag, _ in setters.values()]
+    text = f"In the sign-off run ready rises {fmt(min(flags))} to {fmt(max(flags))} us after the release"
+    if len(parts) == 1 and parts != {"flag"}:
+        part = WAKE_PARTS.get(next(iter(parts)), next(iter(parts)))
+        gaps = [1e3 * (figure - flag) for _, flag, figure in setters.values()]
+        return (text + f", and at every corner {part} sets the figure: it enters its {fmt(tolerance * 100)}% band "
+                f"{fmt(min(gaps))} to {fmt(max(gaps))} ns after ready rises and the sequencer releases the stage.")
+    return text + "."
+
+
+def section_wake(context):
+    design = context.design
+    if design.sync_cycles is None:
+        count = f"then counts {design.wait_cycles} clock edges with the synchronised bias_ok high"
+    else:
+        count = (f"then counts {design.wait_cycles} clock edges from the first one that samples bias_ok high, "
+                 f"the synchroniser's {design.sync_cycles} included")
+    lines = [
+        "## Power-down and wake-up",
+        "",
+        "pd is asynchronous. It reaches the bias through its own level shifter, so the bias powers down and wakes "
+        "without a clock, and the clock may stop while pd is high. In power-down every bias line is clamped to its "
+        "rail, bias_ok is low, and the sequencer is held in reset with the stage in auto-zero, sel blocked and "
+        "ready low. pd must be high while the supplies ramp.",
+        "",
+        "When pd falls, the start-up circuit kicks the bias loop and bias_ok rises once the loop runs. The sequencer "
+        f"leaves reset two clock edges after pd falls, passes bias_ok through a two-flop synchroniser and {count}. "
+        "Every cycle with the synchronised bias_ok low clears the count. Then the stage leaves auto-zero, sel is "
+        "let through and ready rises. The wake-up figure is the later of the last rising edge of ready and the "
+        f"moment every bias current enters and stays within {fmt(design.wake_tolerance * 100)}% of its final value. "
+        + wake_sentence(context.record, design.wake_tolerance),
+        "",
+    ]
+    if context.plots:
+        corner = worst(context.values("wake"), True)[1]
+        lines += [
+            "![Wake-up](wake.png)",
+            "",
+            f"*Wake-up at {corner}, the slowest corner: ready and the bias currents against the time after the "
+            f"release of pd, each current against its final value ({context.label}, {context.netlists}).*",
+            "",
+        ]
+    return lines
+
+
+def section_results(context):
+    record, model, design = context.record, context.model, context.design
+    verdict = record.run["verdict"]
+    lines = [
+        "## Results",
+        "",
+        f"The figures come from the {context.label}. {run_netlists(record)} Its verdict was SIGNOFF {verdict}"
+        + (", not signed off." if verdict != "PASS" else "."),
+        "",
+        "Each figure is the worst over the row's corners, with the corner where it was found.",
+        "",
+    ] + results_table(record, model, design) + [""]
+    if record.schematic is None:
+        lines.append("[1] make core's schematic run is not in the record, so no row was run on the schematic here.")
+    else:
+        rows_run = sorted({entry["row"] for entry in record.schematic})
+        lines.append(f"[1] The schematic run of settle and noise as make core runs it, "
+                     f"{record.tables['schematic']['date']}, every block from its schematic. It gives "
+                     f"{cell_list(rows_run)}, and every other row reads not run.")
+    lines += ["", f"[2] {context.label}. " + " ".join(bench_netlists(record, design)), ""]
+    if model.date:
+        lines.append(f"[3] {model.label()}, from build/model/figures.csv. The column takes the model's "
+                     f"{cell_list(MODEL_FIGURES.values())} for their rows, and every other row reads not run.")
+    else:
+        lines.append(f"[3] The model was {model.label()}.")
+    lines.append("")
+    for row in context.rows:
+        if row["own"]:
+            lines += [f"{row['name']} is a row of our own, {row.get('about', row['figure'])}. It was added because "
+                      f"{row.get('reason', 'the specification does not hold the case')}.", ""]
+    if context.plots:
+        points = sorted({int(record.figure("inl", corner, "points")) for corner in record.corners("inl")})
+        lines += [
+            "![Settling](settle.png)",
+            "",
+            f"*Held output on the {volts(design.output_span)} V step at every corner, and its distance from its own "
+            f"final value in % of the step. The settling row reads it {fmt(design.settle_time * 1e9)} ns after the "
+            f"rising tx edge ({context.label}, {context.netlists}).*",
+            "",
+            "![INL](inl.png)",
+            "",
+            "*Deviation of the held output from the end-point line against the column step, in % of full scale, at "
+            f"every corner. The points are the {' or '.join(str(count) for count in points)} measured rows of the inl "
+            f"bench, after its two calibration rows ({context.label}, {context.netlists})"
+            + (". The lines are the model's steps.*" if model.inl_steps else ".*"),
+            "",
+        ]
+    return lines
+
+
+def section_supply(context):
+    record, design = context.record, context.design
+    active_row, sleep_row = spec_row(design, "active_current"), spec_row(design, "powerdown_current")
+    actives = [(record.figure("cycle", corner, "idd_ua"), corner) for corner in design.corner_names()]
+    peak, peak_corner = worst(actives, True)
+    lines = [
+        "## Supply current",
+        "",
+        f"The active-current row is set at {', '.join(row_corners(active_row, design))} alone "
+        f"({limit_text(active_row)}), but a supply must be sized for the spread, which the constant-gm bias widens. "
+        f"The column draws up to {fmt(peak)} uA, at {peak_corner}. The active current is avdd and vdd_pix "
+        "together, averaged over a CDS row of the cycle bench. The power-down current is the same sum with the "
+        f"clock stopped ({limit_text(sleep_row)} at every corner).",
+        "",
+    ] + supply_table(record, design) + [""]
+    if context.plots:
+        lines += [
+            "![Supply current](supply.png)",
+            "",
+            f"*Active and power-down supply current at every corner (cycle and pd benches, {context.label}, "
+            f"{context.netlists}).*",
+            "",
+        ]
+    return lines
+
+
+def section_noise(context):
+    record, model = context.record, context.model
+    corner = row_corners(spec_row(context.design, "noise"), context.design)[0]
+    capacitance = {name: fmt(record.figure("noise", corner, f"{name}_ff")) for name in ("cs", "cf", "cp")}
+    lines = [
+        "## Noise",
+        "",
+        "Noise is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis. The noise "
+        "bench integrates the .noise spectra of the auto-zero and amplify configurations through the CDS transfer "
+        f"function and adds the kT/C of both samples. It is referred to the column line, per CDS sample, at {corner}. "
+        f"The summing-node capacitances from the same run are Cs {capacitance['cs']} fF, Cf {capacitance['cf']} fF "
+        f"and Cp {capacitance['cp']} fF.",
+        "",
+    ] + noise_table(record, model, corner) + [""]
+    if context.plots:
+        lines += [
+            "![Noise terms](noise.png)",
+            "",
+            f"*Noise terms at {corner} ({context.label}, {context.bench_phrase('noise')})"
+            + (", beside the model's terms.*" if model.terms(corner) else ".*"),
+            "",
+        ]
+    return lines
+
+
+def section_offset(context):
+    record = context.record
+    row = spec_row(context.design, "offset")
+    entries = context.values("offset")
+    if len(entries) != 1:
+        raise RecordError(f"the record holds {len(entries)} offset figures, one expected")
+    text = (f"The column offset is referred to the column line, after auto-zero and before digital correction. The "
+            f"offset row takes the sigma of {row['samples']} mismatch samples at "
+            f"{', '.join(row_corners(row, context.design))}, {fmt(entries[0][0])} mV in the {context.label}.")
+    lines = ["## Offset", ""]
+    if record.offsets is not None:
+        run = record.tables["offsets"]
+        mean, spread = sigma(record.offsets)
+        same = ("with the netlists of the sign-off run" if run["same_netlists"]
+                else "with netlists that differ from the sign-off run's")
+        text += (f" A longer run of {run['samples']} samples at {run['corner']} ({run['date']}, {same}) gives a mean "
+                 f"of {fmt(mean)} mV and a sigma of {fmt(spread)} mV.")
+    text += (" The pixel's own share, mostly the charge of the transfer gate, is pixel fixed-pattern noise and is "
+             "left out of the column offset.")
+    lines += [text, ""]
+    if context.plots and record.offsets is not None:
+        run = record.tables["offsets"]
+        lines += [
+            "![Offset](offset.png)",
+            "",
+            f"*Column offset of the {run['samples']}-sample mismatch run at {run['corner']}, {run['date']}, "
+            f"{extracted_phrase(run['extracted'])}.*",
+            "",
+        ]
+    return lines
+
+
+def section_pitch(context):
+    design = context.design
+    follower_width, follower_fingers = design.follower
+    select_width, select_fingers = design.select
+    return [
+        "## Column settling and the pixel pitch",
+        "",
+        f"The pixel's follower ({fmt(follower_width)} um in {follower_fingers} fingers) and select device "
+        f"({fmt(select_width)} um in {select_fingers} fingers) were sized for a pixel of about {PIXEL_PITCH_UM} um "
+        f"pitch or more. They set the column settling: with the {fmt(design.line_capacitance * 1e12)} pF column "
+        f"line the column settles with a time constant of about {COLUMN_TIME_CONSTANT_NS} ns at tt. The column "
+        f"figures here are those of such a pixel and must not be taken for a {SMALL_PIXEL_UM} um pixel's, whose "
+        "smaller follower would settle the line more slowly.",
+        "",
+    ]
+
+
+def section_core(context):
+    return [
+        "## Drawn core",
+        "",
+        "The OTA and the bias are drawn with the kit's PCells by layout/core.py, with a common-centroid input pair "
+        "and interdigitated mirrors with dummies. The sign-off run simulates their extracted netlists.",
+        "",
+        "![OTA](ota.png) ![bias](bias.png)",
+        "",
+        "*The drawn OTA (left) and bias (right), as layout/snapshot.py draws them from the GDS.*",
+        "",
+    ]
+
+
+def section_limits(context):
+    design, model = context.design, context.model
+    notes = pending_notes(context.pending)
+    lines = ["## Known limits", "", "| Row | Limit | Best figure | Status |", "|---|---|---|---|"]
+    for row in context.rows:
+        text = status_text(row, context.record.rows.get(row["name"]))
+        if text in ("met", "met (stretch)"):
+            continue
+        values = context.values(row["name"])
+        best = figure_cell(values, row)
+        if not values and model_values(model, row, design):
+            best = figure_cell(model_values(model, row, design), row) + " from the model"
+        if row["name"] in notes:
+            text += f": {notes[row['name']]}"
+        lines.append(f"| {row_label(row)} | {limit_text(row)} | {best} | {text} |")
+    lines.append("")
+    parts = pending_parts(context.pending, {row["name"] for row in context.rows})
+    if parts:
+        lines += ["signoff/pending also lists parts that are not built yet:", ""]
+        lines += [f"- {key}: {reason}" for key, reason in parts] + [""]
+    window, settled = fmt(design.pd_window * 1e6), fmt(design.pd_settled * 100)
+    lines += [
+        f"The OTA's small-signal gain at the {volts(design.vref)} V end of the output swing is "
+        f"{fmt(OTA_LOW_END_GAIN_DB)} dB at {OTA_LOW_END_CORNER} on the schematic (benches/ota_dc.sp, outside the "
+        f"sign-off run), short of the plan's {OTA_GAIN_TARGET_DB} dB. It is not a row of the specification, and the "
+        "function and INL rows carry its effect.",
+        "",
+        "The power-down current is a transient reading, not an operating point. The pd bench holds the column in "
+        f"power-down for {fmt((design.pd_stop - design.pd_sleep) * 1e6)} us with the clock stopped and takes the "
+        f"mean of the last {window} us. It prints a figure only if that mean is within {settled}% of the {window} us "
+        "before it, so a leakage path far slower than the run would not show.",
+        "",
+        "The noise figure is an estimate from .noise plus kT/C, as above.",
+    ]
+    return lines
+
+
+SECTIONS = (section_design, section_pins, section_conditions, section_timing, section_wake, section_results,
+            section_supply, section_noise, section_offset, section_pitch, section_core, section_limits)
+
+
+def render(record, model, design, pending, plots=True):
+    context = Context(record, model, design, pending, plots)
+    lines = []
+    for section in SECTIONS:
+        lines += section(context)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Write the datasheet.")
+    parser.add_argument("--record", default=str(ROOT / "doc" / "record"))
+    parser.add_argument("--model", help="the model's figures.csv")
+    parser.add_argument("--no-model", help="why the model column is empty")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    arguments = parser.parse_args(argv[1:])
+    record = Record(arguments.record)
+    model = Model(arguments.model, arguments.no_model)
+    design = Design(Sources(ROOT, record.run["commit"]))
+    check_plots(Path(arguments.out).parent, record.label())
+    text = render(record, model, design, (ROOT / "signoff" / "pending").read_text())
+    Path(arguments.out).write_text(text)
+    print(f"datasheet: {arguments.out} from {record.label()}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except RecordError as error:
+        sys.exit(f"datasheet: {error}")

@@ -1,0 +1,274 @@
+import shutil
+import struct
+import sys
+import zlib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+import datasheet  # noqa: E402
+from record import Record  # noqa: E402
+from records import RecordError  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+RECORD_FILES = ("run.toml", "values.csv", "figures.csv", "rows.csv", "cells.csv", "schematic.csv", "offsets.csv")
+SOURCES = ("spice/column.sp", "spice/pixel.sp", "benches/cycle.sp", "benches/harness.sp", "benches/column_line.sp",
+           "benches/pd.sp", "rtl/sequencer.sv", "measure/rows.py", "measure/settle.py", "measure/pd.py",
+           "measure/wake.py")
+LABEL = "CI run of commit 0123456, 2026-12-24, .ci/run on a clean clone"
+
+
+@pytest.fixture
+def record_folder(tmp_path):
+    folder = tmp_path / "record"
+    folder.mkdir()
+    for name in RECORD_FILES:
+        shutil.copy(CASES / f"datasheet_{name}", folder / name)
+    return folder
+
+
+@pytest.fixture
+def design(tmp_path):
+    tree = tmp_path / "tree"
+    for name in SOURCES:
+        (tree / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tree / name)
+    (tree / "signoff").mkdir()
+    shutil.copy(CASES / "datasheet_limits.toml", tree / "signoff" / "crucds.limits.toml")
+    shutil.copy(CASES / "datasheet_config.toml", tree / "signoff" / "crucds.toml")
+    return datasheet.Design(datasheet.Sources(tree))
+
+
+@pytest.fixture
+def model():
+    return datasheet.Model(CASES / "datasheet_model.csv")
+
+
+def table_lines(record_folder, model, design):
+    return datasheet.results_table(Record(record_folder), model, design)
+
+
+def test_results_table_rows(record_folder, model, design):
+    lines = table_lines(record_folder, model, design)
+    assert lines[0] == "| Row | Limit | Schematic [1] | Extracted OTA and bias [2] | Model [3] | Status |"
+    expected = [
+        "| settling | at most 0.1 % of the step | 0.0048 (fast_hot) | 0.005 (fast_hot) | not run | met |",
+        "| wake | at most 2 us | not run | 1.02 (slow_hot) | 0.97 (slow_hot) | met |",
+        "| wake_stretch | at most 1 us | not run | 1.02 (slow_hot) | 0.97 (slow_hot) | missed (stretch, gates nothing) |",
+        "| powerdown_current | at most 300 nA | not run | 12.6 (fast_hot) | not run | met |",
+        "| active_current | at most 160 uA | not run | 123.7 (tt) | not run | met |",
+        "| noise | at most 500 uV rms | 323.6 (slow_hot) | 312.6 (slow_hot) | 300 (slow_hot) | met |",
+        "| offset | at most 1.5 mV | not run | 0.74 (tt, sigma of 30 samples) | not run | met |",
+        "| inl | at most 0.2 % of full scale | not run | 0.074 (fast_hot) | 0.05 (fast_hot) | met |",
+        "| stability_autozero | at least 60 deg | not run | 65.7 (fast_hot) | not run | met |",
+        "| model_agreement | at most 3 mV | not run | not run | 2.1 (slow_hot) | open: the Python model and its command bench are not built yet |",
+        "| sequencer_bench | at most 0 | not run | 0 (tt) | not run | met |",
+        "| wake_fast_cold (own row) | at most 2 us | not run | 1.011 (fast_hot temp=-40) | not run | met |",
+    ]
+    assert lines[2:] == expected
+
+
+def reverse_rows(path):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2] + lines[:1:-1]) + "\n")
+
+
+def test_worst_does_not_depend_on_the_order(record_folder, model, design):
+    before = table_lines(record_folder, model, design)
+    for name in ("values.csv", "schematic.csv"):
+        reverse_rows(record_folder / name)
+    assert table_lines(record_folder, model, design) == before
+
+
+@pytest.mark.parametrize("values, larger, expected", [
+    ([(1.0, "a"), (2.0, "b")], True, (2.0, "b")),
+    ([(2.0, "b"), (1.0, "a")], True, (2.0, "b")),
+    ([(1.0, "a"), (2.0, "b")], False, (1.0, "a")),
+    ([(2.0, "b"), (1.0, "a")], False, (1.0, "a")),
+])
+def test_worst_in_both_orders(values, larger, expected):
+    assert datasheet.worst(values, larger) == expected
+
+
+def test_no_worst_of_nothing():
+    with pytest.raises(RecordError):
+        datasheet.worst([], True)
+
+
+def test_model_is_not_shown_for_a_row_away_from_its_corners(model, design):
+    own = [row for row in design.spec_rows() if row["name"] == "wake_fast_cold"][0]
+    assert datasheet.model_values(model, own, design) == []
+
+
+def test_supply_peak_follows_the_figures(record_folder, model, design):
+    text = datasheet.render(Record(record_folder), model, design, "", plots=False)
+    assert "The column draws up to 182.4 uA, at fast_hot." in text
+    assert "| slow_hot | 138.5 | 2.2 |" in text
+    figures = record_folder / "figures.csv"
+    figures.write_text(figures.read_text().replace("cycle,slow_hot,idd_ua,138.5", "cycle,slow_hot,idd_ua,190"))
+    text = datasheet.render(Record(record_folder), model, design, "", plots=False)
+    assert "The column draws up to 190 uA, at slow_hot." in text
+
+
+def test_render_names_the_runs_and_the_netlists(record_folder, model, design):
+    pending = "crucds:spec:model_agreement   not built yet\nwake_stretch   ready comes late\nfault_logic   not planted yet\n"
+    text = datasheet.render(Record(record_folder), model, design, pending, plots=True)
+    assert text.splitlines()[0].startswith("*Generated by doc/datasheet.py from doc/record (" + LABEL + ")")
+    assert ("It simulates the OTA and bias as extracted from their drawn layout and every other block from its "
+            "schematic") in text
+    assert "on the schematic" not in text.split("## Known limits")[0].replace("from its schematic", "")
+    assert "[1] The schematic run of settle and noise as make core runs it, 2026-12-23" in text
+    assert "The stability bench (stability_autozero) simulates only the extracted bias and ota." in text
+    assert "since the sequencer bench is a zero-delay RTL simulation in Icarus" in text
+    assert "| wake_stretch | at most 1 us | 1.02 (slow_hot) | missed (stretch, gates nothing): ready comes late |" in text
+    assert "| model_agreement | at most 3 mV | 2.1 (slow_hot) from the model | open:" in text
+    assert "- fault_logic: not planted yet" in text
+    assert "A longer run of 5 samples at tt" in text and "mean of 1 mV and a sigma of 1.581 mV" in text
+    assert "ngspice has no periodic noise analysis" in text
+    assert "| model term | Model (uV rms) |" not in text and "| autozero | 230 |" in text
+    assert "wake.png" in text and "Wake-up at slow_hot" in text
+
+
+def test_wake_figure_is_traced_to_its_part(record_folder):
+    text = datasheet.wake_sentence(Record(record_folder), 0.01)
+    assert text == ("In the sign-off run ready rises 0.99 to 0.999 us after the release, and at every corner the avdd "
+                    "total sets the figure: it enters its 1% band 17 to 21 ns after ready rises and the sequencer "
+                    "releases the stage.")
+    figures = record_folder / "figures.csv"
+    figures.write_text(figures.read_text().replace("wake,fast_hot,t_vbn_us,0.24", "wake,fast_hot,t_vbn_us,1.2"))
+    text = datasheet.wake_sentence(Record(record_folder), 0.01)
+    assert text == "In the sign-off run ready rises 0.99 to 0.999 us after the release."
+    figures.write_text(figures.read_text().replace("wake,tt,t_flag_us,0.99\n", ""))
+    with pytest.raises(RecordError):
+        datasheet.wake_sentence(Record(record_folder), 0.01)
+
+
+def test_pins_follow_the_macro(design):
+    lines = datasheet.pin_table(design)
+    assert "| vout | out | analog | held output, vref plus 4 times the column step | 0.7 to 2.3 V |" in lines
+    assert "| avdd | supply |  | analog supply of the bias, the CDS stage and the level shifters | 3.0 to 3.6 V |" in lines
+    design.ports = design.ports + ["spare"]
+    with pytest.raises(RecordError):
+        datasheet.pin_table(design)
+
+
+def test_phase_table_from_the_deck(design):
+    lines = datasheet.phase_table(design)
+    assert lines[2].startswith("| reset | 0 to 20 |")
+    assert lines[4].startswith("| signal | 22 to 24 |")
+    assert "hold falls after 900 ns of amplify" in lines[6]
+
+
+def test_source_numbers():
+    assert datasheet.spice_number("600f") == pytest.approx(6e-13)
+    assert datasheet.spice_number("1meg") == pytest.approx(1e6)
+    assert datasheet.spice_number("50n") == pytest.approx(5e-8)
+    assert datasheet.spice_number("0.7") == pytest.approx(0.7)
+    with pytest.raises(RecordError):
+        datasheet.spice_number("{vdd}")
+    line = ".subckt column_line pix cds rows vss\ncpix pix vss 600f\nrline pix cds 600\nccds cds vss 0.6p\n.ends\n"
+    assert datasheet.capacitance_sum(line, "column_line") == pytest.approx(1.2e-12)
+    device = "xsel col sel src vss sg13_hv_nmos w=1.5u l=0.45u ng=2 $ select\n"
+    assert datasheet.device_size(device, "xsel") == (pytest.approx(1.5), 2)
+    with pytest.raises(RecordError):
+        datasheet.device_size(device, "xsf")
+
+
+@pytest.mark.parametrize("comment", ["* row phases in cycles: sel 0..80, rst 0-10, az 0-20, tx 22-24, hold 16-40",
+                                     "* row phases in cycles: sel 0-80, rst 0-10, az 0-20, tx 22-24",
+                                     "* phases: sel 0-80"])
+def test_garbled_row_phases_fail(comment):
+    with pytest.raises(RecordError):
+        datasheet.row_phases(comment)
+
+
+def test_row_without_status_fails(record_folder, model, design):
+    rows = record_folder / "rows.csv"
+    rows.write_text("\n".join(line for line in rows.read_text().splitlines() if not line.startswith("inl,")) + "\n")
+    with pytest.raises(RecordError):
+        table_lines(record_folder, model, design)
+
+
+@pytest.mark.parametrize("text", ["", "figure,corner,value\nagree_mv,tt,1\n", "figure,corner,value,unit\nagree_mv,tt,x,mV\n",
+                                  "figure,corner,value,unit\nagree_mv,tt,1,mV\nagree_mv,tt,2,mV\n",
+                                  "figure,corner,value,unit\nagree_mv,tt,nan,mV\n", "figure,corner,value,unit\n"])
+def test_garbled_model_figures_fail(tmp_path, text):
+    path = tmp_path / "figures.csv"
+    path.write_text(text)
+    with pytest.raises(RecordError):
+        datasheet.Model(path)
+    with pytest.raises(RecordError):
+        datasheet.Model(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("values.csv", "settling,tt,0.002,", "settling,tt,fast,"),
+    ("values.csv", "row,where,value,unit,netlist", "row,where,value,unit"),
+    ("run.toml", 'verdict = "OPEN"\n', ""),
+    ("figures.csv", "# Written by doc/record.py", "# Typed"),
+    ("offsets.csv", "5,3.0\n", ""),
+])
+def test_garbled_record_fails(record_folder, name, old, new):
+    path = record_folder / name
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(RecordError):
+        Record(record_folder)
+
+
+def test_missing_record_table_fails(record_folder):
+    (record_folder / "cells.csv").unlink()
+    with pytest.raises(RecordError):
+        Record(record_folder)
+
+
+def test_figure_printed_twice_is_refused(record_folder):
+    figures = record_folder / "figures.csv"
+    figures.write_text(figures.read_text() + "pd,tt,idd_na,0.2\n")
+    with pytest.raises(RecordError):
+        Record(record_folder).figure("pd", "tt", "idd_na")
+
+
+def png(path, label):
+    """A one-pixel PNG carrying a Source text."""
+    def chunk(kind, body):
+        return struct.pack(">I", len(body)) + kind + body + struct.pack(">I", zlib.crc32(kind + body))
+    data = b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", struct.pack(">IIBBBBB", 1, 1, 8, 0, 0, 0, 0))
+    if label is not None:
+        data += chunk(b"tEXt", b"Source\0" + label.encode("latin-1"))
+    data += chunk(b"IDAT", zlib.compress(b"\0\0")) + chunk(b"IEND", b"")
+    path.write_bytes(data)
+
+
+def test_plots_must_come_from_the_recorded_run(tmp_path):
+    for name in datasheet.PLOTS:
+        png(tmp_path / f"{name}.png", LABEL)
+    for name in ("ota", "bias"):
+        png(tmp_path / f"{name}.png", None)
+    datasheet.check_plots(tmp_path, LABEL)
+    png(tmp_path / "noise.png", "CI run of commit 89abcde, 2026-12-20")
+    with pytest.raises(RecordError):
+        datasheet.check_plots(tmp_path, LABEL)
+    (tmp_path / "noise.png").unlink()
+    with pytest.raises(RecordError):
+        datasheet.check_plots(tmp_path, LABEL)
+
+
+def test_the_project_sources_parse():
+    design = datasheet.Design(datasheet.Sources(ROOT))
+    assert design.clock_mhz() == pytest.approx(20)
+    assert design.vref == pytest.approx(0.7)
+    assert {"vout", "col", "vref", "ready"} <= set(design.ports)
+    assert design.corner_names() == ["tt", "slow_hot", "slow_cold", "fast_hot"]
+    datasheet.pin_table(design)
+    datasheet.phase_table(design)
+
+
+def test_sources_of_an_unknown_commit_fail():
+    with pytest.raises(RecordError):
+        datasheet.Sources(ROOT, "0" * 40).text("spice/column.sp")
+    with pytest.raises(RecordError):
+        datasheet.Sources(ROOT).text("spice/absent.sp")
