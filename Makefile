@@ -83,9 +83,10 @@ core: seq layout
 	@echo "== row, corner, schematic, extracted OTA and bias"
 	@$(PYTHON) measure/beside.py build/core/schematic/spec/values.csv build/core/extracted/spec/values.csv
 
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# Python model: block runs and the transistor cycle at every corner, then its INL, noise and wake-up
+model: layout
+	signoff sim $(CONFIG) model --out build/model/runs
+	$(PYTHON) model/report.py build/model/runs build/model/figures.csv
 
 # record of a sign-off run in doc/record, then the plots and the datasheet drawn from it
 # make record RUN_DIR=... RUN_NAME="CI run" RUN_HOW=".ci/run on a clean clone" names the run

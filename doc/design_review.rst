@@ -5,8 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 specification and the plan. Each finding below is a failing case worked by hand through the plan,
 its fix, and the bench or test that now covers it. A second reading of the plan added case S1.
 Cases V1 to V7 come from a review of the first cut on transistors, in a second table below.
-"Covered by" names the run that exercises the case. Where that run is not built yet or misses its
-limit, the row of signoff/pending says so.
+"Covered by" names the bench or test that exercises the case. Each bench named there ran in the
+clean-clone CI run of CIRUN, the run that the README's results come from, unless the row names
+another run. A row missed in that run stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +56,8 @@ limit, the row of signoff/pending says so.
        (benches/ota_dc.sp, schematic), so the target is not met there. It is not a row of the
        specification; the cycle and INL benches carry its effect. The model will carry gain as a
        function of the output.
-     - benches/ota_dc.sp; the model bench is not built yet
+     - benches/ota_dc.sp; the model bench, whose open-loop sweep prints the gain at every corner
+       and carries it into the model as a function of the output
    * - R6
      - A PMOS reset leaks 0.3 to 1.5 nA into the floating diffusion at fast_hot, which drifts the
        output by about 180 mV before hold.
@@ -95,7 +97,7 @@ limit, the row of signoff/pending says so.
      - false pass
      - The startup figure prints only if the start-up node reached its off level and the core
        runs at more than half its current in both runs. The wake figure takes the last ready edge.
-     - startup bench; tests/test_wake.py; the start-up fault is not planted yet
+     - startup bench; tests/test_wake.py; the planted start-up fault of signoff/bias.toml
    * - R12
      - The up-shifter's weakest case (ss, -40 C, avdd 3.6 V, vddl 1.08 V) lies in no corner.
      - failure locks the macro
@@ -133,8 +135,7 @@ Review of the first cut
 
 The first cut on transistors was read whole (netlists, benches, measurement scripts, sign-off
 configuration and CI script) together with the cycle, settle and wake records of a clean-clone CI
-run. V2, V3 and V5 are built with the model and the datasheet, which come after the drawn core;
-their rows say so.
+run.
 
 .. list-table::
    :header-rows: 1
@@ -165,16 +166,21 @@ their rows say so.
      - Ready comes 0.987 to 0.991 us after the release at the first cut's clock phase, 1% inside
        the 1 us stretch row, because the 16-cycle count starts only after the synchroniser.
      - degrades margin (stretch row)
-     - Not built yet: the count from the first edge that samples bias_ok high comes with the
-       sequencer's reset test and stock flow. Until then the stretch row reads missed at the
-       worst phase (V6).
-     - wake bench at every corner; seq_tb (not built yet)
+     - While the synchronised bias_ok is low the count is loaded with two, one for each
+       synchroniser edge, so ready rises on the 16th edge counted from the first one that samples
+       bias_ok high. seq_tb's reference model counts the same way and times ready at three bias_ok
+       delays. At the worst clock phase (V6) the wake figure went from 1.020 to 0.920 us at
+       slow_hot (signoff sim of the wake bench on 2026-12-25), and the CI run gives WAKERANGE over
+       the corners.
+     - wake bench at every corner; seq_tb; the planted logic fault (a reload of three) that seq_tb
+       catches
    * - V3
      - The column settles with a 65 ns time constant at tt, set by the pixel follower (12 um, 4
-       fingers) and select (2 x 1.5 um), which fit a pixel of about 10 um pitch or more.
+       fingers) and select (1.5 um in 2 fingers), which fit a pixel of about 10 um pitch or more.
      - misleading datasheet
-     - Not built yet: the datasheet states the pitch the pixel was sized for.
-     - datasheet (not built yet)
+     - The datasheet states the pitch the pixel was sized for and why the follower sets the column
+       settling.
+     - doc/datasheet.md, Column settling and the pixel pitch
    * - V4
      - The auto-zero term is 251 of the 312.6 uV rms at slow_hot on the schematic, with 12% margin
        to the stretch row, and extraction adds capacitance to the fold and summing nodes.
@@ -188,8 +194,9 @@ their rows say so.
    * - V5
      - Active current is 124 uA at tt and 182 uA at fast_hot, and the row is set at tt alone.
      - missing information
-     - Not built yet: supply current over the corners goes in the datasheet.
-     - datasheet (not built yet)
+     - The datasheet gives the active and power-down current at every corner, from the cycle and
+       pd benches of the CI run.
+     - doc/datasheet.md, Supply current; cycle and pd benches at every corner
    * - V6
      - The wake bench started the clock 19.5 ns after the release, one phase of many. With the
        first edge just under a period later, ready comes about 30 ns later, over the 1 us stretch
@@ -198,7 +205,7 @@ their rows say so.
      - The bench's first edge comes 48.5 ns after the release. At slow_hot on the schematic this
        gives 1.0205 us against 0.973 us for an edge 1 ns after the release (inside the release
        flop's recovery, run once by hand on 2026-12-25, where the flop still took the edge), so
-       the bench phase is the later one. The stretch row now reads missed until V2 is built.
+       the bench phase is the later one.
      - wake bench at every corner
    * - V7
      - The reset sample freezes Cs (sum - col) + Cf (sum - amp) + Cp sum on the summing node, and
