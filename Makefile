@@ -111,14 +111,27 @@ datasheet: model
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into a log of its own that is printed once all have
+# ended. crucds fills the cores for most of its run, and bias and ota are short, so running them
+# beside it saves their time after it.
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: seq layout
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  start=$$(date +%s); \
-	  signoff run $$config || exit 1; \
-	  echo "== $$config: $$(( $$(date +%s) - start )) s"; \
-	done
+	@mkdir -p build/logs
+	@start=$$(date +%s); \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/logs/$$name.*; \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	    echo $$(( $$(date +%s) - start )) > build/logs/$$name.seconds ) & \
+	done; wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  echo "== $$config: ended $$(cat build/logs/$$name.seconds) s after the start"; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || failed=1; \
+	done; \
+	exit $$failed
 
 pending:
 	@echo "== signoff/pending"

@@ -293,6 +293,13 @@ def read_model(path):
         raise RecordError(f"{path}: no figures")
     return table
 
+def checkout_commit():
+    """Short commit of the project's checkout, which make datasheet has just run the model in."""
+    result = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise RecordError(f"no commit for the model run: {result.stderr.strip() or 'git printed nothing'}")
+    return result.stdout.strip()
+
 
 class Model:
     def __init__(self, path=None, reason=None):
@@ -302,12 +309,14 @@ class Model:
         self.table = read_model(path) if path is not None else {}
         self.date = None
         self.inl_steps = path is not None and (Path(path).parent / "inl_steps.csv").is_file()
+        self.commit = None
         if path is not None:
             stamp = Path(path).stat().st_mtime
             self.date = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
+            self.commit = checkout_commit()
 
     def label(self):
-        return f"make model, {self.date}" if self.date else f"not run: {self.reason}"
+        return f"make model at commit {self.commit}, {self.date}" if self.date else f"not run: {self.reason}"
 
     def values(self, figure, corners):
         return [(value, corner) for (name, corner), (value, _) in self.table.items() if name == figure and corner in corners]
