@@ -34,8 +34,6 @@ PIXEL_PITCH_UM = 10
 COLUMN_TIME_CONSTANT_NS = 65
 SMALL_PIXEL_UM = 3
 GATE_RATING_V = 3.3
-OTA_LOW_END_GAIN_DB = 54.5
-OTA_LOW_END_CORNER = "fast_hot"
 OTA_GAIN_TARGET_DB = 66
 
 PLOTS = ("settle", "inl", "wake", "noise", "offset", "supply")
@@ -825,7 +823,9 @@ def section_results(context):
     lines += ["", f"[2] {context.label}. " + " ".join(bench_netlists(record, design)), ""]
     if model.date:
         lines.append(f"[3] {model.label()}, from build/model/figures.csv. The column takes the model's "
-                     f"{cell_list(MODEL_FIGURES.values())} for their rows, and every other row reads not run.")
+                     f"{cell_list(MODEL_FIGURES.values())} for their rows, and every other row reads not run. "
+                     "The model's wake_us is the time of the ready flag, while the wake rows also wait for the "
+                     "avdd total.")
     else:
         lines.append(f"[3] The model was {model.label()}.")
     lines.append("")
@@ -970,7 +970,8 @@ def section_core(context):
 def section_limits(context):
     design, model = context.design, context.model
     notes = pending_notes(context.pending)
-    lines = ["## Known limits", "", "| Row | Limit | Best figure | Status |", "|---|---|---|---|"]
+    lines = ["## Known limits", ""]
+    table = ["| Row | Limit | Best figure | Status |", "|---|---|---|---|"]
     for row in context.rows:
         text = status_text(row, context.record.rows.get(row["name"]))
         if text in ("met", "met (stretch)"):
@@ -981,18 +982,23 @@ def section_limits(context):
             best = figure_cell(model_values(model, row, design), row) + " from the model"
         if row["name"] in notes:
             text += f": {notes[row['name']]}"
-        lines.append(f"| {row_label(row)} | {limit_text(row)} | {best} | {text} |")
-    lines.append("")
+        table.append(f"| {row_label(row)} | {limit_text(row)} | {best} | {text} |")
+    if len(table) > 2:
+        lines += table + [""]
+    else:
+        lines += ["Every row of the specification and every row of our own is met in the sign-off run.", ""]
     parts = pending_parts(context.pending, {row["name"] for row in context.rows})
     if parts:
         lines += ["signoff/pending also lists parts that are not built yet:", ""]
         lines += [f"- {key}: {reason}" for key, reason in parts] + [""]
     window, settled = fmt(design.pd_window * 1e6), fmt(design.pd_settled * 100)
+    least, corner = worst([(context.record.figure("model", where, "ota_gain_min_db"), where)
+                           for where in context.record.corners("model")], False)
     lines += [
-        f"The OTA's small-signal gain at the {volts(design.vref)} V end of the output swing is "
-        f"{fmt(OTA_LOW_END_GAIN_DB)} dB at {OTA_LOW_END_CORNER} on the schematic (benches/ota_dc.sp, outside the "
-        f"sign-off run), short of the plan's {OTA_GAIN_TARGET_DB} dB. It is not a row of the specification, and the "
-        "function and INL rows carry its effect.",
+        f"The OTA's least small-signal gain over the output swing is {fmt(least)} dB, at {corner} (model bench, "
+        f"extracted OTA, {context.label}), short of the plan's {OTA_GAIN_TARGET_DB} dB. It is not a row of the "
+        "specification. The ota_gain row holds the gain over the whole 1.6 V swing, and the function, INL and "
+        "model rows carry the effect of its variation.",
         "",
         "The power-down current is a transient reading, not an operating point. The pd bench holds the column in "
         f"power-down for {fmt((design.pd_stop - design.pd_sleep) * 1e6)} us with the clock stopped and takes the "

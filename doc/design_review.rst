@@ -6,8 +6,9 @@ specification and the plan. Each finding below is a failing case worked by hand 
 its fix, and the bench or test that now covers it. A second reading of the plan added case S1.
 Cases V1 to V7 come from a review of the first cut on transistors, in a second table below.
 "Covered by" names the bench or test that exercises the case. Each bench named there ran in the
-clean-clone CI run of CIRUN, the run that the README's results come from, unless the row names
-another run. A row missed in that run stands in signoff/pending with its reason.
+clean-clone CI run of 89fbd45 on 2026-12-25, the run that the README's results come from, unless
+the row names another run. A row missed in that run would stand in signoff/pending with its reason,
+and none does.
 
 .. list-table::
    :header-rows: 1
@@ -54,10 +55,13 @@ another run. A row missed in that run stands in signoff/pending with its reason.
      - The plan's target is 66 dB over 0.7 to 2.3 V and 72 dB mid-swing from a .dc sweep. The
        first cut reaches 61.5 dB at slow_hot and only 54.5 dB at fast_hot at the 0.7 V end
        (benches/ota_dc.sp, schematic), so the target is not met there. It is not a row of the
-       specification; the cycle and INL benches carry its effect. The model will carry gain as a
-       function of the output.
-     - benches/ota_dc.sp; the model bench, whose open-loop sweep prints the gain at every corner
-       and carries it into the model as a function of the output
+       specification; the cycle and INL benches carry its effect. The model carries the gain as
+       an inverse transfer curve over the output, fitted from the extracted OTA's open-loop sweep,
+       and agrees with the transistors within 0.44 mV. Its least small-signal gain is 54.3 dB at
+       fast_hot, and over the whole 1.6 V swing 70.2 dB or more, which the ota_gain row of our own
+       holds at 66 dB.
+     - benches/ota_dc.sp; the model bench at every corner (model_agreement, ota_gain); the planted
+       short-cascode fault that ota_gain catches
    * - R6
      - A PMOS reset leaks 0.3 to 1.5 nA into the floating diffusion at fast_hot, which drifts the
        output by about 180 mV before hold.
@@ -158,10 +162,12 @@ run.
        ran past 30 minutes, with each cycle run near 17 minutes and each wake run near 19 minutes
        among eight parallel runs, so the cycle bench's two clock trains stop 40 cycles after their
        first edge and the wake bench's clock 60 cycles after it, 2 us past ready. The power-down
-       bench keeps its clock, which stops at its own power-down. make test prints the wall time of
-       every configuration.
-     - clean-clone CI run of 699a9fa on 2026-12-25, 24 min 15 s in all: bias 109 s, crucds
-       1309 s, ota 26 s, as make test printed them
+       bench keeps its clock, which stops at its own power-down. With the model bench, the
+       stock flow and two more faults, a clean-clone run of 2feeba6 took 29 min 31 s, so make
+       test now runs the three configurations side by side, each into its own log, and prints
+       the wall time of every one.
+     - clean-clone CI run of 89fbd45 on 2026-12-25, 29 min 9 s in all, with bias ending 278 s,
+       crucds 1729 s and ota 92 s after the start, as make test printed them
    * - V2
      - Ready comes 0.987 to 0.991 us after the release at the first cut's clock phase, 1% inside
        the 1 us stretch row, because the 16-cycle count starts only after the synchroniser.
@@ -170,7 +176,7 @@ run.
        synchroniser edge, so ready rises on the 16th edge counted from the first one that samples
        bias_ok high. seq_tb's reference model counts the same way and times ready at three bias_ok
        delays. At the worst clock phase (V6) the wake figure went from 1.020 to 0.920 us at
-       slow_hot (signoff sim of the wake bench on 2026-12-25), and the CI run gives WAKERANGE over
+       slow_hot (signoff sim of the wake bench on 2026-12-25), and the CI run gives 0.915 to 0.920 us over
        the corners.
      - wake bench at every corner; seq_tb; the planted logic fault (a reload of three) that seq_tb
        catches

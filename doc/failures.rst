@@ -222,6 +222,20 @@ Last step of the wake run
    2 ns steps fell on whole nanoseconds and the end sat on one of them. The run now ends at
    12.3005 us.
 
+CI time with the model and the flow
+   With the model bench at four corners, the stock flow (which signoff runs once for each corner),
+   the reset test and two more faults, a clean-clone CI run of 2feeba6 took 29 min 31 s, 1596 s of
+   it in signoff/crucds.toml. signoff starts the runs in the order of the rows, so the INL runs
+   (about 10 minutes each among eight runs) start 15 minutes in, and the wake run of our own
+   crossing row starts last, 19 minutes in, while three cores stand idle. A longer time step was
+   tried first: with a 10 ns cap in place of 2 ns, the INL run at tt took 5 min 3 s against
+   7 min 7 s (0.0455% against 0.0461% of full scale), but the cycle run's column step at tt moved
+   from 0.381 to 0.391 V and the settle run's output step at fast_hot from 1.570 to 1.661 V, since
+   the charge trim and the photodiode follow the time step, and the wake runs stopped with
+   "timestep too small" 2.88 us into the run, in a level shifter's latch. The caps stay at 2 ns.
+   make test now runs the three configurations side by side instead, so bias and ota no longer
+   add their time after crucds.
+
 Sequencer
 ---------
 
@@ -253,3 +267,11 @@ INL over the calibration rows
    line. The figure now takes the nine measured rows alone. Read again from the records of the
    clean-clone CI run of 1a7fa33, fast_hot moves from 0.0741% to 0.0824% of full scale, and tt
    stays at 0.046%.
+
+Model
+-----
+
+Operating point of the model's block runs
+   The open-loop sweep and the ac probes of the OTA started from a plain operating point, which
+   either failed to converge or settled in the bias's dead state. The model bench now runs a short
+   wake-up transient first and seeds every later operating point from its last values.

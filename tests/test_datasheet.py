@@ -130,6 +130,26 @@ def test_render_names_the_runs_and_the_netlists(record_folder, model, design):
     assert "ngspice has no periodic noise analysis" in text
     assert "| model term | Model (uV rms) |" not in text and "| autozero | 230 |" in text
     assert "wake.png" in text and "Wake-up at slow_hot" in text
+    assert "least small-signal gain over the output swing is 54.34 dB, at fast_hot (model bench" in text
+    assert "The model's wake_us is the time of the ready flag" in text
+
+
+def test_least_gain_in_both_orders(record_folder, model, design):
+    figures = record_folder / "figures.csv"
+    lines = figures.read_text().splitlines()
+    gains = [line for line in lines if ",ota_gain_min_db," in line]
+    others = [line for line in lines if ",ota_gain_min_db," not in line]
+    figures.write_text("\n".join(others + gains[::-1]) + "\n")
+    text = datasheet.render(Record(record_folder), model, design, "", plots=False)
+    assert "least small-signal gain over the output swing is 54.34 dB, at fast_hot" in text
+
+
+def test_known_limits_list_the_missed_rows(record_folder, model, design):
+    # the case's wake_stretch is missed, so the table stands and the all-met sentence does not
+    lines = datasheet.section_limits(datasheet.Context(Record(record_folder), model, design, "", plots=False))
+    assert "| Row | Limit | Best figure | Status |" in lines
+    assert any(line.startswith("| wake_stretch |") for line in lines)
+    assert "Every row of the specification and every row of our own is met in the sign-off run." not in lines
 
 
 def test_wake_figure_is_traced_to_its_part(record_folder):

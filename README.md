@@ -34,50 +34,52 @@ every bench simulates their extracted netlists.
 
 ## Results
 
-Figures are from `signoff run signoff/crucds.toml` as `make test` ran it in `.ci/run` on a clean
-clone of commit 699a9fa on 2026-12-25 (24 min 15 s in all, 1309 s for this configuration), at the
-corners of the specification (tt, slow_hot, slow_cold, fast_hot). In every bench the OTA and the
-bias are their extracted netlists (capacitance only) and the other blocks their schematics; the
-stability and startup rows run on the OTA and bias alone, both extracted. The verdict of that run
-is SIGNOFF OPEN, not signed off: the rows and parts in signoff/pending are not built yet. The same
-run gave SIGNOFF PASS for signoff/ota.toml and signoff/bias.toml (DRC, LVS, their row and their
-planted fault).
+Figures are from `signoff run` as `make test` ran it in `.ci/run` on a clean clone of commit
+89fbd45 on 2026-12-25 (29 min 9 s in all; the three configurations ran side by side, and
+signoff/crucds.toml ended 1729 s after their start), at the corners of the specification (tt, slow_hot,
+slow_cold, fast_hot). In every column bench the OTA and the bias are their extracted netlists
+(capacitance only) and the other blocks their schematics; the stability and startup rows run on
+the OTA and bias alone, both extracted. The verdict of that run is SIGNOFF PASS for all three
+configurations: signoff/crucds.toml (every row below), signoff/ota.toml and signoff/bias.toml (DRC,
+LVS, their row and their planted fault). signoff/pending holds no row. The datasheet,
+doc/datasheet.md, gives the same figures with the schematic's and the model's beside them.
 
 | Row | Limit | Worst figure | Where | Over the corners | Source | Status |
 |---|---|---|---|---|---|---|
 | function_typ | at most 1 % of 1.6 V | 0.173 | tt | | extracted OTA and bias, other blocks schematic | met |
-| function | at most 1 % of 1.6 V | 0.385 | fast_hot | 0.118 to 0.385 | extracted OTA and bias, other blocks schematic | met |
-| settling | at most 0.1 % of the step | 0.0051 | fast_hot | 3.4e-8 to 0.0051 | extracted OTA and bias, other blocks schematic | met |
-| wake | at most 2 us | 1.020 | slow_hot | 1.015 to 1.020 | extracted OTA and bias, other blocks schematic | met |
-| wake_fast_cold (own row) | at most 2 us | 1.011 | ff MOS, -40 C, 3.6 V | | extracted OTA and bias, other blocks schematic | met |
-| wake_stretch | at most 1 us | 1.020 | slow_hot | 1.015 to 1.020 | extracted OTA and bias, other blocks schematic | missed (stretch, gates nothing) |
+| function | at most 1 % of 1.6 V | 0.382 | fast_hot | 0.118 to 0.382 | extracted OTA and bias, other blocks schematic | met |
+| settling | at most 0.1 % of the step | 0.0051 | fast_hot | 1.1e-5 to 0.0051 | extracted OTA and bias, other blocks schematic | met |
+| wake | at most 2 us | 0.920 | slow_hot | 0.915 to 0.920 | extracted OTA and bias, other blocks schematic | met |
+| wake_stretch | at most 1 us | 0.920 | slow_hot | 0.915 to 0.920 | extracted OTA and bias, other blocks schematic | met (stretch) |
+| wake_fast_cold (own row) | at most 2 us | 0.911 | ff MOS, -40 C, 3.6 V | | extracted OTA and bias, other blocks schematic | met |
 | powerdown_current | at most 300 nA | 12.65 | fast_hot | 0.094 to 12.65 | extracted OTA and bias, other blocks schematic | met |
 | active_current | at most 160 uA | 123.7 | tt | | extracted OTA and bias, other blocks schematic | met |
 | noise | at most 500 uV rms | 312.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met |
-| noise_stretch | at most 350 uV rms | 312.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met |
+| noise_stretch | at most 350 uV rms | 312.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met (stretch) |
 | offset | at most 1.5 mV | 0.74 | tt, sigma of 30 samples | | extracted OTA and bias, other blocks schematic | met |
-| inl | at most 0.2 % of full scale | 0.074 | fast_hot | 0.032 to 0.074 | extracted OTA and bias, other blocks schematic | met |
+| inl | at most 0.2 % of full scale | 0.081 | fast_hot | 0.032 to 0.081 | extracted OTA and bias, other blocks schematic | met |
 | stability_autozero | at least 60 deg | 65.7 | fast_hot | 65.7 to 72.5 | extracted OTA and bias | met |
 | stability_amplify | at least 60 deg | 101.1 | tt | 101.1 to 105.4 | extracted OTA and bias | met |
 | startup | at most 1 % | 1.3e-5 | fast_hot | 0 to 1.3e-5 | extracted bias | met |
-| model_agreement | at most 3 mV | | | | | pending: the Python model is not built yet |
+| model_agreement | at most 3 mV | 0.44 | fast_hot | 0.10 to 0.44 | Python model against extracted OTA and bias, other blocks schematic | met |
+| ota_gain (own row) | at least 66 dB | 70.2 | fast_hot | 70.2 to 74.3 | model bench, .dc sweep of the extracted OTA | met |
 | sequencer_bench | at most 0 errors | 0 | | | RTL in Icarus | met |
-| sequencer_checks | at least 100 | 3252 | | | RTL in Icarus | met |
-| sequencer_reset | at most 0 unknown outputs | | | | | pending: the reset test is not built yet |
-| flow_drc, flow_antenna | at most 0 | | | | | pending: the OpenROAD flow of the sequencer is not built yet |
-| setup and hold slack, slow and fast | at least 0 ns | | | | | pending: the OpenROAD flow of the sequencer is not built yet |
-
-Not yet built, and listed in signoff/pending: the Python model and its agreement row, the
-sequencer's reset test and stock flow, the datasheet, and the planted model and logic faults.
+| sequencer_checks | at least 100 | 3319 | | | RTL in Icarus | met |
+| sequencer_reset | at most 0 unknown outputs | 0 | | | RTL and gate netlist in Icarus | met |
+| flow_drc, flow_antenna | at most 0 | 0, 0 | | | routed by the stock OpenROAD flow | met |
+| setup slack, slow and fast | at least 0 ns | 38.89, 39.55 | | | routed, OpenSTA with RC from the flow, 5 % derate | met |
+| hold slack, slow and fast | at least 0 ns | 0.291, 0.122 | | | routed, OpenSTA with RC from the flow, 5 % derate | met |
 
 The function error at tt rose from 0.084% on the schematic (first cut) to 0.173% with the drawn
 OTA. Most of the rise came from the coupling of the inverting input's gate track to the output in
 the first drawing (0.62 fF), which held 0.31% at tt; with the track moved beside the non-inverting
-input (0.26 fF) the figure came down to 0.173%. At fast_hot it is 0.385%.
+input (0.26 fF) the figure came down to 0.173%.
 
-The wake stretch row is missed by 2% at the worst clock phase, because the 16-cycle count starts
-only after the synchroniser's two cycles; counting from the first edge that samples bias_ok high
-comes with the sequencer work (design review, case V2).
+The sequencer counts its 16 cycles from the first clock edge that samples bias_ok high, the two
+synchroniser edges included, so ready rises 0.899 us after the release at every corner. The wake
+figure is the later of ready and the moment every bias current and the avdd total stay within 1%
+of their final values. At every corner the avdd total sets it, 13 to 21 ns after ready, when the
+stage leaves auto-zero and the row is selected.
 
 The noise figure of 312.6 uV rms at slow_hot is the power sum of the sampled auto-zero term of
 240.0 uV, the reset sample's kT/C of 80.8 uV (kT(Cs + Cf + Cp)/Cs^2 with Cs 1107 fF, Cf 277 fF and
@@ -85,12 +87,53 @@ Cp 71 fF from the extracted netlist, larger than the switch's own .noise share o
 amplify-phase term of 182.4 uV and the hold kT/C of 18.5 uV, with the bias, the sink and the
 follower in the .noise runs.
 
-Figures outside the specification's rows. The OTA's open-loop gain at the 0.7 V end of the output
-swing is 61.5 dB at slow_hot and 54.5 dB at fast_hot on the schematic, short of the plan's 66 dB
-target (benches/ota_dc.sp, a deck outside the sign-off configuration, run on 2026-12-25). In the CI
-run above, the bench photodiode charge of 4.1 fC gives column steps of 0.30 V (fast_hot) to 0.41 V
+The planted faults are each caught in that run: the swapped input-pair gates of the drawn OTA by
+LVS (signoff/ota.toml), the start-up enable on the wrong phase by the startup row
+(signoff/bias.toml), the NMOS cascodes at minimum length by the ota_gain row, and a wait that
+reloads three instead of two by the sequencer bench (both signoff/crucds.toml).
+
+Figures outside the specification's rows. The OTA's least small-signal gain over the output swing
+is 54.3 dB at fast_hot and 61.4 dB at slow_hot (model bench, extracted OTA), short of the plan's
+66 dB target, while over the whole 1.6 V swing its gain is 70.2 dB or more (ota_gain row). In the CI run
+above, the bench photodiode charge of 4.1 fC gives column steps of 0.30 V (fast_hot) to 0.41 V
 (slow_cold) in the cycle bench; the settle and INL benches trim the charge to the step they need.
-The active current is 123.7 uA at tt and 182.4 uA at fast_hot (cycle bench).
+The active current is 123.7 uA at tt and 182.4 uA at fast_hot (cycle bench); the datasheet gives it
+at every corner.
+
+## Model
+
+`model/` holds a Python model of the held output, vout = vref + vos + q_az/Cf + (Cs/Cf)(V_reset -
+V_signal), one function a term. Its parameters come from block runs at the corner in hand, which
+the model bench (`model/compare.py`) makes through the sign-off tool: an open-loop .dc sweep of the
+extracted OTA (the gain as an inverse transfer curve over the output), ac probes of Cs, Cf and the
+summing-node Cp, the OTA's drive and slew currents, the sink's output conductance, .noise of the
+OTA and the column, and a switching run of the stage for the charge of S_az and S_hold and for the
+bias start-up. The bench then runs one transistor CDS cycle on the 1.6 V step and prints the
+difference of the two held outputs as agree_mv.
+
+`make model` runs that bench at the four corners and `model/report.py`, which prints the model's
+figures for the records too long for CI, and writes them to build/model/figures.csv. The run below
+was made with `make model` at commit 89fbd45 on 2026-12-25.
+
+| Model figure | tt | slow_hot | slow_cold | fast_hot |
+|---|---|---|---|---|
+| agreement with the transistors (mV) | 0.10 | 0.41 | 0.17 | 0.44 |
+| OTA gain over the 1.6 V swing (dB) | 74.0 | 71.2 | 74.3 | 70.2 |
+| least small-signal OTA gain over the swing (dB) | 69.3 | 61.4 | 70.5 | 54.3 |
+| INL over 64 steps (% of full scale) | 0.034 | 0.027 | 0.022 | 0.060 |
+| noise per sample (uV rms) | 263 | 315 | 208 | 343 |
+| column term | 219 | 270 | 168 | 293 |
+| auto-zero term | 102 | 114 | 85 | 124 |
+| amplify term | 73 | 82 | 61 | 88 |
+| kT/C of the reset sample | 74 | 81 | 62 | 90 |
+| kT/C of the hold sample | 15 | 17 | 13 | 19 |
+| ready after the release (us) | 0.900 | 0.900 | 0.900 | 0.900 |
+
+The model's INL is taken over 64 column steps from 0 to 0.4 V. Its noise terms are its own
+estimate, built apart from the noise bench, and its column term (the sink and the bias line vbn
+that feeds it, with the follower) is the largest; at slow_hot the two totals, 315 and 312.6 uV,
+are within 1%. The model's wake-up time is the ready flag's, which the wake bench gives as 0.899 us.
+The model carries no mismatch, so its offset is the OTA's systematic offset alone.
 
 ## Drawn core
 
@@ -137,20 +180,21 @@ follower's output impedance, so the pixel's own share is left out of it. That sh
 transfer gate's and the reset device's charge, is measured by a deck of its own (two dark rows
 of the pixel, the line, the sink and the bias, with the column sampled at the reset and signal
 instants). It is pixel fixed-pattern noise, printed beside the column offset and gating nothing.
-The runs below were made on 2026-12-25 with the commands of `make mc`. The extracted runs used the
-OTA as first drawn, before its inn gate track was moved beside inp.
+The runs below are the three of `make mc`, each made on 2026-12-25 with the command that `make mc`
+gives, on the circuits, benches and drawn core of commit 1a7fa33, which later commits leave
+unchanged.
 
 | Run | Netlist | Samples | Mean (mV) | Sigma (mV) | Wall time |
 |---|---|---|---|---|---|
-| column offset | extracted OTA and bias | 30 | -0.41 | 0.74 | 1 min 49 s on 3 cores |
-| column offset | extracted OTA and bias | 300 | -0.48 | 0.78 | 16 min 33 s on 3 cores |
-| column offset | schematic | 300 | -0.54 | 0.84 | 8 min 44 s on 3 cores |
-| pixel share | extracted bias, schematic pixel | 30 | 0.47 | 0.016 | 32 s on 3 cores |
-| pixel share | extracted bias, schematic pixel | 300 | 0.47 | 0.022 | 6 min 5 s on 3 cores |
+| column offset | extracted OTA and bias | 30 | -0.41 | 0.74 | part of 5 min 24 s on 2 cores, with the pixel share |
+| column offset | extracted OTA and bias | 300 | -0.49 | 0.78 | 19 min 25 s on 5 cores, beside other work |
+| pixel share | extracted bias, schematic pixel | 30 | 0.47 | 0.016 | part of 5 min 24 s on 2 cores, with the column offset |
 
-The 30-sample CI figure of the offset row is in the results table above. The pixel share has a
-tail: in a 30-sample schematic run two samples set the whole sigma (0.097 mV), so 30 samples do not
-pin it down, though every run lies far below the 1.5 mV of the column offset row.
+The 30-sample CI figure of the offset row is in the results table above, and the datasheet has the
+histogram of the 300 samples. An earlier 300-sample run of the pixel share on the schematic gave a
+sigma of 0.022 mV, and in a 30-sample schematic run two samples set the whole sigma (0.097 mV), so
+30 samples do not pin the pixel share down, though every run lies far below the 1.5 mV of the
+column offset row.
 
 ## Crossings
 
@@ -161,8 +205,9 @@ their figures and dates are in doc/crossings.rst.
 ## Using it
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog, Yosys with
-`read_slang`, KLayout, Python 3 with NumPy, pytest and the klayout module, and `signoff`, the
-sign-off command installed on these machines. Only a `SIGNOFF PASS` from `signoff run` is signed off. Anything else, including
+`read_slang`, KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with NumPy,
+matplotlib, pytest and the klayout module, and `signoff`, the sign-off command installed on these
+machines. Only a `SIGNOFF PASS` from `signoff run` is signed off. Anything else, including
 `SIGNOFF OPEN` with items on the pending list, is not.
 
 On a fresh machine these two commands build everything from source and run it:
@@ -172,10 +217,29 @@ make typ     # one CDS cycle at typical: reset, signal, amplify, hold, and the s
 make test    # pytest, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
+`make test` runs the three configurations side by side, each into its own log under build/logs,
+and prints each log and its wall time once all have ended.
+
 `make wake CORNER=ss VDD=3.0 T=-40` reports the time from power-down release to ready at any
 process (tt, ss, ff or a named corner), supply and temperature. `make corners` runs every column
 bench at the four corners, `make mc` the three mismatch runs above, and `make core` the drawn core
-against the schematic. `make model` and `make datasheet` are not built yet and stop with an error.
+against the schematic. `make model` fits the model at the four corners and prints its figures.
+
+`make seq_tb`, `make seq_reset` and `make seq_flow` run the sequencer's self-checking bench, its
+reset test from unknown state (RTL and gate netlist side by side) and the stock OpenROAD flow to a
+routed design, timed at the slow and fast Liberty corners. The flow writes under build/seq_flow
+only.
+
+The datasheet is built in three steps. `make record` copies the figures of a sign-off run (by
+default build/signoff/crucds, after `make test`) into doc/record: its values, every figure each run
+printed, the row statuses, which blocks each bench simulated extracted, and the commit, checked
+against the input hashes of the run's report. Where they exist it adds the schematic run of
+`make core` and the 300-sample run of `make mc`. The record holds no waveforms and is committed, so
+`make datasheet` works on a clean clone. `make record RUN_DIR=... RUN_NAME="CI run" RUN_HOW=".ci/run
+on a clean clone"` names the run. `make plots` draws doc/*.png from that run folder's waveforms and
+refuses a folder whose values differ from the record. `make datasheet` runs `make model` and writes
+doc/datasheet.md from the record, build/model/figures.csv and the project's sources at the recorded
+commit.
 
 ## Layout of the repository
 
@@ -183,10 +247,11 @@ against the schematic. `make model` and `make datasheet` are not built yet and s
 |---|---|
 | spice | one block a file: pixel, col_sink, bias, ota, lvlshift, the parent cds and the top column |
 | benches | ngspice decks, the bench fixture, the bench-side photodiode and column line, and the hand-run configuration of crossings and extra benches (hand.toml) |
-| rtl, tb | the sequencer and its self-checking testbench |
-| flow | synthesis of the sequencer and the gate netlist writer |
+| rtl, tb | the sequencer, its self-checking testbench and its reset test |
+| flow | synthesis of the sequencer, the gate netlist writer, and the stock OpenROAD flow script with its configuration and constraints |
 | layout | the drawing of the OTA and the bias, its picture writer and our own rule measurement |
 | measure | Python figures of the benches, each with pytest cases in tests/ |
+| model | the Python model of the held output, its command bench and its report |
 | signoff | the sign-off configurations (crucds, ota, bias), the locked limits and the pending list |
 | tests | pytest cases, their inputs in tests/cases, and the planted faults in tests/faults |
-| doc | design review, design failures, crossings, pictures of the drawn cells |
+| doc | datasheet and its generators (record, plots), the record of the last sign-off run, design review, design failures, crossings, plots and pictures of the drawn cells |
