@@ -162,11 +162,12 @@ DRC under `signoff` is the gate.
 
 `make core` draws both cells, extracts them (`signoff extract`, capacitance only), prints the rule
 figures, and runs settle at every corner and noise at slow_hot on the extracted netlists and on the
-schematic, side by side. On a clean clone on 2026-12-25 it took 4 min 40 s and printed:
+schematic, side by side. On a clean clone of 41bfcf3 on 2026-12-25 it took 15 min 25 s, beside
+the other make targets on the same cores, and printed:
 
 | Row | Corner | Schematic | Extracted OTA and bias |
 |---|---|---|---|
-| settling (% of the step) | tt | 9.3e-6 | 3.4e-8 |
+| settling (% of the step) | tt | 3.6e-6 | 1.1e-5 |
 | settling | slow_hot | 0.0037 | 0.0040 |
 | settling | slow_cold | 1.2e-4 | 9.7e-5 |
 | settling | fast_hot | 0.0048 | 0.0051 |
@@ -180,15 +181,15 @@ follower's output impedance, so the pixel's own share is left out of it. That sh
 transfer gate's and the reset device's charge, is measured by a deck of its own (two dark rows
 of the pixel, the line, the sink and the bias, with the column sampled at the reset and signal
 instants). It is pixel fixed-pattern noise, printed beside the column offset and gating nothing.
-The runs below are the three of `make mc`, each made on 2026-12-25 with the command that `make mc`
-gives, on the circuits, benches and drawn core of commit 1a7fa33, which later commits leave
-unchanged.
+The runs below are the three of `make mc`, run on a clean clone of 41bfcf3 on 2026-12-25. They
+took 22 min 53 s in all, beside the other make targets on the same cores. The same commands on the
+circuits of 1a7fa33, which later commits leave unchanged, gave the same figures earlier that day.
 
-| Run | Netlist | Samples | Mean (mV) | Sigma (mV) | Wall time |
-|---|---|---|---|---|---|
-| column offset | extracted OTA and bias | 30 | -0.41 | 0.74 | part of 5 min 24 s on 2 cores, with the pixel share |
-| column offset | extracted OTA and bias | 300 | -0.49 | 0.78 | 19 min 25 s on 5 cores, beside other work |
-| pixel share | extracted bias, schematic pixel | 30 | 0.47 | 0.016 | part of 5 min 24 s on 2 cores, with the column offset |
+| Run | Netlist | Samples | Mean (mV) | Sigma (mV) |
+|---|---|---|---|---|
+| column offset | extracted OTA and bias | 30 | -0.41 | 0.74 |
+| column offset | extracted OTA and bias | 300 | -0.49 | 0.78 |
+| pixel share | extracted bias, schematic pixel | 30 | 0.47 | 0.016 |
 
 The 30-sample CI figure of the offset row is in the results table above, and the datasheet has the
 histogram of the 300 samples. An earlier 300-sample run of the pixel share on the schematic gave a
@@ -221,7 +222,8 @@ make test    # pytest, then signoff run on each configuration in signoff/, then 
 and prints each log and its wall time once all have ended.
 
 `make wake CORNER=ss VDD=3.0 T=-40` reports the time from power-down release to ready at any
-process (tt, ss, ff or a named corner), supply and temperature. `make corners` runs every column
+process (tt, ss, ff or a named corner), supply and temperature; on a clean clone of 41bfcf3 it gave
+0.917 us, with the ready flag at 0.899 us. `make corners` runs every column
 bench at the four corners, `make mc` the three mismatch runs above, and `make core` the drawn core
 against the schematic. `make model` fits the model at the four corners and prints its figures.
 
