@@ -17,8 +17,8 @@ import settle  # noqa: E402
 import wake  # noqa: E402
 from datasheet import NOISE_TERMS, Model, extracted_phrase, worst  # noqa: E402
 from record import VALUES_HEADER, Record, read_values  # noqa: E402
-from records import RecordError, at, crossings, load, mean  # noqa: E402
-from rows import column_step, find_rows, half  # noqa: E402
+from records import RecordError, at, crossings, load  # noqa: E402
+from rows import half  # noqa: E402
 
 WIDTH_INCHES, DPI = 7.0, 100
 SETTLE_SPAN = 1.5e-6
@@ -31,14 +31,7 @@ MODEL_INL_HEADER = ["corner", "step_v", "deviation_pct"]
 def settle_curve(record):
     """Time after the measured tx edge, the output, and its distance from the final value in % of the step."""
     time, vout = record["time"], record["vout"]
-    rises = crossings(time, record["tx"], half(record["tx"]), rising=True)
-    if len(rises) == 0:
-        raise RecordError("no transfer in the settle record")
-    start = rises[-1]
-    final = mean(time, vout, start + settle.AMPLIFY - settle.FINAL_WINDOW, start + settle.AMPLIFY)
-    step = final - at(time, vout, start)
-    if abs(abs(step) - settle.NOMINAL_STEP) > settle.STEP_TOLERANCE * settle.NOMINAL_STEP:
-        raise RecordError(f"output step of {step:.3f} V is not the {settle.NOMINAL_STEP} V step")
+    start, final, step = settle.measured_step(record)
     window = (time >= start) & (time <= start + SETTLE_SPAN)
     return time[window] - start, vout[window], 100 * np.abs(vout[window] - final) / abs(step)
 

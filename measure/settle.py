@@ -12,7 +12,8 @@ NOMINAL_STEP = 1.6
 STEP_TOLERANCE = 0.1
 
 
-def figures(record):
+def measured_step(record):
+    """Time of the measured transfer edge, the output's final value and its step on that edge."""
     time, vout = record["time"], record["vout"]
     rises = crossings(time, record["tx"], half(record["tx"]), rising=True)
     if len(rises) == 0:
@@ -23,8 +24,13 @@ def figures(record):
     step = final - at(time, vout, start)
     if abs(abs(step) - NOMINAL_STEP) > STEP_TOLERANCE * NOMINAL_STEP:
         raise RecordError(f"output step of {step:.3f} V is not the {NOMINAL_STEP} V step")
+    return start, final, step
+
+
+def figures(record):
+    start, final, step = measured_step(record)
     return {
-        "err_pct": 100 * abs(at(time, vout, start + SETTLE_TIME) - final) / abs(step),
+        "err_pct": 100 * abs(at(record["time"], record["vout"], start + SETTLE_TIME) - final) / abs(step),
         "step_v": step,
     }
 

@@ -14,20 +14,10 @@ from record import Record  # noqa: E402
 from records import RecordError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
-RECORD_FILES = ("run.toml", "values.csv", "figures.csv", "rows.csv", "cells.csv", "schematic.csv", "offsets.csv")
 SOURCES = ("spice/column.sp", "spice/pixel.sp", "benches/cycle.sp", "benches/harness.sp", "benches/column_line.sp",
            "benches/pd.sp", "rtl/sequencer.sv", "measure/rows.py", "measure/settle.py", "measure/pd.py",
            "measure/wake.py")
 LABEL = "CI run of commit 0123456, 2026-12-24, .ci/run on a clean clone"
-
-
-@pytest.fixture
-def record_folder(tmp_path):
-    folder = tmp_path / "record"
-    folder.mkdir()
-    for name in RECORD_FILES:
-        shutil.copy(CASES / f"datasheet_{name}", folder / name)
-    return folder
 
 
 @pytest.fixture

@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -16,17 +15,7 @@ from records import RecordError  # noqa: E402
 from waveforms import pulse, rows_record  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
-RECORD_FILES = ("run.toml", "values.csv", "figures.csv", "rows.csv", "cells.csv", "schematic.csv", "offsets.csv")
 STEP = 1e-9
-
-
-@pytest.fixture
-def record_folder(tmp_path):
-    folder = tmp_path / "record"
-    folder.mkdir()
-    for name in RECORD_FILES:
-        shutil.copy(CASES / f"datasheet_{name}", folder / name)
-    return folder
 
 
 def settle_record(step=1.6, tau=100e-9):
