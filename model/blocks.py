@@ -232,6 +232,25 @@ def switching_phases():
                 end=opens[-1] + 100e-9)
 
 
+def stage(reference, follower):
+    """Reference, column line through the follower's output resistance, sink, cds stage and its next stage."""
+    return f"""* reference, 2 kohm into 10 pF of line
+vvref vref_src 0 {reference}
+rvref vref_src vref 2k
+cvref vref 0 10p
+
+* column through the follower's output resistance
+vfollow follow 0 {follower}
+rfollow follow pix {FOLLOWER_OHM:g}
+xline pix col rows 0 column_line
+vrows rows 0 1.0
+xsink col vbn 0 col_sink
+xcds col vref vout az_int az_int_b hold_int hold_int_b pd_hv avdd 0 vbp vcp vcn vbn cds
+xnext 0 vout 0 0 sg13_hv_nmos w=4u l=1u
+cnext vout 0 50f
+"""
+
+
 def switching_deck(header, netlist, cds):
     """Wake-up of the bias, then the charge that S_az and S_hold leave behind."""
     phases = switching_phases()
@@ -248,21 +267,7 @@ xshift avdd vddl 0 pd 0 0 az hold sel pd_hv pd_hv_b az_int az_int_b hold_int hol
 + bias_ok_lv lvlshift
 cok bias_ok_lv 0 5f
 {BIAS}
-* reference, 2 kohm into 10 pF of line
-vvref vref_src 0 {phases['reference']}
-rvref vref_src vref 2k
-cvref vref 0 10p
-
-* quiet column through the follower's output resistance
-vfollow follow 0 {COLUMN_DARK}
-rfollow follow pix {FOLLOWER_OHM:g}
-xline pix col rows 0 column_line
-vrows rows 0 1.0
-xsink col vbn 0 col_sink
-xcds col vref vout az_int az_int_b hold_int hold_int_b pd_hv avdd 0 vbp vcp vcn vbn cds
-xnext 0 vout 0 0 sg13_hv_nmos w=4u l=1u
-cnext vout 0 50f
-
+{stage(phases['reference'], COLUMN_DARK)}
 * bench readers of the bias currents, gates copied from the lines
 vreadsup rsup 0 {{vdd}}
 bgbn gbn 0 v = v(vbn)
@@ -323,21 +328,7 @@ def cycle_deck(header, netlist, cds):
 xshift avdd vddl 0 pd 0 0 az hold sel pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int bias_ok
 + bias_ok_lv lvlshift
 {BIAS}
-* reference, 2 kohm into 10 pF of line
-vvref vref_src 0 {VREF}
-rvref vref_src vref 2k
-cvref vref 0 10p
-
-* column through the follower's output resistance, stepped at the transfer
-vfollow follow 0 pwl(0 {COLUMN_DARK} {transfer:.4g} {COLUMN_DARK} {transfer + EDGE:.4g} {COLUMN_DARK - COLUMN_STEP:g})
-rfollow follow pix {FOLLOWER_OHM:g}
-xline pix col rows 0 column_line
-vrows rows 0 1.0
-xsink col vbn 0 col_sink
-xcds col vref vout az_int az_int_b hold_int hold_int_b pd_hv avdd 0 vbp vcp vcn vbn cds
-xnext 0 vout 0 0 sg13_hv_nmos w=4u l=1u
-cnext vout 0 50f
-
+{stage(VREF, f"pwl(0 {COLUMN_DARK} {transfer:.4g} {COLUMN_DARK} {transfer + EDGE:.4g} {COLUMN_DARK - COLUMN_STEP:g})")}
 .control
 set num_threads=1
 save v(col) v(vref) v(vout) v(xcds.amp)
