@@ -6,7 +6,8 @@ from pathlib import Path
 
 from records import RecordError
 
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# any name = value line, so that a value that is not a number fails rather than goes unseen
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def environment():
@@ -52,13 +53,16 @@ def run(deck, folder, name):
 
 
 def read_figures(path):
-    """{name: value} of the name = value lines that a deck printed into its log."""
+    """{name: value} of the name = value lines that a deck printed into its log; a value that is not a number fails."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such log")
     figures = {}
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
         match = FIGURE.match(line.strip())
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RecordError(f"{path}:{number}: {match.group(1)} = {match.group(2)!r} is not a number") from None
     return figures

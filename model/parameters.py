@@ -1,14 +1,12 @@
 """The model's fitted parameters as the bench prints them, and read back from its log."""
 import math
-import re
-from pathlib import Path
 
 import numpy as np
 
 from fit import HOLD_DEGREE, SINK_DEGREE, TRANSFER_DEGREE, TRANSFER_HIGH, TRANSFER_LOW
 from held import InverseTransfer, ModelError
-
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+from records import RecordError
+from spicerun import read_figures
 
 TRANSFER = [f"ota_vin_c{index:02d}_uv" for index in range(TRANSFER_DEGREE + 1)]
 SINK = ["sink_i_ua", "sink_g_ua_per_v", "sink_g2_ua_per_v2", "sink_g3_ua_per_v3"][:SINK_DEGREE + 1]
@@ -83,16 +81,7 @@ def from_figures(printed):
 
 def read_log(path):
     """{name: value} of the name = value lines of a log. A line of that form whose value is not a number fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such log")
-    printed = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            printed[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise ModelError(f"{path}:{number}: {match.group(1)} = {match.group(2)!r} is not a number") from None
-    return printed
+    try:
+        return read_figures(path)
+    except RecordError as error:
+        raise ModelError(str(error)) from None
