@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Writes doc/datasheet.md from the record of a sign-off run, the model's figures and the project's sources."""
 import argparse
-import csv
 import datetime
 import math
 import re
@@ -17,7 +16,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "doc"))
 
 from records import RecordError  # noqa: E402
-from record import Record  # noqa: E402
+from record import Record, csv_rows, under_header  # noqa: E402
 
 MODEL_HEADER = ["figure", "corner", "value", "unit"]
 
@@ -266,17 +265,9 @@ class Design:
 
 def read_model(path):
     """{(figure, corner): (value, unit)} from the model's figures.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no model figures (make model writes them)")
-    with path.open(newline="") as stream:
-        rows = list(csv.reader(stream))
-    if not rows or rows[0] != MODEL_HEADER:
-        raise RecordError(f"{path}: header is not {','.join(MODEL_HEADER)}")
+    rows = csv_rows(path, "no model figures (make model writes them)")
     table = {}
-    for number, fields in enumerate(rows[1:], start=2):
-        if len(fields) != len(MODEL_HEADER):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields")
+    for number, fields in under_header(path, rows, MODEL_HEADER):
         figure, corner, value, unit = fields
         try:
             value = float(value)
@@ -290,6 +281,7 @@ def read_model(path):
     if not table:
         raise RecordError(f"{path}: no figures")
     return table
+
 
 def checkout_commit():
     """Short commit of the project's checkout, which make datasheet has just run the model in."""

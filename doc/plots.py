@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Plots of the datasheet, from the recorded sign-off run's waveforms, its record and the model's figures."""
 import argparse
-import csv
 import math
 import sys
 from pathlib import Path
@@ -16,7 +15,7 @@ import inl  # noqa: E402
 import settle  # noqa: E402
 import wake  # noqa: E402
 from datasheet import NOISE_TERMS, Model, extracted_phrase, worst  # noqa: E402
-from record import VALUES_HEADER, Record, read_values  # noqa: E402
+from record import VALUES_HEADER, Record, csv_rows, read_values, under_header  # noqa: E402
 from records import RecordError, at, crossings, load  # noqa: E402
 from rows import half  # noqa: E402
 
@@ -63,17 +62,8 @@ def wake_curves(record):
 
 def read_model_inl(path):
     """{corner: (steps, deviations)} of the model's INL steps."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no model INL steps")
-    with path.open(newline="") as stream:
-        rows = list(csv.reader(stream))
-    if not rows or rows[0] != MODEL_INL_HEADER:
-        raise RecordError(f"{path}: header is not {','.join(MODEL_INL_HEADER)}")
     table = {}
-    for number, fields in enumerate(rows[1:], start=2):
-        if len(fields) != len(MODEL_INL_HEADER):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields")
+    for number, fields in under_header(path, csv_rows(path, "no model INL steps"), MODEL_INL_HEADER):
         try:
             step, deviation = float(fields[1]), float(fields[2])
         except ValueError:

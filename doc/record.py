@@ -261,25 +261,38 @@ def describe_run(run, name, how):
 
 # make core's schematic run
 
-def read_values(path):
-    """The rows of a values.csv, checked for its header and numbers, as printed."""
+def csv_rows(path, missing):
+    """Every line of a CSV file as a list of fields; missing says what the absent file should have held."""
     path = Path(path)
     if not path.is_file():
-        raise RecordError(f"{path}: no values table")
+        raise RecordError(f"{path}: {missing}")
     with path.open(newline="") as stream:
-        rows = list(csv.reader(stream))
-    if not rows or rows[0] != VALUES_HEADER:
-        raise RecordError(f"{path}: header is not {','.join(VALUES_HEADER)}")
-    for number, fields in enumerate(rows[1:], start=2):
-        if len(fields) != len(VALUES_HEADER):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields")
+        return list(csv.reader(stream))
+
+
+def under_header(path, rows, header, first=2):
+    """(line number, fields) of the rows below a header line that must equal header, each with as many fields."""
+    if not rows or rows[0] != header:
+        raise RecordError(f"{path}: header is not {','.join(header)}")
+    table = []
+    for number, fields in enumerate(rows[1:], start=first):
+        if len(fields) != len(header):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        table.append((number, fields))
+    return table
+
+
+def read_values(path):
+    """The rows of a values.csv, checked for its header and numbers, as printed."""
+    rows = under_header(path, csv_rows(path, "no values table"), VALUES_HEADER)
+    for number, fields in rows:
         try:
             float(fields[2])
         except ValueError:
             raise RecordError(f"{path}:{number}: value {fields[2]!r} is not a number") from None
-    if len(rows) < 2:
+    if not rows:
         raise RecordError(f"{path}: no figures")
-    return rows[1:]
+    return [fields for _, fields in rows]
 
 
 def describe_schematic(folder):
@@ -378,14 +391,7 @@ def read_table(path, header):
     if not path.is_file():
         raise RecordError(f"{path}: not in the record")
     rows = list(csv.reader(io.StringIO(strip_banner(path.read_text(), path))))
-    if not rows or rows[0] != header:
-        raise RecordError(f"{path}: header is not {','.join(header)}")
-    table = []
-    for number, fields in enumerate(rows[1:], start=3):
-        if len(fields) != len(header):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        table.append(dict(zip(header, fields)))
-    return table
+    return [dict(zip(header, fields)) for _, fields in under_header(path, rows, header, first=3)]
 
 
 def number(text, where):
