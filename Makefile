@@ -112,8 +112,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into a log of its own that is printed once all have
-# ended. crucds fills the cores for most of its run, and bias and ota are short, so running them
-# beside it saves their time after it.
+# ended, so bias and ota run beside crucds instead of after it.
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: seq layout

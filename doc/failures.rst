@@ -233,8 +233,9 @@ CI time with the model and the flow
    from 0.381 to 0.391 V and the settle run's output step at fast_hot from 1.570 to 1.661 V, since
    the charge trim and the photodiode follow the time step, and the wake runs stopped with
    "timestep too small" 2.88 us into the run, in a level shifter's latch. The caps stay at 2 ns.
-   make test now runs the three configurations side by side instead, so bias and ota no longer
-   add their time after crucds.
+   make test now runs the three configurations side by side instead, which brought the clean-clone
+   run of 89fbd45 to 29 min 9 s, only 22 s less, since bias and ota take cores from crucds at its
+   start.
 
 Sequencer
 ---------
