@@ -16,14 +16,17 @@
 vclk1 clk_drv clk_mid pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n 40)
 vclk2 clk_mid 0 pulse(0 {vddl} {frame+wake+20n} 1n 1n 24n 50n 40)
 vpd pd_src 0 pulse({vddl} 0 {wake} 2n 2n {awake} {frame} 2)
+vavdd_step avdd_step 0 0
+vpix_step pix_step 0 0
 vq q 0 {qfull}
 
-* row phases in cycles: sel 0-80, rst 0-10, az 0-20, tx 22-24, hold 16-40
+* row phases in cycles: sel 0-80, rst 0-10, flush 0-4, az 0-20, tx 22-24, hold 1-40
 vsel sel_src 0 pulse(0 {vdd} {row} 2n 2n {80*tc} {frame} 2)
 vrst rst_src 0 pulse(0 {vdd} {row} 2n 2n {10*tc} {frame} 2)
+vflush flush 0 pulse(0 1 {row} 2n 2n {4*tc} {frame} 2)
 vaz az_src 0 pulse(0 {vdd} {row} 2n 2n {20*tc} {frame} 2)
 vtx tx_src 0 pulse(0 {vdd} {row+22*tc} 2n 2n {2*tc} {frame} 2)
-vhold hold_src 0 pulse(0 {vdd} {row+16*tc} 2n 2n {24*tc} {frame} 2)
+vhold hold_src 0 pulse(0 {vdd} {row+tc} 2n 2n {39*tc} {frame} 2)
 
 .control
 set num_threads=1

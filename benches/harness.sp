@@ -1,13 +1,15 @@
 * column bench fixture: supplies, source impedances, column line, photodiode and loads
 * The deck that includes it drives the ideal nodes clk_drv, pd_src, rst_src, tx_src, sel_src,
-* az_src, hold_src and q. The clock runs only while the column is awake, as a counted pulse train.
+* az_src, hold_src, flush, avdd_step, pix_step and q. The clock runs only while the column is
+* awake, as a counted pulse train.
 
 * supplies ramp in 0.5 us with pd high, each through its own sense source
 * The deck starts with uic from every node at 0 V, because a DC operating point of the whole
-* column with its latches and self-biased core does not converge.
-vavdd avdd_src 0 pwl(0 0 0.5u {vdd})
+* column with its latches and self-biased core does not converge. The deck drives avdd_step and
+* pix_step, which add to the analog and pixel supplies.
+vavdd avdd_src avdd_step pwl(0 0 0.5u {vdd})
 ravdd avdd_src avdd 0.5
-vpix pix_src 0 pwl(0 0 0.5u {vdd})
+vpix pix_src pix_step pwl(0 0 0.5u {vdd})
 rpix pix_src vdd_pix 0.5
 vvddl vddl_src 0 pwl(0 0 0.5u {vddl})
 rvddl vddl_src vddl 0.5
@@ -26,12 +28,19 @@ rsel sel_src sel 1k
 raz az_src az 1k
 rhold hold_src hold 1k
 
+* reset drain, 1 kohm
+* It follows the pixel supply, its ramp at power-up included, and is pulled to vrd_flush while the
+* deck holds flush at 1.
+.param vrd_flush=1.0
+brd vrd_src 0 v = v(pix_src) + v(flush) * ({vrd_flush} - v(pix_src))
+rrd vrd_src vrd 1k
+
 * reference, 2 kohm into 10 pF of line
 vvref vref_src 0 0.7
 rvref vref_src vref 2k
 cvref vref 0 10p
 
-xdut avdd vdd_pix vddl 0 clk pd rst tx sel az hold vref pd_node pix_col col vout ready column
+xdut avdd vdd_pix vrd vddl 0 clk pd rst tx sel az hold vref pd_node pix_col col vout ready column
 
 * column line, the other rows' followers parked at a dark level
 xline pix_col col rows 0 column_line

@@ -18,10 +18,10 @@ rpd pd_src pd 1k
 vreset cds_reset 0 0
 vrow row_en 0 pwl(0 0 0.5u {vddl})
 
-* phases at avdd through 1 kohm: az 0-20, hold 16-40, sel held high
+* phases at avdd through 1 kohm: az 0-20, hold 1-40, sel held high
 vaz az_src 0 pwl(0 0 {row} 0 {row+2n} {vdd} {row+20*tc} {vdd} {row+20*tc+2n} 0)
 raz az_src az 1k
-vhold hold_src 0 pwl(0 0 {row+16*tc} 0 {row+16*tc+2n} {vdd} {row+40*tc} {vdd} {row+40*tc+2n} 0)
+vhold hold_src 0 pwl(0 0 {row+tc} 0 {row+tc+2n} {vdd} {row+40*tc} {vdd} {row+40*tc+2n} 0)
 rhold hold_src hold 1k
 vsel sel_src 0 pwl(0 0 0.5u {vdd})
 rsel sel_src sel 1k

@@ -14,18 +14,19 @@ vpdhv pd_hv 0 0
 vpdhvb pd_hv_b 0 {vdd}
 xbias avdd 0 pd_hv pd_hv_b vbp vcp vcn vbn bias_ok bias
 
-* phases at avdd through 1 kohm: sel whole row, rst 0-10, tx 22-24
+* phases at avdd through 1 kohm: sel whole row, rst 0-10, tx 22-24, and the reset drain
 vsel sel_src 0 {vdd}
 rsel sel_src sel 1k
 vrst rst_src 0 pulse({vdd} 0 {10*tc} 2n 2n {row-10*tc-2n} {row})
 rrst rst_src rst 1k
+vrd rd 0 pulse(1 {vdd} {4*tc} 2n 2n {row-4*tc-2n} {row}) $ drain flushed to 1 V for cycles 0-4
 vtx tx_src 0 pulse(0 {vdd} {22*tc} 2n 2n {2*tc-2n} {row})
 rtx tx_src tx 1k
 vq q 0 {qfull}
 
 * pixel and line
 xdiode pd 0 tx q photodiode
-xpix pd pix tx rst sel avdd 0 pixel
+xpix pd pix tx rst sel avdd rd 0 pixel
 xline pix col rows 0 column_line
 vrows rows 0 1.2
 

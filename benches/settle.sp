@@ -14,6 +14,8 @@
 * of the run time on the standard cells.
 vclk clk_drv 0 pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n 40)
 vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0)
+vavdd_step avdd_step 0 0
+vpix_step pix_step 0 0
 
 * two calibration rows of 56 cycles trim the charge for a 0.4 V column step
 vs1r s1r 0 pwl(0 0 {cal1+19.5*tc} 0 {cal1+19.5*tc+1n} 1 {cal1+19.9*tc} 1 {cal1+19.9*tc+1n} 0)
@@ -24,8 +26,8 @@ vtrim1 trim1 0 pwl(0 0 {cal1+53*tc} 0 {cal1+53*tc+10n} 1)
 vtrim2 trim2 0 pwl(0 0 {cal2+53*tc} 0 {cal2+53*tc+10n} 1)
 xtrim col q s1r s1s s2r s2s trim1 trim2 charge_trim qstart={qfull} target=0.4
 
-* calibration rows: sel 0-52, rst 0-10, az 0-20, tx 22-24, hold 16-40
-* measured row: sel 0-110, hold 16-104, amplify held 4 us
+* calibration rows: sel 0-52, rst 0-10, flush 0-4, az 0-20, tx 22-24, hold 1-40
+* measured row: sel 0-110, hold 1-104, amplify held 4 us
 vsel sel_src 0 pwl(0 0
 + {cal1} 0 {cal1+2n} {vdd} {cal1+52*tc} {vdd} {cal1+52*tc+2n} 0
 + {cal2} 0 {cal2+2n} {vdd} {cal2+52*tc} {vdd} {cal2+52*tc+2n} 0
@@ -34,6 +36,10 @@ vrst rst_src 0 pwl(0 0
 + {cal1} 0 {cal1+2n} {vdd} {cal1+10*tc} {vdd} {cal1+10*tc+2n} 0
 + {cal2} 0 {cal2+2n} {vdd} {cal2+10*tc} {vdd} {cal2+10*tc+2n} 0
 + {row} 0 {row+2n} {vdd} {row+10*tc} {vdd} {row+10*tc+2n} 0)
+vflush flush 0 pwl(0 0
++ {cal1} 0 {cal1+2n} 1 {cal1+4*tc} 1 {cal1+4*tc+2n} 0
++ {cal2} 0 {cal2+2n} 1 {cal2+4*tc} 1 {cal2+4*tc+2n} 0
++ {row} 0 {row+2n} 1 {row+4*tc} 1 {row+4*tc+2n} 0)
 vaz az_src 0 pwl(0 0
 + {cal1} 0 {cal1+2n} {vdd} {cal1+20*tc} {vdd} {cal1+20*tc+2n} 0
 + {cal2} 0 {cal2+2n} {vdd} {cal2+20*tc} {vdd} {cal2+20*tc+2n} 0
@@ -43,9 +49,9 @@ vtx tx_src 0 pwl(0 0
 + {cal2+22*tc} 0 {cal2+22*tc+2n} {vdd} {cal2+24*tc} {vdd} {cal2+24*tc+2n} 0
 + {row+22*tc} 0 {row+22*tc+2n} {vdd} {row+24*tc} {vdd} {row+24*tc+2n} 0)
 vhold hold_src 0 pwl(0 0
-+ {cal1+16*tc} 0 {cal1+16*tc+2n} {vdd} {cal1+40*tc} {vdd} {cal1+40*tc+2n} 0
-+ {cal2+16*tc} 0 {cal2+16*tc+2n} {vdd} {cal2+40*tc} {vdd} {cal2+40*tc+2n} 0
-+ {row+16*tc} 0 {row+16*tc+2n} {vdd} {row+104*tc} {vdd} {row+104*tc+2n} 0)
++ {cal1+tc} 0 {cal1+tc+2n} {vdd} {cal1+40*tc} {vdd} {cal1+40*tc+2n} 0
++ {cal2+tc} 0 {cal2+tc+2n} {vdd} {cal2+40*tc} {vdd} {cal2+40*tc+2n} 0
++ {row+tc} 0 {row+tc+2n} {vdd} {row+104*tc} {vdd} {row+104*tc+2n} 0)
 
 .control
 set num_threads=1

@@ -18,9 +18,12 @@
 * values 10 us after the release with long steps.
 vclk clk_drv 0 pulse(0 {vddl} {wake+49n} 1n 1n 24n 50n 60)
 vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0)
+vavdd_step avdd_step 0 0
+vpix_step pix_step 0 0
 vq q 0 0
 vsel sel_src 0 0
 vrst rst_src 0 0
+vflush flush 0 0
 vaz az_src 0 0
 vtx tx_src 0 0
 vhold hold_src 0 0

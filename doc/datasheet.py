@@ -162,7 +162,7 @@ def row_phases(text):
         if not found:
             raise RecordError(f"row phase {item.strip()!r} is not 'signal first-last'")
         phases[found.group(1)] = (int(found.group(2)), int(found.group(3)))
-    for signal in ("sel", "rst", "az", "tx", "hold"):
+    for signal in ("sel", "rst", "flush", "az", "tx", "hold"):
         if signal not in phases:
             raise RecordError(f"no row phase for {signal}")
     return phases
@@ -538,7 +538,9 @@ def pin_table(design):
     supply = f"{volts(low)} to {volts(high)} V"
     pins = {
         "avdd": ("supply", "", "analog supply of the bias, the CDS stage and the level shifters", supply),
-        "vdd_pix": ("supply", "", "pixel supply, drain of the reset device and the follower", supply),
+        "vdd_pix": ("supply", "", "pixel supply, drain of the follower, quiet between the samples", supply),
+        "vrd": ("in", "analog", "reset drain of the pixel, at vdd_pix but pulled to about 1 V while the reset "
+                "flushes the floating diffusion", f"1 V to {volts(high)} V"),
         "vddl": ("supply", "", "logic supply of the sequencer and the low side of the level shifters",
                  f"{volts(logic_low)} to {volts(logic_high)} V"),
         "vss": ("ground", "", "common ground and substrate", "0 V"),
@@ -579,8 +581,10 @@ def phase_table(design):
         "| Phase | Cycles | What happens |",
         "|---|---|---|",
         f"| reset | {phases['sel'][0]} to {reset_end} | sel and az are high, and rst is high for cycles "
-        f"{phases['rst'][0]} to {phases['rst'][1]}. The auto-zero loop holds the output at vref plus the OTA offset. "
-        f"hold rises at cycle {hold_start}, so the loop precharges C_hold to vref. |",
+        f"{phases['rst'][0]} to {phases['rst'][1]}. vrd is pulled to about 1 V for cycles {phases['flush'][0]} to "
+        f"{phases['flush'][1]}, which flushes the floating diffusion, and then returns to vdd_pix for a soft reset. "
+        f"The auto-zero loop holds the output at vref plus the OTA offset. hold rises at cycle {hold_start}, "
+        f"during the flush, so the loop precharges C_hold to vref while the column has time to settle. |",
         f"| sample reset | {reset_end} | az falls, and Cs keeps the reset level of the column. |",
         f"| signal | {tx_start} to {tx_end} | tx is high and moves the photodiode charge to the floating diffusion, "
         f"so the column falls by up to {volts(design.output_span / design.gain)} V. |",

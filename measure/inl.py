@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Integral nonlinearity of the held output against the column step, from the end-point line."""
+"""Integral nonlinearity of the held output against the column step, and the lag of a dark row after full scale."""
 import sys
 
 import numpy as np
@@ -11,6 +11,9 @@ SETTLE = 500e-9
 LEAST_POINTS = 3
 # The deck's first two rows only trim the photodiode charge, and their steps can fall outside 0 to 0.4 V.
 CALIBRATION_ROWS = 2
+# The measured rows end on a dark row right after the full-scale row and a dark row after that one.
+DARK_ROWS = 2
+DARK_STEP = 0.02
 
 
 def deviations(steps, outputs):
@@ -32,11 +35,12 @@ def endpoint_inl(steps, outputs):
 
 
 def measured_points(record):
-    """Column step and held output of every measured row."""
+    """Column step and held output of every measured row, in the deck's order."""
     time = record["time"]
     rows = find_rows(record)
-    if len(rows) <= CALIBRATION_ROWS:
-        raise RecordError(f"{len(rows)} rows, the first {CALIBRATION_ROWS} of which only calibrate")
+    if len(rows) < CALIBRATION_ROWS + DARK_ROWS + LEAST_POINTS - 1:
+        raise RecordError(f"{len(rows)} rows, too few for {CALIBRATION_ROWS} calibration rows, "
+                          f"{DARK_ROWS} dark rows and {LEAST_POINTS - 1} more steps")
     rows = rows[CALIBRATION_ROWS:]
     steps = [column_step(record, row) for row in rows]
     outputs = [float(np.interp(row.hold + SETTLE, time, record["vout"])) for row in rows]
@@ -44,8 +48,17 @@ def measured_points(record):
 
 
 def figures(record):
+    """INL over the steps with the second dark row as zero, and the first dark row's lag behind it."""
     steps, outputs = measured_points(record)
-    return {"inl_pct": endpoint_inl(steps, outputs), "points": len(steps)}
+    if max(abs(steps[-2]), abs(steps[-1])) > DARK_STEP:
+        raise RecordError(f"the last two rows step the column {steps[-2]:.3g} and {steps[-1]:.3g} V, not dark")
+    if steps[-3] < max(steps[:-2]):
+        raise RecordError("the row before the dark rows is not the largest step")
+    after_full, after_dark = outputs[-2], outputs[-1]
+    steps, outputs = steps[:-2] + steps[-1:], outputs[:-2] + outputs[-1:]
+    lag = 1e3 * (after_full - after_dark)
+    return {"inl_pct": endpoint_inl(steps, outputs), "points": len(steps),
+            "lag_mv": abs(lag), "lag_signed_mv": lag}
 
 
 def main(argv):

@@ -310,7 +310,7 @@ wrdata switching.txt pd ok i_vbn i_vcn i_vbp i_vcp col vref sum amp vout
 
 def cycle_phases():
     row = CYCLE_ROW
-    return dict(az_rise=row, az_fall=row + 20 * CYCLE, hold_rise=row + 16 * CYCLE,
+    return dict(az_rise=row, az_fall=row + 20 * CYCLE, hold_rise=row + CYCLE,
                 transfer=row + 22 * CYCLE, hold_fall=row + 40 * CYCLE, end=row + 40 * CYCLE + 250e-9)
 
 

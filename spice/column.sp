@@ -1,7 +1,7 @@
 * crucds column: pixel, sink, bias, level shifters, CDS stage and sequencer
 
-.subckt column avdd vdd_pix vddl vss clk pd rst tx sel az hold vref pd_node pix_col col vout ready
-xpixel pd_node pix_col tx rst sel_int vdd_pix vss pixel
+.subckt column avdd vdd_pix vrd vddl vss clk pd rst tx sel az hold vref pd_node pix_col col vout ready
+xpixel pd_node pix_col tx rst sel_int vdd_pix vrd vss pixel
 xsink col vbn vss col_sink
 xbias avdd vss pd_hv pd_hv_b vbp vcp vcn vbn bias_ok bias
 xshift avdd vddl vss pd cds_reset row_en az hold sel pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b

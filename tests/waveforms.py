@@ -36,7 +36,7 @@ def rows_record(rows, vdd=3.3, vref=0.7, gain=4.0):
         record["sel"] += pulse(time, cycle(0), cycle(80), vdd)
         record["az"] += pulse(time, cycle(0), cycle(20), vdd)
         record["tx"] += pulse(time, cycle(22), cycle(24), vdd)
-        record["hold"] += pulse(time, cycle(16), cycle(40), vdd)
+        record["hold"] += pulse(time, cycle(1), cycle(40), vdd)
         inside = (time >= cycle(22)) & (time < cycle(80))
         record["col"][inside] = 1.2 - row["step"]
         after = time >= cycle(22)
