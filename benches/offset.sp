@@ -38,7 +38,7 @@ xline pix col rows 0 column_line
 vrows rows 0 1.0
 
 xbias avdd 0 pd_hv pd_hv_b vbp vcp vcn vbn bias_ok bias
-xshift avdd vddl 0 pd cds_reset row_en az hold sel pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b
+xshift avdd avdd vddl 0 pd cds_reset row_en az hold sel pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b
 + sel_int bias_ok bias_ok_lv lvlshift
 xsink col vbn 0 col_sink
 xcds col vref vout az_int az_int_b hold_int hold_int_b pd_hv avdd 0 vbp vcp vcn vbn cds

@@ -60,7 +60,7 @@ def phase(name, rise, fall):
     return f"v{name} {name}_src 0 pwl({points})\nr{name} {name}_src {name} 1k\n"
 
 
-SHIFT_IDLE = """xshift avdd vddl 0 pd 0 0 0 0 0 pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int bias_ok
+SHIFT_IDLE = """xshift avdd avdd vddl 0 pd 0 0 0 0 0 pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int bias_ok
 + bias_ok_lv lvlshift
 """
 
@@ -263,7 +263,7 @@ def switching_deck(header, netlist, cds):
 {phase("az", phases["az_rise"], phases["az_fall"])}vhold hold_src 0 {phases['hold']}
 rhold hold_src hold 1k
 vsel sel 0 0
-xshift avdd vddl 0 pd 0 0 az hold sel pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int bias_ok
+xshift avdd avdd vddl 0 pd 0 0 az hold sel pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int bias_ok
 + bias_ok_lv lvlshift
 cok bias_ok_lv 0 5f
 {BIAS}
@@ -325,7 +325,7 @@ def cycle_deck(header, netlist, cds):
 {cds}
 {RAMPED}
 {phase("az", phases["az_rise"], phases["az_fall"])}{phase("hold", phases["hold_rise"], phases["hold_fall"])}vsel sel 0 0
-xshift avdd vddl 0 pd 0 0 az hold sel pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int bias_ok
+xshift avdd avdd vddl 0 pd 0 0 az hold sel pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int bias_ok
 + bias_ok_lv lvlshift
 {BIAS}
 {stage(VREF, f"pwl(0 {COLUMN_DARK} {transfer:.4g} {COLUMN_DARK} {transfer + EDGE:.4g} {COLUMN_DARK - COLUMN_STEP:g})")}

@@ -4,7 +4,7 @@
 xpixel pd_node pix_col tx rst sel_int vdd_pix vrd vss pixel
 xsink col vbn vss col_sink
 xbias avdd vss pd_hv pd_hv_b vbp vcp vcn vbn bias_ok bias
-xshift avdd vddl vss pd cds_reset row_en az hold sel pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b
+xshift avdd vdd_pix vddl vss pd cds_reset row_en az hold sel pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b
 + sel_int bias_ok bias_ok_lv lvlshift
 xcds col vref vout az_int az_int_b hold_int hold_int_b pd_hv avdd vss vbp vcp vcn vbn cds
 xseq clk pd bias_ok_lv ready cds_reset row_en vddl vss sequencer
