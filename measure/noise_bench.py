@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import noise
 from records import RecordError, emit
 from spicerun import cut_instance, environment, run
@@ -12,6 +14,8 @@ from spicerun import cut_instance, environment, run
 ROOT = Path(__file__).resolve().parent.parent
 HOLD_CAPACITANCE = 1.0e-12
 SAMPLE_INTERVAL = 1.0e-6
+SPLIT_TOLERANCE = 1e-3
+DC_OUT = {"autozero": 0.7, "amplify": 1.5}
 
 # The amplify copy needs a dc path across the open S_az. These resistors are noiseless and set
 # the OTA output near 1.5 V, their corner is near 60 kHz.
@@ -35,14 +39,38 @@ vamp out vss dc 0.7
 """
 PROBE_FREQUENCY = 1e6
 
-# the switch's own spectra, taken out of the auto-zero spectrum before kT/C is added
-SWITCHES = ("onoise_n.xc.xsaz.nsg13_hv_nmos", "onoise_n.xc.xsaz_dummy.nsg13_hv_nmos")
-SWITCH_NAMES = ("switch", "dummy")
+# Each device's share of the output goes to the block it belongs to, found by its instance path
+# (top level, or below xc in the cds stage). Anything unlisted is counted as other.
+SOURCES = {
+    "xsf": "column", "xsel": "column", "xline": "column", "xsink": "column",
+    "xbias": "bias", "rvref": "reference",
+    "xc.xota": "ota",
+    "xc.xsaz": "reset_switch", "xc.xsaz_dummy": "reset_switch",
+    "xc.xshold_n": "hold_switch", "xc.xshold_p": "hold_switch",
+}
+BIAS_LINES = ("vbp", "vcp", "vcn", "vbn")
 
 CONFIGURATIONS = {
     "autozero": dict(az="{vdd}", az_b="0", output="v(reset_sample)", vfd="{vdd-1.1}"),
-    "amplify": dict(az="0", az_b="{vdd}", output="v(xc.amp)", vfd="{vdd-1.6}"),
+    "amplify": dict(az="0", az_b="{vdd}", output="v(vout)", vfd="{vdd-1.6}"),
 }
+
+# The bias reaches the output through the sink's gate line and through the OTA's four lines. Each
+# path alone is seen with the other path's lines replaced by quiet copies. A quiet copy passes the
+# line's dc through a noiseless 1 Mohm into 1 F, so its noise is gone from 1 Hz up and every
+# operating point stays the same.
+QUIET = "r{line}_quiet {line} {line}_quiet 1meg noisy=0\nc{line}_quiet {line}_quiet 0 1\n"
+
+
+def source(name):
+    """Source block of a per-device spectrum such as onoise_n.xc.xota.x3.nsg13_hv_nmos or onoise_rvref."""
+    device = name.removeprefix("onoise_")
+    path = device.split(".")[1:] if "." in device else [device]
+    for depth in (2, 1):
+        block = SOURCES.get(".".join(path[:depth]))
+        if block:
+            return block
+    return "other"
 
 
 def follower(pixel):
@@ -59,18 +87,23 @@ def follower(pixel):
     return "\n".join(devices)
 
 
-def column(vfd):
+def column(vfd, quiet=None):
     """The pixel's follower on a noiseless fd, the line and the sink."""
+    gate = "vbn_quiet" if quiet == "sink" else "vbn"
     return f"""vfd fd 0 dc {vfd} ac 1
 vsel sel 0 {{vdd}}
 {follower((ROOT / 'spice' / 'pixel.sp').read_text())}
 xline col_pix col rows 0 column_line
 vrows rows 0 1.0
-xsink col vbn 0 col_sink"""
+xsink col {gate} 0 col_sink
+""" + (QUIET.format(line="vbn") if quiet == "sink" else "")
 
 
-def fixture(header, netlist, cds, az, az_b, column_lines):
+def fixture(header, netlist, cds, az, az_b, column_lines, quiet=None):
     """Bias, column and the cds stage."""
+    suffix = "_quiet" if quiet == "ota" else ""
+    lines = " ".join(line + suffix for line in BIAS_LINES)
+    quiet_lines = "".join(QUIET.format(line=line) for line in BIAS_LINES) if quiet == "ota" else ""
     return f"""* crucds noise
 .include {header}
 .include {netlist}
@@ -93,8 +126,8 @@ vaz az 0 {az}
 vazb az_b 0 {az_b}
 vhold hold 0 {{vdd}}
 vholdb hold_b 0 0
-xc col vref vout az az_b hold hold_b 0 avdd 0 vbp vcp vcn vbn cds
-xnext 0 vout 0 0 sg13_hv_nmos w=4u l=1u
+xc col vref vout az az_b hold hold_b 0 avdd 0 {lines} cds
+{quiet_lines}xnext 0 vout 0 0 sg13_hv_nmos w=4u l=1u
 cnext vout 0 50f
 """
 
@@ -116,33 +149,56 @@ echo "i_col_imag = $&i_col"
 """
 
 
-def deck(header, netlist, configuration, weights=None):
+def deck(header, netlist, configuration, weights=None, quiet=None):
     settings = CONFIGURATIONS[configuration]
     cds = (ROOT / "spice" / "cds.sp").read_text()
     if configuration == "amplify":
         cds = cut_instance(cds, "cds", "xota", "ota_dc")
-    text = fixture(header, netlist, cds, settings["az"], settings["az_b"], column(settings["vfd"]))
-    saved, lets = "onoise_spectrum", ""
+    text = fixture(header, netlist, cds, settings["az"], settings["az_b"], column(settings["vfd"], quiet), quiet)
     if configuration == "autozero":
         on_column, on_output, on_summing = weights
         text += (f"breset reset_sample 0 v = {on_column:.6g} * (v(xc.sum) - v(col))"
                  f" + {on_output:.6g} * (v(xc.sum) - v(xc.amp)) + {on_summing:.6g} * v(xc.sum)\n")
-        saved += " " + " ".join(SWITCH_NAMES)
-        lets = "".join(f"let {name} = {vector}\n" for name, vector in zip(SWITCH_NAMES, SWITCHES))
+    name = run_name(configuration, quiet)
     return text + f"""
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 op
 let dc_out = v(xc.amp)
 echo "dc_out_v = $&dc_out"
 noise {settings['output']} vfd dec 20 1 1e10 1
 setplot noise1
-{lets}wrdata {configuration}.txt {saved}
+set filetype=binary
+write {name}.raw
 .endc
 .end
 """
+
+
+def run_name(configuration, quiet=None):
+    return f"{configuration}_{quiet}_quiet" if quiet else configuration
+
+
+def spectra(header, netlist, folder, configuration, weights, quiet=None):
+    """Weighted power of the whole output and of each source block, in V^2 at the output.
+
+    The per-device rawfile is large, so it is reduced to the source blocks' spectra and removed.
+    """
+    name = run_name(configuration, quiet)
+    figures = run(deck(header, netlist, configuration, weights, quiet), folder, name)
+    expected = DC_OUT[configuration]
+    if abs(figures.get("dc_out_v", -1) - expected) > 0.2:
+        raise RecordError(f"{name}: OTA output at {figures.get('dc_out_v')} V, not near {expected} V")
+    raw = Path(folder) / f"{name}.raw"
+    frequency, densities = noise.load_raw(raw)
+    sources = noise.by_source(densities, source)
+    blocks = sorted(sources)
+    table = np.column_stack([frequency] + [np.sqrt(sources[block]) for block in blocks])
+    np.savetxt(Path(folder) / f"{name}_sources.txt", table, fmt="%.6e", header=" ".join(["frequency"] + blocks),
+               comments="")
+    raw.unlink()
+    total = noise.weighted_power(frequency, densities["onoise_spectrum"], SAMPLE_INTERVAL)
+    return total, {block: noise.weighted_power(frequency, sources[block], SAMPLE_INTERVAL) for block in blocks}
 
 
 def capacitances(figures):
@@ -172,32 +228,45 @@ def main():
     emit("cf_ff", 1e15 * cf)
     emit("cp_ff", 1e15 * cp)
 
-    # spectra of both samples
-    power, switch_power = {}, 0.0
-    for configuration, expected in (("autozero", 0.7), ("amplify", 1.5)):
-        weights = noise.reset_weights(cs, cf, cp) if configuration == "autozero" else None
-        figures = run(deck(header, netlist, configuration, weights), folder, configuration)
-        if abs(figures.get("dc_out_v", -1) - expected) > 0.2:
-            raise RecordError(f"{configuration}: OTA output at {figures.get('dc_out_v')} V, not near {expected} V")
-        names = ("onoise_spectrum",) + (SWITCH_NAMES if configuration == "autozero" else ())
-        frequency, densities = noise.load_spectra(Path(folder) / f"{configuration}.txt", names)
-        weight = noise.cds_weight(frequency, SAMPLE_INTERVAL)
-        power[configuration] = noise.integrate(frequency, densities["onoise_spectrum"] * weight)
-        if configuration == "autozero":
-            switch_power = sum(noise.integrate(frequency, densities[name] * weight) for name in SWITCH_NAMES)
+    # spectra of both samples, and of each bias path alone
+    weights = noise.reset_weights(cs, cf, cp)
+    whole, shares = {}, {}
+    for configuration in CONFIGURATIONS:
+        arguments = (header, netlist, folder, configuration, weights if configuration == "autozero" else None)
+        whole[configuration], shares[configuration] = spectra(*arguments)
+        through_sink = spectra(*arguments, quiet="ota")[1].get("bias", 0.0)
+        through_ota = spectra(*arguments, quiet="sink")[1].get("bias", 0.0)
+        shares[configuration]["bias_column"], shares[configuration]["bias_ota"] = noise.split_shared(
+            shares[configuration].pop("bias", 0.0), through_sink, through_ota)
 
-    # reset kT/C, counted once
+    # each sample's kT/C counted once
+    reset_switch = shares["autozero"].get("reset_switch", 0.0)
+    hold_switch = shares["amplify"].get("hold_switch", 0.0)
     expected_reset = noise.reset_ktc(cs, cf, cp, kelvin)
-    emit("vn_reset_switch_uv", 1e6 * math.sqrt(switch_power))
+    emit("vn_reset_switch_uv", 1e6 * math.sqrt(reset_switch))
     emit("vn_reset_ktc_uv", 1e6 * math.sqrt(expected_reset))
-    autozero = power["autozero"] - switch_power
-    if autozero < 0:
-        raise RecordError("the switch's share exceeds the whole auto-zero spectrum")
-    total, terms = noise.per_sample(autozero, max(switch_power, expected_reset), power["amplify"],
-                                    HOLD_CAPACITANCE, kelvin)
+    emit("vn_hold_switch_uv", 1e6 * math.sqrt(hold_switch) / noise.GAIN)
+    autozero = whole["autozero"] - reset_switch
+    amplify = whole["amplify"] - hold_switch
+    if autozero < 0 or amplify < 0:
+        raise RecordError("a switch's share exceeds the whole spectrum of its sample")
+    total, terms = noise.per_sample(autozero, max(reset_switch, expected_reset), amplify,
+                                    HOLD_CAPACITANCE, kelvin, hold_switch)
     for name, value in terms.items():
         emit(f"vn_{name}_uv", 1e6 * value)
     emit("vn_in_uv", 1e6 * total)
+
+    # the same power by source, referred to the column
+    sources = noise.source_terms(shares, terms["reset"] ** 2, terms["hold"] ** 2)
+    for name, value in sources.items():
+        emit(f"vn_{name}_uv", 1e6 * math.sqrt(value))
+    emit("vn_column_bias_uv", 1e6 * math.sqrt(noise.referred(shares, "bias_column")))
+    emit("vn_ota_autozero_uv", 1e6 * math.sqrt(shares["autozero"].get("ota", 0.0)))
+    emit("vn_ota_amplify_uv", 1e6 * math.sqrt(shares["amplify"].get("ota", 0.0)) / noise.GAIN)
+    error = noise.split_error(sources, total)
+    emit("vn_split_error_pct", 100 * error)
+    if abs(error) > SPLIT_TOLERANCE:
+        raise RecordError(f"the terms by source miss the total by {100 * error:.3g}%")
 
 
 if __name__ == "__main__":
