@@ -612,9 +612,9 @@ def spec_row(design, name):
 
 
 NOISE_TERMS = (
-    ("vn_autozero_uv", "OTA and switch noise sampled by the auto-zero loop"),
+    ("vn_autozero_uv", "reset sample: column, bias and OTA noise frozen by the auto-zero loop"),
     ("vn_reset_uv", "kT/C of the reset sample"),
-    ("vn_amplify_uv", "OTA noise in amplify, divided by the gain"),
+    ("vn_amplify_uv", "held sample: column, bias and OTA noise in amplify, divided by the gain"),
     ("vn_hold_uv", "kT/C of the hold sample, divided by the gain"),
 )
 

@@ -269,6 +269,93 @@ INL over the calibration rows
    clean-clone CI run of 1a7fa33, fast_hot moves from 0.0741% to 0.0824% of full scale, and tt
    stays at 0.046%.
 
+Noise terms by phase read as OTA noise
+   The noise bench printed its terms by phase, and the datasheet and design review called the
+   auto-zero term (240.0 uV rms at slow_hot) OTA and switch noise. Each phase's spectrum also holds
+   the column. The bench now adds up ngspice's per-device shares of every .noise run by source block,
+   and runs each configuration twice more with the sink's gate line or the OTA's four bias lines on
+   a quiet copy, to tell the two paths of the bias apart. At slow_hot 275.6 uV of the 283.4 uV
+   column term is the bias's vbn noise, which the sink turns into column current, while the OTA's
+   own devices give 120.3 uV and the bias through the OTA's lines 21.2 uV. The model had it right:
+   its column term is 269.9 uV. Bench figures are from signoff sim of the noise bench at slow_hot
+   on 2026-12-25 (OTA and bias extracted, pixel, line, sink and switches schematic), before and
+   after this change to 53a1966.
+
+CDS weight sampled on the .noise grid
+   The noise bench multiplied each spectrum by 1 - cos(2 pi f T) at the .noise points (20 a
+   decade) and used the trapezoid rule. Above 1/T (1 MHz) the points are more than a period of the
+   cosine apart, so the weight was sampled rather than averaged, and white noise through a 5 MHz
+   pole kept 87% of its power (82% through 20 to 100 MHz poles). Each interval is now integrated in
+   closed form with the density linear between points, which gives (pi/2) fp (1 - exp(-2 pi fp T))
+   within 0.5% on the bench's grid for poles from 0.1 to 100 MHz. At slow_hot the auto-zero spectrum
+   went from 244.1 to 263.2 uV rms and the amplify spectrum from 182.4 to 191.9 uV (same runs as
+   above).
+
+Held sample taken at the OTA output
+   The amplify configuration took its spectrum at amp, while the held sample is the voltage on
+   C_hold behind S_hold. The noise of S_hold at amp (31.7 uV at the input, slow_hot) was counted
+   there and again as kT/C_hold (18.5 uV), and OTA noise above the pole of S_hold and C_hold, which
+   never reaches C_hold, was counted as well (the OTA's share is 101.5 uV at amp and 72.5 uV at
+   vout). The spectrum is now taken at vout, and S_hold is treated as S_az is: its own share at vout
+   (9.8 uV) is taken out and kT/C_hold is added, or the share where that is larger. With both fixes
+   the estimate at slow_hot went from 312.6 to 321.3 uV rms, against 350 uV for the stretch row.
+
+   .. list-table:: Noise at slow_hot by source, uV rms at the column per CDS sample
+      :header-rows: 1
+
+      * - Source
+        - Bench before
+        - Bench after
+        - Model before
+        - Model after
+      * - column: follower, select, line, sink and the bias's vbn
+        - not split
+        - 283.4
+        - 269.9
+        - 269.9
+      * - OTA in the auto-zero sample
+        - not split
+        - 96.0
+        - 113.7
+        - 88.0
+      * - OTA in the held sample
+        - not split
+        - 72.5
+        - 82.3
+        - 82.3
+      * - bias through the OTA's lines
+        - not split
+        - 21.2
+        - in the OTA terms
+        - in the OTA terms
+      * - reference (2 kohm into vref)
+        - not split
+        - 25.5
+        - none
+        - none
+      * - switches (S_hold in the reset sample, S_az in the held one)
+        - not split
+        - 22.7
+        - none
+        - none
+      * - kT/C of the reset sample
+        - 80.8
+        - 80.8
+        - 80.8
+        - 80.8
+      * - kT/C of the hold sample
+        - 18.5
+        - 18.5
+        - 17.0
+        - 17.0
+      * - total
+        - 312.6
+        - 321.3
+        - 315.2
+        - 306.9
+
+   The bench's remaining 2.2 uV are the MIM capacitors' series resistance and the next stage.
+
 Model
 -----
 
@@ -276,3 +363,14 @@ Operating point of the model's block runs
    The open-loop sweep and the ac probes of the OTA started from a plain operating point, which
    either failed to converge or settled in the bias's dead state. The model bench now runs a short
    wake-up transient first and seeds every later operating point from its last values.
+
+Column taken as a quiet node in the auto-zero term
+   The model weighted the OTA noise on the summing node by (Cs + Cp)/Cs at every frequency, as if
+   the column were an ac ground. Behind the follower and the line (8.6 kohm) with 1.22 pF of line,
+   the column follows the summing node through Cs from about 8 MHz up, which takes that share out
+   of the reset sample, and Cs then loads the loop in series with the column. With both in the
+   term, the model's auto-zero term at slow_hot went from 113.7 to 88.0 uV rms, against 96.0 uV
+   for the OTA's devices in the bench's auto-zero spectrum (model figures from the model bench's
+   slow_hot run by signoff sim on 2026-12-25, report of model/report.py). The model's amplify term
+   stays 14% above the bench's (82.3 against 72.5 uV), because the bench's loop rolls off near
+   4.2 MHz against the model's 5.5 MHz and the bench also has the S_hold and C_hold pole.

@@ -14,10 +14,11 @@ LEVEL_STEPS = 4
 REFERENCE_STEP = 0.08
 SEED_END = 3e-6
 
-# bench sources: vref, the follower's output resistance and the line
+# bench sources: vref, the follower's output resistance and the line (both ends and the Cs plate wire)
 VREF = 0.7
 FOLLOWER_OHM = 8e3
 LINE_OHM = 600
+LINE_FARAD = 1.22e-12
 COLUMN_DARK = 1.2
 COLUMN_STEP = 0.4
 

@@ -2,7 +2,7 @@
 import numpy as np
 
 import held
-from blocks import CYCLE, VREF
+from blocks import CYCLE, FOLLOWER_OHM, LINE_FARAD, LINE_OHM, VREF
 from inl import deviations
 
 MIDSWING = 1.5
@@ -41,10 +41,12 @@ def noise_terms(p):
     """Noise per CDS sample at the column, each term in V rms."""
     dynamics = loop(p)
     ota = (p["ota_noise"] ** 2, p["ota_corner"])
+    load = held.autozero_load(p["c_ota"], p["c_amp"], p["c_hold"], p["cs"], p["cp"])
+    column = (1 / (FOLLOWER_OHM + LINE_OHM), LINE_FARAD, load)
     return {
         "column": held.noise_column(p["column_noise"] ** 2, p["column_corner"], p["column_pole"], dynamics["ugf"],
                                     SAMPLE_INTERVAL),
-        "autozero": held.noise_autozero(*ota, dynamics["ugf_az"], p["cs"], p["cp"], SAMPLE_INTERVAL),
+        "autozero": held.noise_autozero(*ota, dynamics["ugf_az"], p["cs"], p["cp"], SAMPLE_INTERVAL, column),
         "amplify": held.noise_amplify(*ota, dynamics["ugf"], p["cs"], p["cf"], p["cp"], SAMPLE_INTERVAL),
         "ktc_reset": held.ktc_reset(p["cs"], p["cf"], p["cp"], p["kelvin"]),
         "ktc_hold": held.ktc_hold(p["c_hold"], p["kelvin"], p["cs"] / p["cf"]),

@@ -207,14 +207,31 @@ def noise_column(white, corner, pole, bandwidth, interval):
     return math.sqrt(sampled(density, interval))
 
 
-def noise_autozero(white, corner, bandwidth, cs, cp, interval):
+def noise_autozero(white, corner, bandwidth, cs, cp, interval, column=None):
     """OTA noise frozen on the summing node by the reset sample, at the column, in V rms.
 
     The sample keeps (Cs + Cp) times the summing node's noise, which follows the OTA's input noise
-    up to the auto-zero loop's bandwidth.
+    up to the auto-zero loop's bandwidth. With column = (conductance, capacitance, load), the column
+    node is no quiet node: above the corner of its conductance against Cs plus its capacitance it
+    follows the summing node through Cs, which takes that part out of the sample, and Cs then loads
+    the loop in series with the column. The load is the one that set the bandwidth with Cs to ground.
     """
     weight = (cs + cp) / cs
-    return weight * math.sqrt(sampled(lambda f: spectrum(f, white, corner, bandwidth), interval))
+    if column is None:
+        return weight * math.sqrt(sampled(lambda f: spectrum(f, white, corner, bandwidth), interval))
+    conductance, capacitance, load = column
+    if conductance < 0 or capacitance < 0 or not load > cs:
+        raise ModelError("the column needs a conductance and capacitance of zero or more and a load above Cs")
+    gm = 2 * math.pi * bandwidth * load
+
+    def density(frequency):
+        s = 2j * np.pi * frequency
+        node = conductance + s * capacitance
+        series = s * cs * node / (s * cs + node)
+        summing = gm / (gm + s * (load - cs) + series)
+        sample = summing * (weight - s * cs / (node + s * cs))
+        return spectrum(frequency, white, corner) * np.abs(sample) ** 2
+    return math.sqrt(sampled(density, interval))
 
 
 def noise_amplify(white, corner, bandwidth, cs, cf, cp, interval):

@@ -150,6 +150,33 @@ def test_noise_terms_carry_their_weights():
     assert amplify == pytest.approx(1.35 * base)
 
 
+# Cs 1 pF, Cp 0.1 pF, a 2.5 pF load with Cs to ground: a floating column of 1.5 pF follows the
+# summing node by Cs/(Cs + Ccol) = 0.4 at every frequency, so the weight drops from 1.1 to 0.7,
+# and the load falls to 1.5 pF + 0.6 pF, which widens the pole by 2.5/2.1
+def test_a_floating_column_takes_its_share_out_of_the_reset_sample():
+    white, bandwidth, interval = 2e-16, 7e6, 1e-6
+    floating = held.noise_autozero(white, 0, bandwidth, 1e-12, 0.1e-12, interval, (0.0, 1.5e-12, 2.5e-12))
+    pole = bandwidth * 2.5 / 2.1
+    expected = 0.7 * math.sqrt(white * math.pi / 2 * pole * (1 - math.exp(-2 * math.pi * pole * interval)))
+    assert floating == pytest.approx(expected, rel=0.01)
+
+
+def test_a_stiff_column_is_a_quiet_node():
+    white, corner, bandwidth, interval = 2e-16, 3e5, 7e6, 1e-6
+    quiet = held.noise_autozero(white, corner, bandwidth, 1e-12, 0.1e-12, interval)
+    stiff = held.noise_autozero(white, corner, bandwidth, 1e-12, 0.1e-12, interval, (1e3, 1.5e-12, 2.5e-12))
+    assert stiff == pytest.approx(quiet, rel=1e-3)
+    # 8.6 kohm and 1.22 pF, as the model takes the column, leave less than the quiet node
+    column = held.noise_autozero(white, corner, bandwidth, 1e-12, 0.1e-12, interval, (1 / 8.6e3, 1.22e-12, 2.5e-12))
+    assert 0.5 * quiet < column < quiet
+
+
+@pytest.mark.parametrize("column", [(-1e-3, 1e-12, 2.5e-12), (1e-3, -1e-12, 2.5e-12), (1e-3, 1e-12, 0.5e-12)])
+def test_bad_column_fails(column):
+    with pytest.raises(ModelError):
+        held.noise_autozero(2e-16, 0, 7e6, 1e-12, 0.1e-12, 1e-6, column)
+
+
 def test_column_noise_is_seen_by_both_samples():
     white, corner, pole, interval = 4e-15, 1.5e5, 5e6, 1e-6
     one = held.sampled(lambda f: held.spectrum(f, white, corner, pole), interval)

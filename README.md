@@ -81,11 +81,25 @@ figure is the later of ready and the moment every bias current and the avdd tota
 of their final values. At every corner the avdd total sets it, 13 to 21 ns after ready, when the
 stage leaves auto-zero and the row is selected.
 
-The noise figure of 312.6 uV rms at slow_hot is the power sum of the sampled auto-zero term of
-240.0 uV, the reset sample's kT/C of 80.8 uV (kT(Cs + Cf + Cp)/Cs^2 with Cs 1107 fF, Cf 277 fF and
-Cp 71 fF from the extracted netlist, larger than the switch's own .noise share of 44.3 uV), the
-amplify-phase term of 182.4 uV and the hold kT/C of 18.5 uV, with the bias, the sink and the
-follower in the .noise runs.
+The noise figure of 312.6 uV rms at slow_hot in that run is the power sum of its terms by phase.
+The noise bench now also splits it by source, from ngspice's per-device shares of every .noise run,
+and integrates the CDS weight in closed form between the .noise points and takes the held sample at
+vout (both described in Design failures, Measurement). A signoff sim run of the noise bench at
+slow_hot on 2026-12-25 (OTA and bias extracted, pixel, line, sink and switches schematic) gives
+321.3 uV rms:
+
+| Source | uV rms |
+|---|---|
+| column: follower, select, line and sink, with the bias's vbn line (275.6 uV alone) | 283.4 |
+| OTA devices (96.0 uV in the reset sample, 72.5 uV in the held sample) | 120.3 |
+| kT/C of the reset sample, kT(Cs + Cf + Cp)/Cs^2 with Cs 1107 fF, Cf 277 fF and Cp 71 fF | 80.8 |
+| reference, the 2 kohm into vref | 25.5 |
+| switches other than the one that opens at each sample | 22.7 |
+| bias through the OTA's four lines | 21.2 |
+| kT/C of the hold sample, divided by the gain | 18.5 |
+| capacitor series resistance and the next stage | 2.2 |
+
+The noise of the bias line vbn, which the sink turns into column current, is most of the figure.
 
 The planted faults are each caught in that run: the swapped input-pair gates of the drawn OTA by
 LVS (signoff/ota.toml), the start-up enable on the wrong phase by the startup row
@@ -121,9 +135,9 @@ was made with `make model` at commit 89fbd45 on 2026-12-25.
 | OTA gain over the 1.6 V swing (dB) | 74.0 | 71.2 | 74.3 | 70.2 |
 | least small-signal OTA gain over the swing (dB) | 69.3 | 61.4 | 70.5 | 54.3 |
 | INL over 64 steps (% of full scale) | 0.034 | 0.027 | 0.022 | 0.060 |
-| noise per sample (uV rms) | 263 | 315 | 208 | 343 |
+| noise per sample (uV rms) | 255 | 307 | 201 | 334 |
 | column term | 219 | 270 | 168 | 293 |
-| auto-zero term | 102 | 114 | 85 | 124 |
+| auto-zero term | 78 | 88 | 66 | 96 |
 | amplify term | 73 | 82 | 61 | 88 |
 | kT/C of the reset sample | 74 | 81 | 62 | 90 |
 | kT/C of the hold sample | 15 | 17 | 13 | 19 |
@@ -131,8 +145,11 @@ was made with `make model` at commit 89fbd45 on 2026-12-25.
 
 The model's INL is taken over 64 column steps from 0 to 0.4 V. Its noise terms are its own
 estimate, built apart from the noise bench, and its column term (the sink and the bias line vbn
-that feeds it, with the follower) is the largest; at slow_hot the two totals, 315 and 312.6 uV,
-are within 1%. The model's wake-up time is the ready flag's, which the wake bench gives as 0.899 us.
+that feeds it, with the follower) is the largest. The noise rows were made again on 2026-12-25
+from signoff sim runs of the model bench at each corner, after the auto-zero term took in the
+column's share of the summing node (Design failures, Model). At slow_hot the model gives 307 uV
+against the bench's 321.3 uV, its column term 270 uV against 283.4 uV and its two OTA terms
+88 and 82 uV against 96.0 and 72.5 uV. The model has no reference or switch noise. The model's wake-up time is the ready flag's, which the wake bench gives as 0.899 us.
 The model carries no mismatch, so its offset is the OTA's systematic offset alone.
 
 ## Drawn core
