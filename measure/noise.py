@@ -65,23 +65,6 @@ def weighted_power(frequency, density, interval):
     return float(np.sum(np.where(k * high <= 1, smooth, closed)))
 
 
-def load_spectra(path, names=("onoise_spectrum",)):
-    """Frequency and densities in V^2/Hz from a wrdata file of noise spectra (V/sqrt(Hz))."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such spectrum")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3 or lines[0][:1] != ["frequency"] or lines[0][1:] != list(names):
-        raise RecordError(f"{path}: not a record of frequency and {', '.join(names)}")
-    try:
-        table = np.array([[float(field) for field in line] for line in lines[1:]])
-    except ValueError as error:
-        raise RecordError(f"{path}: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(names) + 1:
-        raise RecordError(f"{path}: rows of unequal length")
-    return table[:, 0], {name: table[:, index + 1] ** 2 for index, name in enumerate(names)}
-
-
 def load_raw(path):
     """Frequency and densities in V^2/Hz of every vector in an ngspice binary rawfile of noise spectra."""
     path = Path(path)
@@ -147,12 +130,6 @@ def by_source(densities, source_of, tolerance=1e-6):
         worst = float(np.max(np.abs(summed / np.maximum(total, 1e-300) - 1)))
         raise RecordError(f"the per-device spectra miss the whole output by up to {100 * worst:.3g}%")
     return sources
-
-
-def load_spectrum(path):
-    """Frequency and density in V^2/Hz of a record of onoise_spectrum alone."""
-    frequency, densities = load_spectra(path)
-    return frequency, densities["onoise_spectrum"]
 
 
 def capacitance(current, frequency):

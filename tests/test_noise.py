@@ -106,37 +106,6 @@ def test_cds_weight_interval_matters():
         noise.cds_weight([1e3], 0)
 
 
-def test_load_spectrum_squares_the_density(tmp_path):
-    path = tmp_path / "s.txt"
-    path.write_text("frequency onoise_spectrum\n1 2e-8\n10 1e-8\n")
-    frequency, density = noise.load_spectrum(path)
-    assert list(frequency) == [1, 10]
-    assert density == pytest.approx([4e-16, 1e-16])
-
-
-def test_load_spectra_reads_each_named_column(tmp_path):
-    path = tmp_path / "s.txt"
-    path.write_text("frequency onoise_spectrum switch\n1 2e-8 1e-9\n10 1e-8 3e-9\n")
-    frequency, densities = noise.load_spectra(path, ("onoise_spectrum", "switch"))
-    assert list(frequency) == [1, 10]
-    assert densities["onoise_spectrum"] == pytest.approx([4e-16, 1e-16])
-    assert densities["switch"] == pytest.approx([1e-18, 9e-18])
-    with pytest.raises(RecordError):
-        noise.load_spectra(path, ("onoise_spectrum", "dummy"))
-    with pytest.raises(RecordError):
-        noise.load_spectra(path)
-
-
-@pytest.mark.parametrize("text", ["", "frequency onoise_spectrum\n1 x\n2 3\n", "time vout\n1 2\n2 3\n"])
-def test_bad_spectrum_files_fail(tmp_path, text):
-    path = tmp_path / "s.txt"
-    path.write_text(text)
-    with pytest.raises(RecordError):
-        noise.load_spectrum(path)
-    with pytest.raises(RecordError):
-        noise.load_spectrum(tmp_path / "absent.txt")
-
-
 # weighting on a .noise grid
 
 def white_through_pole(pole, interval, white=1e-16):
