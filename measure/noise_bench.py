@@ -259,7 +259,8 @@ def main():
     # the same power by source, referred to the column
     sources = noise.source_terms(shares, terms["reset"] ** 2, terms["hold"] ** 2)
     for name, value in sources.items():
-        emit(f"vn_{name}_uv", 1e6 * math.sqrt(value))
+        if name not in terms:
+            emit(f"vn_{name}_uv", 1e6 * math.sqrt(value))
     emit("vn_column_bias_uv", 1e6 * math.sqrt(noise.referred(shares, "bias_column")))
     emit("vn_ota_autozero_uv", 1e6 * math.sqrt(shares["autozero"].get("ota", 0.0)))
     emit("vn_ota_amplify_uv", 1e6 * math.sqrt(shares["amplify"].get("ota", 0.0)) / noise.GAIN)
