@@ -618,12 +618,58 @@ NOISE_TERMS = (
     ("vn_hold_uv", "kT/C of the hold sample, divided by the gain"),
 )
 
+# the noise bench's terms by source, referred to the column; a part names the source it belongs to
+NOISE_SOURCES = (
+    ("column", "column: the follower and select device, the line and the sink", None),
+    ("column_bias", "of which the bias's noise that the sink takes from vbn", "column"),
+    ("ota", "OTA", None),
+    ("ota_autozero", "of which in the reset sample", "ota"),
+    ("ota_amplify", "of which in the held sample, divided by the gain", "ota"),
+    ("reset", "kT/C of the reset sample", None),
+    ("reference", "source resistance of vref", None),
+    ("ota_bias", "the bias's noise on the OTA's four bias lines", None),
+    ("switch", "the switches in the sample where they stay closed", None),
+    ("hold", "kT/C of the hold sample, divided by the gain", None),
+    ("other", "every other device", None),
+)
+
+# The noise row's bench run once outside CI at the fast corner's models at the low supply (ff MOS,
+# bcs passives, 125 C, avdd and vdd_pix at 3.0 V): signoff sim of the noise bench at commit 9e7156f,
+# 2026-12-26, with the OTA and bias extracted from their drawn layout and every other block from its
+# schematic.
+FAST_LOW_SUPPLY_NOISE_UV = 350.85
+FAST_LOW_SUPPLY_RUN = ("signoff sim of the noise bench at fast_hot with avdd and vdd_pix at 3.0 V, commit 9e7156f, "
+                       "2026-12-26, extracted OTA and bias")
+
+
+def noise_sources(record, corner):
+    """[(source, uV rms, the source it is a part of or None)] in NOISE_SOURCES' order."""
+    return [(name, record.figure("noise", corner, f"vn_{name}_uv"), part) for name, _, part in NOISE_SOURCES]
+
+
+def dominant_noise(record, corner):
+    """The source with the most power, its share of the sum of the sources, and the share of its largest part."""
+    sources = noise_sources(record, corner)
+    tops = [(value, name) for name, value, part in sources if part is None]
+    total = sum(value ** 2 for value, _ in tops)
+    if not total > 0:
+        raise RecordError(f"the noise bench at {corner} printed no noise by source")
+    value, name = max(tops)
+    parts = [(part_value, part_name) for part_name, part_value, part in sources if part == name]
+    largest = max(parts) if parts else None
+    return name, value ** 2 / total, (largest[1], largest[0] ** 2 / value ** 2) if largest and value > 0 else None
+
 
 def noise_table(record, model, corner):
-    lines = ["| Term | Noise bench (uV rms) |", "|---|---|"]
+    lines = ["| Source | Noise bench (uV rms) |", "|---|---|"]
+    texts = {name: text for name, text, _ in NOISE_SOURCES}
+    for name, value, part in noise_sources(record, corner):
+        label = f"- {texts[name]}" if part else texts[name]
+        lines.append(f"| {label} | {fmt(value)} |")
+    lines.append(f"| total, power sum | {fmt(record.figure('noise', corner, 'vn_in_uv'))} |")
+    lines += ["", "| Sample | Noise bench (uV rms) |", "|---|---|"]
     for figure, text in NOISE_TERMS:
         lines.append(f"| {text} | {fmt(record.figure('noise', corner, figure))} |")
-    lines.append(f"| total, power sum | {fmt(record.figure('noise', corner, 'vn_in_uv'))} |")
     terms = model.terms(corner)
     if terms:
         lines += ["", "| Model term | Model (uV rms) |", "|---|---|"]
@@ -876,9 +922,15 @@ def section_supply(context):
 
 
 def section_noise(context):
-    record, model = context.record, context.model
-    corner = row_corners(spec_row(context.design, "noise"), context.design)[0]
+    record, model, design = context.record, context.model, context.design
+    row = spec_row(design, "noise")
+    corner = row_corners(row, design)[0]
     capacitance = {name: fmt(record.figure("noise", corner, f"{name}_ff")) for name in ("cs", "cf", "cp")}
+    texts = {name: text for name, text, _ in NOISE_SOURCES}
+    name, share, part = dominant_noise(record, corner)
+    dominance = (f"At {corner} the {texts[name].split(':')[0]} gives {fmt(100 * share)}% of the noise power")
+    if part:
+        dominance += f", and {texts[part[0]].removeprefix('of which ')} makes {fmt(100 * part[1])}% of that"
     lines = [
         "## Noise",
         "",
@@ -888,15 +940,101 @@ def section_noise(context):
         f"The summing-node capacitances from the same run are Cs {capacitance['cs']} fF, Cf {capacitance['cf']} fF "
         f"and Cp {capacitance['cp']} fF.",
         "",
-    ] + noise_table(record, model, corner) + [""]
+        "The bench splits each spectrum by the device that makes it and groups the devices by source. The first "
+        f"table gives the sources, whose power sum misses the total by "
+        f"{fmt(abs(record.figure('noise', corner, 'vn_split_error_pct')))}%, and the second the same total by "
+        f"sample. {dominance}.",
+        "",
+    ] + noise_table(record, model, corner) + [
+        "",
+        f"Away from the corners of the specification, the fast models at 125 C with avdd and vdd_pix at 3.0 V give "
+        f"{fmt(FAST_LOW_SUPPLY_NOISE_UV)} uV rms ({FAST_LOW_SUPPLY_RUN}, not part of the sign-off run), against "
+        f"the noise row's {limit_text(row)} and {fmt(record.figure('noise', corner, 'vn_in_uv'))} uV rms at "
+        f"{corner}.",
+        "",
+    ]
     if context.plots:
         lines += [
             "![Noise terms](noise.png)",
             "",
-            f"*Noise terms at {corner} ({context.label}, {context.bench_phrase('noise')})"
+            f"*Noise by source at {corner} ({context.label}, {context.bench_phrase('noise')})"
             + (", beside the model's terms.*" if model.terms(corner) else ".*"),
             "",
         ]
+    return lines
+
+
+# a supply's noise between the samples may add at most this share of the temporal noise's rms at the
+# output: it is the same in every column of a row, and row noise shows at about a tenth of the temporal
+# noise
+ROW_NOISE_SHARE = 0.1
+
+
+def allowed_supply_noise(gain, noise_uv, sensitivity):
+    """rms supply noise between the samples, in uV, that moves the output by ROW_NOISE_SHARE of the temporal noise."""
+    if not noise_uv > 0:
+        raise RecordError("the temporal noise must be positive")
+    if sensitivity == 0:
+        raise RecordError("a supply sensitivity of zero allows any noise")
+    return ROW_NOISE_SHARE * gain * noise_uv / abs(sensitivity)
+
+
+def section_rejection(context):
+    record, design = context.record, context.design
+    lag_row, step_row = spec_row(design, "lag"), spec_row(design, "supply_step")
+    noise_corner = row_corners(spec_row(design, "noise"), design)[0]
+    noise_uv = record.figure("noise", noise_corner, "vn_in_uv")
+    lags = [(record.figure("inl", corner, "lag_mv"), corner) for corner in record.corners("inl")]
+    lag, lag_corner = worst(lags, True)
+    lines = [
+        "## Image lag and supply rejection",
+        "",
+        "The inl bench reads one more dark row after its full-scale row. The lag row takes that row's held output "
+        f"against the dark row after it ({limit_text(lag_row)}); the worst is {fmt(lag)} mV, at {lag_corner}. The "
+        "flushed reset on vrd and hold rising inside the reset take it there: the floating diffusion starts every "
+        "row from the same level, and C_hold is precharged while the column still settles.",
+        "",
+        "| Corner | Lag (mV) | Signed (mV) |",
+        "|---|---|---|",
+    ] + [f"| {corner} | {fmt(value)} | {fmt(record.figure('inl', corner, 'lag_signed_mv'))} |"
+         for value, corner in lags] + [
+        "",
+        "The supply_step bench reads three rows: one with steady supplies, one with a 50 mV step on avdd and one "
+        "with a 50 mV step on vdd_pix, each 300 ns into amplify. A step between the samples is the same in every "
+        "column of a row, so it shows as row noise. The figures are the move of the held output and of the column "
+        f"against the steady row; the supply_step row asks for {limit_text(step_row)} for the avdd step at "
+        f"{' and '.join(row_corners(step_row, design))}.",
+        "",
+        "| Corner | avdd step: output (mV) | column (mV) | vdd_pix step: output (mV) | column (mV) | "
+        "vdd_pix sensitivity | allowed vdd_pix noise (uV rms) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    allowed = []
+    for corner in record.corners("supply_step"):
+        figure = {name: record.figure("supply_step", corner, name) for name in
+                  ("avdd_step_mv", "avdd_column_mv", "pixel_step_mv", "pixel_column_mv", "pixel_sensitivity")}
+        limit = allowed_supply_noise(design.gain, noise_uv, figure["pixel_sensitivity"])
+        allowed.append((limit, corner))
+        lines.append(f"| {corner} | {fmt(figure['avdd_step_mv'])} | {fmt(figure['avdd_column_mv'])} | "
+                     f"{fmt(figure['pixel_step_mv'])} | {fmt(figure['pixel_column_mv'])} | "
+                     f"{fmt(figure['pixel_sensitivity'])} | {fmt(limit)} |")
+    least, least_corner = worst(allowed, False)
+    lines += [
+        "",
+        "The select device's gate is driven from vdd_pix, so an avdd step leaves the column alone and reaches the "
+        "output only through the CDS stage. The pixel supply is another matter: the follower's gate-drain overlap "
+        "couples vdd_pix onto the floating diffusion, and the follower passes it to the column. The vdd_pix sensitivity is the output's move over the step. vdd_pix must therefore be quiet "
+        f"between the samples: noise on it of at most {fmt(least)} uV rms ({least_corner}) adds a tenth of the "
+        f"temporal noise's rms at the output ({fmt(ROW_NOISE_SHARE)} x {fmt(design.gain)} x {fmt(noise_uv)} uV "
+        f"at {noise_corner}, over the sensitivity).",
+        "",
+        "The select driver's output stage runs from vdd_pix and its input from avdd, so vdd_pix must not exceed "
+        "avdd by more than 0.3 V. The corners run both supplies equal; a vdd_pix above avdd was not simulated.",
+        "",
+        f"({context.label}; the inl bench with {context.bench_phrase('inl')}, the supply_step bench with "
+        f"{context.bench_phrase('supply_step')}.)",
+        "",
+    ]
     return lines
 
 
@@ -1007,7 +1145,7 @@ def section_limits(context):
 
 
 SECTIONS = (section_design, section_pins, section_conditions, section_timing, section_wake, section_results,
-            section_supply, section_noise, section_offset, section_pitch, section_core, section_limits)
+            section_supply, section_noise, section_rejection, section_offset, section_pitch, section_core, section_limits)
 
 
 def render(record, model, design, pending, plots=True):

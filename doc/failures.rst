@@ -51,6 +51,58 @@ Photodiode model
    0.18 fF). A refund for the tx overlap kick overshot and gave a 2 to 3 mV dark step, so it was
    removed, and the 0.04 fC dead zone it was meant to cover is stated in the model.
 
+Image lag after a full-scale row
+   A dark row read right after a full-scale row of the same pixel came out higher than a dark row
+   after a dark row. Two causes moved the column at the reset sample. hold rose at cycle 16 and
+   dumped the last row's output from C_hold through the auto-zero loop and Cs onto the column, a
+   kick of about 150 mV whose tail was still there at the sample, and the soft reset left the
+   column's reset level 0.19 to 0.34 V lower after full scale. The inl bench now reads one more
+   dark row after its full-scale step, and the lag row compares it with the dark row after a dark
+   row. At slow_hot (signoff sim of the inl bench, 2026-12-25, OTA and bias extracted) the lag was
+   3.99 mV on the design of 2c7e79a and is 0.0021 mV with the fix. The fix is a flushed reset,
+   with the reset drain on its own pin vrd, which the benches pull to about 1 V through 1 kohm for
+   the first 4 cycles of rst and return to vdd_pix for the last 6, and hold rising at cycle 1,
+   inside the hard part of the reset. The held output is now valid from cycle 40 to cycle 1 of
+   the next row.
+
+Pixel supply coupled through the follower
+   A 50 mV step on vdd_pix 300 ns into amplify moves the held output 87.2 mV at tt and 83.2 mV at
+   slow_hot with the 12 um follower (signoff sim of the supply_step bench, 2026-12-25, at
+   6ac4271), a sensitivity of -1.74 at the output. The pixel_supply_step row of our own asks for
+   20 mV and is missed. Three smaller followers were run on copies of 3040bbe, each with the
+   supply_step bench at tt and the noise bench at slow_hot (signoff sim, 2026-12-25):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Follower
+        - vdd_pix step at the output (mV)
+        - noise (uV rms)
+      * - 12/0.45 um, 4 fingers (as built)
+        - 87.2
+        - 321.3
+      * - 4/0.45 um, 2 fingers
+        - 77.5
+        - 366.4
+      * - 4/1.35 um, 2 fingers
+        - 114.1
+        - 449.8
+      * - 3/1.8 um, 1 finger
+        - 111.3
+        - 477.0
+
+   The overlap is only part of the coupling. An ac run of the pixel at tt (a scratch deck, not
+   committed) gives 0.425 from vdd_pix to the floating diffusion and 0.357 to the column through
+   the follower, and another 0.082 to the column through the select gate, whose driver now runs
+   on vdd_pix. The reset device's overlap and junction to vrd, which sits at vdd_pix while the
+   row is read, keep the floating diffusion's share near 0.3 even with a 2 um follower, which the
+   same ac run puts at about 54 mV. The follower also sets the column noise, since the sink's
+   current noise, most of it from vbn, reaches the column divided by the follower's gm. A 4 um
+   follower already takes the noise past the 350 uV stretch row, so the 12 um follower stays. The
+   4/1.35 um copy moved the output further than the ac run predicted (114.1 against about 36 mV),
+   and why was not run down. The row stays in signoff/pending with its best figure, 87.2 mV at tt,
+   and the datasheet gives the pixel supply's sensitivity and the supply noise it allows.
+
 Bias
 ----
 
@@ -99,6 +151,17 @@ Weakest up-shifter case
    At ss, -40 C, avdd 3.6 V and vddl 1.08 V the up-shifters switch with 6 um pull-downs against a
    0.3/3 um latch, pd_hv following pd in 2.2 ns. This crossing was run once on the level shifter
    alone, outside CI.
+
+Select drop following avdd
+   The select device's gate was driven to avdd, so its drop, and the column with it, followed
+   avdd. A 50 mV step on avdd 300 ns into amplify, with vdd_pix steady, moved the held output
+   16.6 mV at tt with the flushed reset (signoff sim of the supply_step bench, 2026-12-25, at
+   108149a). The select driver's output stage now runs on vdd_pix, so sel_int's high level is the
+   pixel supply, which the column already follows. The same step now moves the output 0.203 mV at
+   tt and 0.237 mV at slow_hot (supply_step bench, 2026-12-25, at 6ac4271), against the 1 mV of
+   the supply_step row. The driver's output PMOS takes its gate at avdd level, so it is off only
+   while vdd_pix stays below avdd plus a PMOS threshold. Every corner runs both supplies at one
+   voltage, and the datasheet asks for vdd_pix at most 0.3 V above avdd.
 
 Benches
 -------

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 import inl  # noqa: E402
 import settle  # noqa: E402
 import wake  # noqa: E402
-from datasheet import NOISE_TERMS, Model, extracted_phrase, worst  # noqa: E402
+from datasheet import NOISE_SOURCES, Model, extracted_phrase, noise_sources, worst  # noqa: E402
 from record import VALUES_HEADER, Record, csv_rows, read_values, under_header  # noqa: E402
 from records import RecordError, at, crossings, load  # noqa: E402
 from rows import half  # noqa: E402
@@ -169,9 +169,10 @@ def draw_wake(run, record, path):
 
 def draw_noise(record, model, path):
     corner = corners_of(record, "noise")[0]
-    names = [text for _, text in NOISE_TERMS] + ["total"]
-    values = [record.figure("noise", corner, figure) for figure, _ in NOISE_TERMS]
-    values.append(record.figure("noise", corner, "vn_in_uv"))
+    texts = {name: text for name, text, _ in NOISE_SOURCES}
+    sources = noise_sources(record, corner)
+    names = [("  " if part else "") + texts[name] for name, _, part in sources] + ["total"]
+    values = [value for _, value, _ in sources] + [record.figure("noise", corner, "vn_in_uv")]
     pyplot, canvas = figure(3.6)
     axes = canvas.subplots()
     positions = np.arange(len(names))

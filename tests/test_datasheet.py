@@ -57,6 +57,9 @@ def test_results_table_rows(record_folder, model, design):
         "| model_agreement | at most 3 mV | not run | not run | 2.1 (slow_hot) | open: the Python model and its command bench are not built yet |",
         "| sequencer_bench | at most 0 | not run | 0 (tt) | not run | met |",
         "| wake_fast_cold (own row) | at most 2 us | not run | 1.011 (fast_hot temp=-40) | not run | met |",
+        "| lag (own row) | at most 0.16 mV | not run | 0.009 (slow_hot) | not run | met |",
+        "| supply_step (own row) | at most 1 mV | not run | 0.24 (slow_hot) | not run | met |",
+        "| pixel_supply_step (own row) | at most 20 mV | not run | 87.2 (tt) | not run | missed (stretch, gates nothing) |",
     ]
     assert lines[2:] == expected
 
@@ -282,3 +285,93 @@ def test_sources_of_an_unknown_commit_fail():
         datasheet.Sources(ROOT, "0" * 40).text("spice/column.sp")
     with pytest.raises(RecordError):
         datasheet.Sources(ROOT).text("spice/absent.sp")
+
+
+def context_of(record_folder, model, design):
+    return datasheet.Context(Record(record_folder), model, design, "", plots=False)
+
+
+def test_allowed_supply_noise_known_answer():
+    # 0.1 x gain 4 x 300 uV over an output move of 2 mV per mV of supply: 60 uV rms, whatever the sign
+    assert datasheet.allowed_supply_noise(4, 300, 2.0) == pytest.approx(60)
+    assert datasheet.allowed_supply_noise(4, 300, -2.0) == pytest.approx(60)
+    assert datasheet.allowed_supply_noise(4, 300, 0.5) == pytest.approx(240)
+    with pytest.raises(RecordError):
+        datasheet.allowed_supply_noise(4, 300, 0.0)
+    with pytest.raises(RecordError):
+        datasheet.allowed_supply_noise(4, 0, 2.0)
+
+
+def test_rejection_section_figures(record_folder, model, design):
+    lines = datasheet.section_rejection(context_of(record_folder, model, design))
+    text = "\n".join(lines)
+    assert "the worst is 0.009 mV, at slow_hot" in text
+    assert "| tt | 0.004 | -0.004 |" in lines
+    assert "| tt | 0.21 | 0.01 | 87.2 | 21.5 | -1.744 | 71.7 |" in lines
+    assert "| slow_hot | 0.24 | 0.02 | 95.1 | 23.4 | -1.902 | 65.74 |" in lines
+    assert "noise on it of at most 65.74 uV rms (slow_hot)" in text
+    assert "0.1 x 4 x 312.6 uV at slow_hot" in text
+    assert "at most 1 mV for the avdd step at tt and slow_hot" in text
+
+
+@pytest.mark.parametrize("old, new, lag, allowed", [
+    # the case as it stands: the worst lag and the least allowance are both at slow_hot
+    (None, None, "0.009 mV, at slow_hot", "65.74 uV rms (slow_hot)"),
+    # the other way round: tt lags most and its pixel supply is the more sensitive
+    ("inl,tt,lag_mv,0.004", "inl,tt,lag_mv,0.02", "0.02 mV, at tt", "65.74 uV rms (slow_hot)"),
+    ("supply_step,tt,pixel_sensitivity,-1.744", "supply_step,tt,pixel_sensitivity,-2.5", "0.009 mV, at slow_hot",
+     "50.02 uV rms (tt)"),
+])
+def test_rejection_worst_in_both_orders(record_folder, model, design, old, new, lag, allowed):
+    figures = record_folder / "figures.csv"
+    if old:
+        assert old in figures.read_text()
+        figures.write_text(figures.read_text().replace(old, new))
+    for flip in (False, True):
+        if flip:
+            reverse_rows(figures)
+        text = "\n".join(datasheet.section_rejection(context_of(record_folder, model, design)))
+        assert f"the worst is {lag}" in text
+        assert f"noise on it of at most {allowed}" in text
+
+
+@pytest.mark.parametrize("line", ["inl,fast_hot,lag_mv,0.002", "supply_step,slow_hot,pixel_sensitivity,-1.902",
+                                  "supply_step,tt,avdd_column_mv,0.01", "noise,slow_hot,vn_in_uv,312.6"])
+def test_rejection_missing_figure_fails(record_folder, model, design, line):
+    figures = record_folder / "figures.csv"
+    assert line + "\n" in figures.read_text()
+    figures.write_text(figures.read_text().replace(line + "\n", ""))
+    with pytest.raises(RecordError):
+        datasheet.section_rejection(context_of(record_folder, model, design))
+
+
+def test_noise_by_source_and_its_dominant_term(record_folder, model, design):
+    lines = datasheet.section_noise(context_of(record_folder, model, design))
+    text = "\n".join(lines)
+    # column 270 uV of 313.7 uV by power sum, and 250 of its 270 from vbn
+    assert "At slow_hot the column gives 74.1% of the noise power" in text
+    assert "the sink takes from vbn makes 85.73% of that" in text
+    assert "| column: the follower and select device, the line and the sink | 270 |" in lines
+    assert "| - of which in the held sample, divided by the gain | 69.3 |" in lines
+    assert "| reset sample: column, bias and OTA noise frozen by the auto-zero loop | 240 |" in lines
+    assert "misses the total by 0.68%" in text
+    assert "give 350.9 uV rms (signoff sim of the noise bench at fast_hot with avdd and vdd_pix at 3.0 V" in text
+
+
+def test_dominant_noise_in_both_orders(record_folder):
+    figures = record_folder / "figures.csv"
+    figures.write_text(figures.read_text().replace("vn_ota_uv,130", "vn_ota_uv,290"))
+    for flip in (False, True):
+        if flip:
+            reverse_rows(figures)
+        name, share, part = datasheet.dominant_noise(Record(record_folder), "slow_hot")
+        assert name == "ota"
+        assert share == pytest.approx(290**2 / (270**2 + 290**2 + 80.8**2 + 25**2 + 24**2 + 22**2 + 18.5**2 + 5**2))
+        assert part[0] == "ota_autozero" and part[1] == pytest.approx((110 / 290) ** 2)
+
+
+def test_noise_source_missing_fails(record_folder, model, design):
+    figures = record_folder / "figures.csv"
+    figures.write_text(figures.read_text().replace("noise,slow_hot,vn_switch_uv,22\n", ""))
+    with pytest.raises(RecordError):
+        datasheet.section_noise(context_of(record_folder, model, design))
