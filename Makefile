@@ -60,9 +60,31 @@ seq_flow:
 typ: seq layout
 	signoff sim $(CONFIG) cycle --corner tt | tee build/typ.txt
 
+# CPU tally of signoff/crucds.toml, in seconds of one thread for each run (from a run folder's first
+# file to its last), in the clean-clone CI run of 542f785 on 2026-12-26 on the 8 cores of this
+# machine, which the other two configurations shared for their first 109 s:
+#
+#   bench        tt   slow_hot  slow_cold  fast_hot   in all  rows
+#   cycle        249  237       262        250        998     function_typ, function, active_current
+#   inl          266  251       265        272        1054    inl, lag
+#   wake         192  181       191        189        950     wake, wake_stretch, and 196 s for
+#                                                             wake_fast_cold at fast_hot, -40 C
+#   settle       185  176       182        181        723     settling
+#   pd           121  115       126        123        486     powerdown_current
+#   offset       30 samples at tt, 8 to 10 s each     251     offset
+#   supply_step  125  117       -          -          242     supply_step, pixel_supply_step
+#   model        32   32        33         29         127     model_agreement, ota_gain
+#   startup      26   27        28         25         107     startup
+#   stability    10   10        10         10         40      stability_autozero, stability_amplify
+#   seq_flow     35 (no corner)                       35      flow and slack rows
+#   noise        -    28        -          -          28      noise, noise_stretch
+#   seq_tb, seq_reset: under 1 s each (no corner)
+#   in all 5041 s of CPU; crucds ended 721 s after the start of make signoff, beside
+#   signoff/bias.toml (109 s) and signoff/ota.toml (34 s), and .ci/run took 12 min 12 s
+#
 # every bench at every corner, and the mismatch run
 corners: seq layout
-	for bench in cycle settle wake pd inl stability startup; do \
+	for bench in cycle settle wake pd inl supply_step stability startup; do \
 	  signoff sim $(CONFIG) $$bench || exit 1; done
 
 mc: seq layout

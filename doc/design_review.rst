@@ -6,9 +6,10 @@ specification and the plan. Each finding below is a failing case worked by hand 
 its fix, and the bench or test that now covers it. A second reading of the plan added case S1.
 Cases V1 to V7 come from a review of the first cut on transistors, in a second table below.
 "Covered by" names the bench or test that exercises the case. Each bench named there ran in the
-clean-clone CI run of 89fbd45 on 2026-12-25, the run that the README's results come from, unless
-the row names another run. A row missed in that run would stand in signoff/pending with its reason,
-and none does.
+clean-clone CI run of 542f785 on 2026-12-26, the run that the README's results come from; a
+figure in a row names the run that made it. A row of these two tables missed in that run would
+stand in signoff/pending with its reason, and none does. The third table, on the image lag and
+the supply steps, has one row that is missed and pending.
 
 .. list-table::
    :header-rows: 1
@@ -79,8 +80,8 @@ and none does.
      - With hold open in reset the auto-zero loop sees about 1 pF and crosses over at 45 to
        49 MHz, giving 52 to 59 degrees.
      - blocks stability_autozero
-     - C_hold keeps the previous row until cycle 16, then the loop precharges it. The stability
-       bench takes the light load.
+     - C_hold keeps the previous row until cycle 1 (cycle 16 before case E6), then the loop
+       precharges it. The stability bench takes the light load, hold open.
      - stability bench
    * - R9
      - Every overdrive of a constant-gm bias is 2.2 to 2.6 times larger hot than cold, so a stack
@@ -167,7 +168,9 @@ run.
        test now runs the three configurations side by side, each into its own log, and prints
        the wall time of every one.
      - clean-clone CI run of 89fbd45 on 2026-12-25, 29 min 9 s in all, with bias ending 278 s,
-       crucds 1729 s and ota 92 s after the start, as make test printed them
+       crucds 1729 s and ota 92 s after the start, as make test printed them; the clean-clone CI
+       run of 542f785 on 2026-12-26 took 12 min 12 s, with crucds ending 721 s after the start,
+       and the Makefile keeps the CPU tally of each bench at each corner from it
    * - V2
      - Ready comes 0.987 to 0.991 us after the release at the first cut's clock phase, 1% inside
        the 1 us stretch row, because the 16-cycle count starts only after the synchroniser.
@@ -225,3 +228,65 @@ run.
        share is 44.3 uV against 81.3 uV for the node, and the estimate goes from 312.6 to
        323.6 uV rms.
      - noise bench; tests/test_noise.py with a known Cp, which a weight of 1 fails
+
+Review of the image lag and the supply steps
+--------------------------------------------
+
+The plan's extension was read against the signed-off design, and three cases outside the
+specification were run on it (2c7e79a): five rows of one pixel (dark, dark, full scale, dark,
+dark) at the four corners, and one CDS row with a 50 mV step on avdd or on vdd_pix 300 ns into
+amplify. The figures under "Fix" come from the clean-clone CI run of 542f785 on 2026-12-26 (OTA
+and bias extracted, every other block from its schematic), SIGNOFF PASS on crucds, ota and bias,
+unless the row names another run. The figures before the fix are in Design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 26 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E6
+     - A dark row read right after a full-scale row of the same pixel read 0.66 to 3.8 mV higher
+       at the output than a dark row after a dark row. hold rose at cycle 16 and dumped C_hold's
+       last output through the auto-zero loop and Cs onto the column, and the soft reset left the
+       column's reset level lower after full scale. No bench read two rows of one pixel in a row.
+     - image lag, a defect no row saw
+     - A flushed reset on the new reset drain pin vrd, which the benches pull to about 1 V through
+       1 kohm for the first 4 cycles of rst, and hold rising at cycle 1. The lag is 0.0100 mV at
+       tt, 0.0041 mV at slow_hot, 0.0040 mV at slow_cold and 0.00006 mV at fast_hot, against the
+       0.16 mV of the lag row of our own. The held output is valid from cycle 40 to cycle 1 of the
+       next row, as the datasheet's row timing says. The stability bench's auto-zero copy still
+       keeps hold open, the lighter load: a copy of that bench with hold closed in auto-zero,
+       run once at fast_hot (signoff sim, 2026-12-26, on the circuits of 542f785), gave 87.3 degrees
+       at 28.6 MHz against the bench's 65.7 degrees with hold open.
+     - inl bench's extra dark row, lag row, every corner
+   * - E7
+     - A 50 mV step on avdd 300 ns into amplify moved the held output 6.1 mV (tt) and 8.0 mV
+       (slow_hot), nearly all of it the column following the select device's drop, whose gate
+       lvlshift drove at avdd. A step between the samples is the same in every column of a row
+       and shows as row noise.
+     - row noise, no row saw it
+     - The select driver's output stage runs on vdd_pix, so the select gate follows the rail that
+       the column already follows. The step moves the output 0.203 mV at tt and 0.237 mV at
+       slow_hot, against the 1 mV of the supply_step row of our own. vdd_pix must then stay below
+       avdd plus 0.3 V, which the datasheet asks; no corner runs the two apart, so that case was
+       not simulated.
+     - supply_step bench, supply_step row, tt and slow_hot
+   * - E8
+     - A 50 mV step on vdd_pix at tt moved the floating diffusion 20 mV, the column 17.9 mV and the
+       held output 71.6 mV, through the follower's gate-drain overlap.
+     - row noise, no row or datasheet line said it
+     - Not mended. The step moves the output 87.2 mV at tt and 83.2 mV at slow_hot (sensitivity
+       -1.74 and -1.66). An ac run of the pixel puts about 16 mV of that on the select gate, whose
+       driver now runs on vdd_pix (E7). Three
+       smaller followers brought it no nearer than 77.5 mV, and each raised the column noise past
+       the 350 uV stretch row, so the 12 um follower stays (Design failures, Pixel supply coupled
+       through the follower). The pixel_supply_step stretch row stays missed and in
+       signoff/pending with its best figure, and the datasheet gives the sensitivity and the
+       vdd_pix noise between the samples that adds a tenth of the temporal noise: 73.7 uV rms,
+       at tt.
+     - supply_step bench's vdd_pix row, pixel_supply_step row (stretch), tt
+

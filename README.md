@@ -35,33 +35,37 @@ every bench simulates their extracted netlists.
 ## Results
 
 Figures are from `signoff run` as `make test` ran it in `.ci/run` on a clean clone of commit
-89fbd45 on 2026-12-25 (29 min 9 s in all; the three configurations ran side by side, and
-signoff/crucds.toml ended 1729 s after their start), at the corners of the specification (tt, slow_hot,
+542f785 on 2026-12-26 (12 min 12 s in all; the three configurations ran side by side, and
+signoff/crucds.toml ended 721 s after their start), at the corners of the specification (tt, slow_hot,
 slow_cold, fast_hot). In every column bench the OTA and the bias are their extracted netlists
 (capacitance only) and the other blocks their schematics; the stability and startup rows run on
 the OTA and bias alone, both extracted. The verdict of that run is SIGNOFF PASS for all three
 configurations: signoff/crucds.toml (every row below), signoff/ota.toml and signoff/bias.toml (DRC,
-LVS, their row and their planted fault). signoff/pending holds no row. The datasheet,
+LVS, their row and their planted fault). signoff/pending holds one row, pixel_supply_step, a
+stretch row of our own that is missed (below). The datasheet,
 doc/datasheet.md, gives the same figures with the schematic's and the model's beside them.
 
 | Row | Limit | Worst figure | Where | Over the corners | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typ | at most 1 % of 1.6 V | 0.173 | tt | | extracted OTA and bias, other blocks schematic | met |
-| function | at most 1 % of 1.6 V | 0.382 | fast_hot | 0.118 to 0.382 | extracted OTA and bias, other blocks schematic | met |
-| settling | at most 0.1 % of the step | 0.0051 | fast_hot | 1.1e-5 to 0.0051 | extracted OTA and bias, other blocks schematic | met |
+| function_typ | at most 1 % of 1.6 V | 0.172 | tt | | extracted OTA and bias, other blocks schematic | met |
+| function | at most 1 % of 1.6 V | 0.373 | fast_hot | 0.115 to 0.373 | extracted OTA and bias, other blocks schematic | met |
+| settling | at most 0.1 % of the step | 0.0047 | fast_hot | 1.1e-5 to 0.0047 | extracted OTA and bias, other blocks schematic | met |
 | wake | at most 2 us | 0.920 | slow_hot | 0.915 to 0.920 | extracted OTA and bias, other blocks schematic | met |
 | wake_stretch | at most 1 us | 0.920 | slow_hot | 0.915 to 0.920 | extracted OTA and bias, other blocks schematic | met (stretch) |
 | wake_fast_cold (own row) | at most 2 us | 0.911 | ff MOS, -40 C, 3.6 V | | extracted OTA and bias, other blocks schematic | met |
 | powerdown_current | at most 300 nA | 12.65 | fast_hot | 0.094 to 12.65 | extracted OTA and bias, other blocks schematic | met |
-| active_current | at most 160 uA | 123.7 | tt | | extracted OTA and bias, other blocks schematic | met |
-| noise | at most 500 uV rms | 312.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met |
-| noise_stretch | at most 350 uV rms | 312.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met (stretch) |
+| active_current | at most 160 uA | 123.4 | tt | | extracted OTA and bias, other blocks schematic | met |
+| noise | at most 500 uV rms | 321.3 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met |
+| noise_stretch | at most 350 uV rms | 321.3 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met (stretch) |
 | offset | at most 1.5 mV | 0.74 | tt, sigma of 30 samples | | extracted OTA and bias, other blocks schematic | met |
-| inl | at most 0.2 % of full scale | 0.081 | fast_hot | 0.032 to 0.081 | extracted OTA and bias, other blocks schematic | met |
+| inl | at most 0.2 % of full scale | 0.074 | fast_hot | 0.034 to 0.074 | extracted OTA and bias, other blocks schematic | met |
+| lag (own row) | at most 0.16 mV | 0.0100 | tt | 0.00006 to 0.0100 | extracted OTA and bias, other blocks schematic | met |
+| supply_step (own row) | at most 1 mV | 0.237 | slow_hot | 0.203 to 0.237 | extracted OTA and bias, other blocks schematic | met |
+| pixel_supply_step (own row) | at most 20 mV | 87.2 | tt | | extracted OTA and bias, other blocks schematic | missed (stretch), pending |
 | stability_autozero | at least 60 deg | 65.7 | fast_hot | 65.7 to 72.5 | extracted OTA and bias | met |
 | stability_amplify | at least 60 deg | 101.1 | tt | 101.1 to 105.4 | extracted OTA and bias | met |
 | startup | at most 1 % | 1.3e-5 | fast_hot | 0 to 1.3e-5 | extracted bias | met |
-| model_agreement | at most 3 mV | 0.44 | fast_hot | 0.10 to 0.44 | Python model against extracted OTA and bias, other blocks schematic | met |
+| model_agreement | at most 3 mV | 0.21 | fast_hot | 0.015 to 0.21 | Python model against extracted OTA and bias, other blocks schematic | met |
 | ota_gain (own row) | at least 66 dB | 70.2 | fast_hot | 70.2 to 74.3 | model bench, .dc sweep of the extracted OTA | met |
 | sequencer_bench | at most 0 errors | 0 | | | RTL in Icarus | met |
 | sequencer_checks | at least 100 | 3319 | | | RTL in Icarus | met |
@@ -73,7 +77,8 @@ doc/datasheet.md, gives the same figures with the schematic's and the model's be
 The function error at tt rose from 0.084% on the schematic (first cut) to 0.173% with the drawn
 OTA. Most of the rise came from the coupling of the inverting input's gate track to the output in
 the first drawing (0.62 fF), which held 0.31% at tt; with the track moved beside the non-inverting
-input (0.26 fF) the figure came down to 0.173%.
+input (0.26 fF) the figure came down to 0.173% (clean-clone CI run of 89fbd45; 0.172% in the run
+above).
 
 The sequencer counts its 16 cycles from the first clock edge that samples bias_ok high, the two
 synchroniser edges included, so ready rises 0.899 us after the release at every corner. The wake
@@ -81,12 +86,10 @@ figure is the later of ready and the moment every bias current and the avdd tota
 of their final values. At every corner the avdd total sets it, 13 to 21 ns after ready, when the
 stage leaves auto-zero and the row is selected.
 
-The noise figure of 312.6 uV rms at slow_hot in that run is the power sum of its terms by phase.
-The noise bench now also splits it by source, from ngspice's per-device shares of every .noise run,
-and integrates the CDS weight in closed form between the .noise points and takes the held sample at
-vout (both described in Design failures, Measurement). A signoff sim run of the noise bench at
-slow_hot on 2026-12-25 (OTA and bias extracted, pixel, line, sink and switches schematic) gives
-321.3 uV rms:
+The noise figure of 321.3 uV rms at slow_hot in that run is the power sum of its terms by phase
+(reset sample 258.7 uV, its kT/C 80.8 uV, held sample 171.7 uV, its kT/C 18.5 uV). The noise bench
+also splits it by source, from ngspice's per-device shares of every .noise run, and the sources
+add up to the same total:
 
 | Source | uV rms |
 |---|---|
@@ -99,7 +102,32 @@ slow_hot on 2026-12-25 (OTA and bias extracted, pixel, line, sink and switches s
 | kT/C of the hold sample, divided by the gain | 18.5 |
 | capacitor series resistance and the next stage | 2.2 |
 
-The noise of the bias line vbn, which the sink turns into column current, is most of the figure.
+The noise of the bias line vbn, which the sink turns into column current, is most of the figure:
+the column term is 78% of the noise power at slow_hot, and the vbn line alone 74%. A signoff sim run of the noise bench outside CI, at the fast
+corner's models at 125 C with avdd and vdd_pix at 3.0 V (commit 9e7156f, 2026-12-26, OTA and bias
+extracted), gives 350.9 uV rms, above the slow_hot figure and at the 350 uV of the noise_stretch
+row; its column term is 307.5 uV, of which the vbn line is 299.2 uV.
+
+Each row now flushes the pixel before its soft reset. The reset device's drain is a pin of its own,
+vrd, which the benches pull to about 1 V through 1 kohm for the first 4 of the 10 cycles of rst and
+return to vdd_pix for the rest, so the floating diffusion starts every row from the same level.
+hold rises at cycle 1, inside that hard reset, and falls at the end of amplify, so the held output
+is valid from cycle 40 to cycle 1 of the next row. The inl bench reads one more dark row after its
+full-scale row: that row's output lies 0.0100 mV (tt), 0.0041 mV (slow_hot), 0.0040 mV (slow_cold)
+and 0.00006 mV (fast_hot) from the dark row after it, against 0.66 to 3.8 mV on 2c7e79a (Design
+failures).
+
+The select driver's output stage runs on vdd_pix, so a 50 mV step on avdd 300 ns into amplify
+moves the held output 0.203 mV at tt and 0.237 mV at slow_hot (supply_step bench, run above),
+against 6.1 and 8.0 mV on 2c7e79a. vdd_pix must then stay below avdd plus 0.3 V; every corner runs
+the two supplies equal, and a vdd_pix above avdd was not simulated. The same step on vdd_pix moves
+the output 87.2 mV at tt and 83.2 mV at slow_hot, a sensitivity of -1.74 and -1.66, through the
+follower's gate-drain overlap onto the floating diffusion and the select gate. The stretch row
+pixel_supply_step asks for 20 mV and is missed after three smaller followers, each of which raised
+the column noise past 350 uV (Design failures, Pixel supply coupled through the follower). It
+stands in signoff/pending with its best figure. vdd_pix noise between the samples of 73.7 uV rms
+(tt) adds a tenth of the temporal noise's rms at the output; the datasheet gives it at both
+corners.
 
 The planted faults are each caught in that run: the swapped input-pair gates of the drawn OTA by
 LVS (signoff/ota.toml), the start-up enable on the wrong phase by the startup row
@@ -109,9 +137,9 @@ reloads three instead of two by the sequencer bench (both signoff/crucds.toml).
 Figures outside the specification's rows. The OTA's least small-signal gain over the output swing
 is 54.3 dB at fast_hot and 61.4 dB at slow_hot (model bench, extracted OTA), short of the plan's
 66 dB target, while over the whole 1.6 V swing its gain is 70.2 dB or more (ota_gain row). In the CI run
-above, the bench photodiode charge of 4.1 fC gives column steps of 0.30 V (fast_hot) to 0.41 V
+above, the bench photodiode charge of 4.1 fC gives column steps of 0.34 V (fast_hot) to 0.41 V
 (slow_cold) in the cycle bench; the settle and INL benches trim the charge to the step they need.
-The active current is 123.7 uA at tt and 182.4 uA at fast_hot (cycle bench); the datasheet gives it
+The active current is 123.4 uA at tt and 182.1 uA at fast_hot (cycle bench); the datasheet gives it
 at every corner.
 
 ## Model
