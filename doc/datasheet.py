@@ -660,6 +660,13 @@ def dominant_noise(record, corner):
     return name, value ** 2 / total, (largest[1], largest[0] ** 2 / value ** 2) if largest and value > 0 else None
 
 
+def split_phrase(error_pct):
+    """How far the power sum of the sources lies from the total, from the bench's split error in %."""
+    if abs(error_pct) < 0.005:
+        return "whose power sum is the total"
+    return f"whose power sum lies {fmt(abs(error_pct))}% {'above' if error_pct > 0 else 'below'} the total"
+
+
 def noise_table(record, model, corner):
     lines = ["| Source | Noise bench (uV rms) |", "|---|---|"]
     texts = {name: text for name, text, _ in NOISE_SOURCES}
@@ -941,9 +948,8 @@ def section_noise(context):
         f"and Cp {capacitance['cp']} fF.",
         "",
         "The bench splits each spectrum by the device that makes it and groups the devices by source. The first "
-        f"table gives the sources, whose power sum misses the total by "
-        f"{fmt(abs(record.figure('noise', corner, 'vn_split_error_pct')))}%, and the second the same total by "
-        f"sample. {dominance}.",
+        f"table gives the sources, {split_phrase(record.figure('noise', corner, 'vn_split_error_pct'))}, and the "
+        f"second the same total by sample. {dominance}.",
         "",
     ] + noise_table(record, model, corner) + [
         "",
@@ -970,6 +976,16 @@ def section_noise(context):
 ROW_NOISE_SHARE = 0.1
 
 
+def ordered_corners(record, design, bench):
+    """Corners at which a bench ran, in the specification's order; a corner the specification lacks fails."""
+    ran = record.corners(bench)
+    names = design.corner_names()
+    unknown = [corner for corner in ran if corner not in names]
+    if unknown:
+        raise RecordError(f"{bench} ran at {', '.join(unknown)}, which is no corner of the specification")
+    return [corner for corner in names if corner in ran]
+
+
 def allowed_supply_noise(gain, noise_uv, sensitivity):
     """rms supply noise between the samples, in uV, that moves the output by ROW_NOISE_SHARE of the temporal noise."""
     if not noise_uv > 0:
@@ -984,7 +1000,7 @@ def section_rejection(context):
     lag_row, step_row = spec_row(design, "lag"), spec_row(design, "supply_step")
     noise_corner = row_corners(spec_row(design, "noise"), design)[0]
     noise_uv = record.figure("noise", noise_corner, "vn_in_uv")
-    lags = [(record.figure("inl", corner, "lag_mv"), corner) for corner in record.corners("inl")]
+    lags = [(record.figure("inl", corner, "lag_mv"), corner) for corner in ordered_corners(record, design, "inl")]
     lag, lag_corner = worst(lags, True)
     lines = [
         "## Image lag and supply rejection",
@@ -1010,7 +1026,7 @@ def section_rejection(context):
         "|---|---|---|---|---|---|---|",
     ]
     allowed = []
-    for corner in record.corners("supply_step"):
+    for corner in ordered_corners(record, design, "supply_step"):
         figure = {name: record.figure("supply_step", corner, name) for name in
                   ("avdd_step_mv", "avdd_column_mv", "pixel_step_mv", "pixel_column_mv", "pixel_sensitivity")}
         limit = allowed_supply_noise(design.gain, noise_uv, figure["pixel_sensitivity"])
@@ -1031,8 +1047,7 @@ def section_rejection(context):
         "The select driver's output stage runs from vdd_pix and its input from avdd, so vdd_pix must not exceed "
         "avdd by more than 0.3 V. The corners run both supplies equal; a vdd_pix above avdd was not simulated.",
         "",
-        f"({context.label}; the inl bench with {context.bench_phrase('inl')}, the supply_step bench with "
-        f"{context.bench_phrase('supply_step')}.)",
+        f"(inl and supply_step benches, {context.label}, {context.netlists}.)",
         "",
     ]
     return lines

@@ -332,6 +332,13 @@ INL over the calibration rows
    clean-clone CI run of 1a7fa33, fast_hot moves from 0.0741% to 0.0824% of full scale, and tt
    stays at 0.046%.
 
+INL plot over the lag row
+   doc/plots.py redrew the INL from the inl bench's waveforms with every measured row, so once the
+   bench read a dark row after its full-scale row, the plot took both dark rows, and it refused
+   the CI run of 542f785 (0.0390289% at slow_hot against the 0.0390109% that the bench printed).
+   measure/inl.py now gives the INL's points, without the lag row, to both, and a test plants a
+   5 mV lag that the plot must leave out.
+
 Noise terms by phase read as OTA noise
    The noise bench printed its terms by phase, and the datasheet and design review called the
    auto-zero term (240.0 uV rms at slow_hot) OTA and switch noise. Each phase's spectrum also holds

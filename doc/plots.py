@@ -37,7 +37,7 @@ def settle_curve(record):
 
 def inl_points(record):
     """Column steps of the measured rows and the held output's deviation from the end-point line, in % of full scale."""
-    return inl.deviations(*inl.measured_points(record))
+    return inl.deviations(*inl.inl_points(record)[:2])
 
 
 def wake_curves(record):
@@ -171,7 +171,7 @@ def draw_noise(record, model, path):
     corner = corners_of(record, "noise")[0]
     texts = {name: text for name, text, _ in NOISE_SOURCES}
     sources = noise_sources(record, corner)
-    names = [("  " if part else "") + texts[name] for name, _, part in sources] + ["total"]
+    names = [("- " if part else "") + texts[name] for name, _, part in sources] + ["total"]
     values = [value for _, value, _ in sources] + [record.figure("noise", corner, "vn_in_uv")]
     pyplot, canvas = figure(3.6)
     axes = canvas.subplots()

@@ -47,15 +47,20 @@ def measured_points(record):
     return steps, outputs
 
 
-def figures(record):
-    """INL over the steps with the second dark row as zero, and the first dark row's lag behind it."""
+def inl_points(record):
+    """Steps and held outputs of the INL, with the second dark row as zero and the first left out, and the
+    held outputs of the dark row after full scale and of the dark row after it."""
     steps, outputs = measured_points(record)
     if max(abs(steps[-2]), abs(steps[-1])) > DARK_STEP:
         raise RecordError(f"the last two rows step the column {steps[-2]:.3g} and {steps[-1]:.3g} V, not dark")
     if steps[-3] < max(steps[:-2]):
         raise RecordError("the row before the dark rows is not the largest step")
-    after_full, after_dark = outputs[-2], outputs[-1]
-    steps, outputs = steps[:-2] + steps[-1:], outputs[:-2] + outputs[-1:]
+    return steps[:-2] + steps[-1:], outputs[:-2] + outputs[-1:], outputs[-2], outputs[-1]
+
+
+def figures(record):
+    """INL over the steps with the second dark row as zero, and the first dark row's lag behind it."""
+    steps, outputs, after_full, after_dark = inl_points(record)
     lag = 1e3 * (after_full - after_dark)
     return {"inl_pct": endpoint_inl(steps, outputs), "points": len(steps),
             "lag_mv": abs(lag), "lag_signed_mv": lag}

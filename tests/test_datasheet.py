@@ -354,7 +354,7 @@ def test_noise_by_source_and_its_dominant_term(record_folder, model, design):
     assert "| column: the follower and select device, the line and the sink | 270 |" in lines
     assert "| - of which in the held sample, divided by the gain | 69.3 |" in lines
     assert "| reset sample: column, bias and OTA noise frozen by the auto-zero loop | 240 |" in lines
-    assert "misses the total by 0.68%" in text
+    assert "whose power sum lies 0.68% above the total" in text
     assert "give 350.9 uV rms (signoff sim of the noise bench at fast_hot with avdd and vdd_pix at 3.0 V" in text
 
 
@@ -375,3 +375,27 @@ def test_noise_source_missing_fails(record_folder, model, design):
     figures.write_text(figures.read_text().replace("noise,slow_hot,vn_switch_uv,22\n", ""))
     with pytest.raises(RecordError):
         datasheet.section_noise(context_of(record_folder, model, design))
+
+
+@pytest.mark.parametrize("error, text", [
+    (0.0, "whose power sum is the total"),
+    (0.68, "whose power sum lies 0.68% above the total"),
+    (-0.68, "whose power sum lies 0.68% below the total"),
+])
+def test_split_phrase_sign(error, text):
+    assert datasheet.split_phrase(error) == text
+
+
+def test_rejection_corners_in_the_specification_order(record_folder, model, design):
+    # the record lists slow_hot's supply step first; the table keeps the specification's order
+    figures = record_folder / "figures.csv"
+    lines = figures.read_text().splitlines()
+    moved = [line for line in lines if line.startswith("supply_step,slow_hot,")]
+    figures.write_text("\n".join([line for line in lines if line not in moved][:2] + moved
+                                  + [line for line in lines if line not in moved][2:]) + "\n")
+    section = datasheet.section_rejection(context_of(record_folder, model, design))
+    rows = [line for line in section if line.startswith("| tt | 0.21") or line.startswith("| slow_hot | 0.24")]
+    assert [row.split(" | ")[0] for row in rows] == ["| tt", "| slow_hot"]
+    figures.write_text(figures.read_text() + "supply_step,nokit_corner,avdd_step_mv,0.2\n")
+    with pytest.raises(RecordError):
+        datasheet.section_rejection(context_of(record_folder, model, design))

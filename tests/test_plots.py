@@ -43,25 +43,39 @@ def test_settle_curve_refuses_another_step():
 CALIBRATION = [{"step": 0.47, "error": 0.02}, {"step": 0.45, "error": -0.02}]
 
 
+# and two dark rows end it: the first lags the full-scale row by 5 mV and must be left out, and the
+# second is the zero of the line
+DARK = [{"step": 0.0, "error": 5e-3}, {"step": 0.0, "error": 0.0}]
+
+
 def with_calibration(rows):
-    rows = CALIBRATION + rows
+    rows = CALIBRATION + rows + DARK
     return [dict(row, start=1e-6 + index * 5e-6) for index, row in enumerate(rows)]
 
 
 def test_inl_points_known_answer():
-    steps = [0.0, 0.1, 0.2, 0.3, 0.4]
+    # the deck's own dark row at step 0 is left to the dark row at the end, so the steps run 0.1 to 0.4
+    steps = [0.1, 0.2, 0.3, 0.4]
     rows = with_calibration([{"step": step, "error": 1e-3 if step == 0.2 else 0.0} for step in steps])
     found, deviations = plots.inl_points(rows_record(rows))
-    assert found == pytest.approx(steps, abs=1e-6)
+    assert found == pytest.approx([0.0] + steps, abs=1e-6)
     assert deviations == pytest.approx([0, 0, 100 * 1e-3 / 1.6, 0, 0], abs=1e-6)
 
 
 def test_inl_points_sorted_by_step():
-    steps = [0.4, 0.0, 0.3, 0.1]
+    steps = [0.3, 0.1, 0.2, 0.4]
     rows = with_calibration([{"step": step, "error": -2e-3 if step == 0.3 else 0.0} for step in steps])
     found, deviations = plots.inl_points(rows_record(rows))
-    assert found == pytest.approx([0.0, 0.1, 0.3, 0.4], abs=1e-6)
-    assert deviations[2] == pytest.approx(-100 * 2e-3 / 1.6, abs=1e-6)
+    assert found == pytest.approx([0.0, 0.1, 0.2, 0.3, 0.4], abs=1e-6)
+    assert deviations[3] == pytest.approx(-100 * 2e-3 / 1.6, abs=1e-6)
+
+
+def test_inl_points_leave_out_the_lag_row():
+    # with the lag row in, the 5 mV of lag at step 0 would move the line's zero by 0.31% of full scale
+    rows = with_calibration([{"step": step, "error": 0.0} for step in (0.1, 0.2, 0.3, 0.4)])
+    found, deviations = plots.inl_points(rows_record(rows))
+    assert len(found) == 5
+    assert max(abs(deviations)) == pytest.approx(0, abs=1e-6)
 
 
 def wake_record(releases=1):

@@ -155,11 +155,11 @@ difference of the two held outputs as agree_mv.
 
 `make model` runs that bench at the four corners and `model/report.py`, which prints the model's
 figures for the records too long for CI, and writes them to build/model/figures.csv. The run below
-was made with `make model` at commit 89fbd45 on 2026-12-25.
+was made with `make model` at commit 62ec023 on 2026-12-26.
 
 | Model figure | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|
-| agreement with the transistors (mV) | 0.10 | 0.41 | 0.17 | 0.44 |
+| agreement with the transistors (mV) | 0.064 | 0.015 | 0.080 | 0.21 |
 | OTA gain over the 1.6 V swing (dB) | 74.0 | 71.2 | 74.3 | 70.2 |
 | least small-signal OTA gain over the swing (dB) | 69.3 | 61.4 | 70.5 | 54.3 |
 | INL over 64 steps (% of full scale) | 0.034 | 0.027 | 0.022 | 0.060 |
@@ -173,12 +173,13 @@ was made with `make model` at commit 89fbd45 on 2026-12-25.
 
 The model's INL is taken over 64 column steps from 0 to 0.4 V. Its noise terms are its own
 estimate, built apart from the noise bench, and its column term (the sink and the bias line vbn
-that feeds it, with the follower) is the largest. The noise rows were made again on 2026-12-25
-from signoff sim runs of the model bench at each corner, after the auto-zero term took in the
-column's share of the summing node (Design failures, Model). At slow_hot the model gives 307 uV
-against the bench's 321.3 uV, its column term 270 uV against 283.4 uV and its two OTA terms
-88 and 82 uV against 96.0 and 72.5 uV. The model has no reference or switch noise. The model's wake-up time is the ready flag's, which the wake bench gives as 0.899 us.
-The model carries no mismatch, so its offset is the OTA's systematic offset alone.
+that feeds it, with the follower) is the largest, as the noise bench's column term is (the
+auto-zero term takes in the column's share of the summing node since Design failures, Model). At
+slow_hot the model gives 307 uV against the noise bench's 321.3 uV in the CI run above, its column
+term 270 uV against 283.4 uV and its two OTA terms 88 and 82 uV against 96.0 and 72.5 uV. The
+model has no reference or switch noise, which the bench puts at 25.5 and 22.7 uV. The model's
+wake-up time is the ready flag's, which the wake bench gives as 0.899 us. The model carries no
+mismatch, so its offset is the OTA's systematic offset alone.
 
 ## Drawn core
 
@@ -208,15 +209,17 @@ DRC under `signoff` is the gate.
 `make core` draws both cells, extracts them (`signoff extract`, capacitance only), prints the rule
 figures, and runs settle at every corner and noise at slow_hot on the extracted netlists and on the
 schematic, side by side. On a clean clone of 41bfcf3 on 2026-12-25 it took 15 min 25 s, beside
-the other make targets on the same cores, and printed:
+the other make targets on the same cores. For the record of the CI run above, its schematic run
+alone (`signoff sim signoff/crucds.toml settle noise --schematic`) was made again on that run's
+clone of 542f785 on 2026-12-26; the extracted column is the CI run's own:
 
 | Row | Corner | Schematic | Extracted OTA and bias |
 |---|---|---|---|
-| settling (% of the step) | tt | 3.6e-6 | 1.1e-5 |
-| settling | slow_hot | 0.0037 | 0.0040 |
-| settling | slow_cold | 1.2e-4 | 9.7e-5 |
-| settling | fast_hot | 0.0048 | 0.0051 |
-| noise (uV rms) | slow_hot | 323.6 | 312.6 |
+| settling (% of the step) | tt | 1.7e-5 | 1.1e-5 |
+| settling | slow_hot | 0.0037 | 0.0041 |
+| settling | slow_cold | 1.3e-4 | 1.1e-4 |
+| settling | fast_hot | 0.0048 | 0.0047 |
+| noise (uV rms) | slow_hot | 334.7 | 321.3 |
 
 ## Mismatch
 
@@ -235,6 +238,11 @@ circuits of 1a7fa33, which later commits leave unchanged, gave the same figures 
 | column offset | extracted OTA and bias | 30 | -0.41 | 0.74 |
 | column offset | extracted OTA and bias | 300 | -0.49 | 0.78 |
 | pixel share | extracted bias, schematic pixel | 30 | 0.47 | 0.016 |
+
+The 300-sample run of the column offset was made again on the clone of the CI run above (542f785,
+2026-12-26, `signoff sim signoff/crucds.toml offset --corner tt --samples 300`), after the flushed
+reset and the select driver on vdd_pix: mean -0.53 mV, sigma 0.78 mV. The datasheet's histogram
+is that run's. The 30-sample run and the pixel share were not run again outside CI.
 
 The 30-sample CI figure of the offset row is in the results table above, and the datasheet has the
 histogram of the 300 samples. An earlier 300-sample run of the pixel share on the schematic gave a
