@@ -59,7 +59,8 @@ Image lag after a full-scale row
    column's reset level 0.19 to 0.34 V lower after full scale. The inl bench now reads one more
    dark row after its full-scale step, and the lag row compares it with the dark row after a dark
    row. At slow_hot (signoff sim of the inl bench, 2026-12-25, OTA and bias extracted) the lag was
-   3.99 mV on the design of 2c7e79a and is 0.0021 mV with the fix. The fix is a flushed reset,
+   3.99 mV on the design of 2c7e79a and is 0.0021 mV with the fix (0.0041 mV in the clean-clone
+   CI run of 542f785). The fix is a flushed reset,
    with the reset drain on its own pin vrd, which the benches pull to about 1 V through 1 kohm for
    the first 4 cycles of rst and return to vdd_pix for the last 6, and hold rising at cycle 1,
    inside the hard part of the reset. The held output is now valid from cycle 40 to cycle 1 of

@@ -9,7 +9,7 @@ small sequencer on the 1.2 V standard cells keeps the stage in reset until the b
 then flags ready.
 
 ```
- bench: photodiode charge, rst, tx, sel, az, hold, vref (0.7 V), clk (20 MHz), pd
+ bench: photodiode charge, rst, vrd, tx, sel, az, hold, vref (0.7 V), clk (20 MHz), pd
     |
  +-------+ pix_col  +-------------+ col  +-----+ Cs 1 pF +-----------------+  S_hold   vout
  | pixel |--------->| column line |----->| cds |--||-----| ota, folded     |---/ /---+----->
