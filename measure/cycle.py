@@ -2,8 +2,8 @@
 """Function and active current of the cycle bench: the worse of its frames."""
 import sys
 
-from records import RecordError, at, emit, load, mean, run_dir
-from rows import OUTPUT_SPAN, column_step, find_rows, held_error
+from records import RecordError, emit, load, mean, run_dir
+from rows import OUTPUT_SPAN, column_step, find_rows, held_error, held_output
 
 
 def figures(record):
@@ -15,7 +15,7 @@ def figures(record):
         "vout_err_pct": 100 * max(errors) / OUTPUT_SPAN,
         "idd_ua": 1e6 * max(currents),
         "col_step_v": column_step(record, last),
-        "vout_held_v": at(record["time"], record["vout"], last.hold + 500e-9),
+        "vout_held_v": held_output(record, last),
     }
 
 

@@ -5,9 +5,8 @@ import sys
 import numpy as np
 
 from records import RecordError, emit, load, run_dir
-from rows import column_step, find_rows
+from rows import column_step, find_rows, held_output
 
-SETTLE = 500e-9
 LEAST_POINTS = 3
 # The deck's first two rows only trim the photodiode charge, and their steps can fall outside 0 to 0.4 V.
 CALIBRATION_ROWS = 2
@@ -36,14 +35,13 @@ def endpoint_inl(steps, outputs):
 
 def measured_points(record):
     """Column step and held output of every measured row, in the deck's order."""
-    time = record["time"]
     rows = find_rows(record)
     if len(rows) < CALIBRATION_ROWS + DARK_ROWS + LEAST_POINTS - 1:
         raise RecordError(f"{len(rows)} rows, too few for {CALIBRATION_ROWS} calibration rows, "
                           f"{DARK_ROWS} dark rows and {LEAST_POINTS - 1} more steps")
     rows = rows[CALIBRATION_ROWS:]
     steps = [column_step(record, row) for row in rows]
-    outputs = [float(np.interp(row.hold + SETTLE, time, record["vout"])) for row in rows]
+    outputs = [held_output(record, row) for row in rows]
     return steps, outputs
 
 

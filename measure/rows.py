@@ -7,6 +7,8 @@ from records import RecordError, at, crossings
 
 OUTPUT_SPAN = 1.6
 GAIN = 4.0
+# the held output is read this long after hold falls
+HELD_READ = 500e-9
 
 
 @dataclass
@@ -54,8 +56,12 @@ def column_step(record, row):
     return at(time, column, row.sample) - at(time, column, row.hold)
 
 
-def held_error(record, row, settle=500e-9):
+def held_output(record, row):
+    """Held output of a row, HELD_READ after hold falls."""
+    return at(record["time"], record["vout"], row.hold + HELD_READ)
+
+
+def held_error(record, row):
     """Held output against vref plus 4 times the column step, in volts."""
-    time = record["time"]
-    expected = at(time, record["vref"], row.sample) + GAIN * column_step(record, row)
-    return at(time, record["vout"], row.hold + settle) - expected
+    expected = at(record["time"], record["vref"], row.sample) + GAIN * column_step(record, row)
+    return held_output(record, row) - expected

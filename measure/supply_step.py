@@ -3,9 +3,8 @@
 import sys
 
 from records import RecordError, at, emit, load, run_dir
-from rows import column_step, find_rows
+from rows import column_step, find_rows, held_output
 
-SETTLE = 500e-9
 STEP = 0.05
 # a supply that moves less than this between the samples counts as steady
 STEADY = 0.005
@@ -39,8 +38,7 @@ def figures(record):
     if len(rows) != len(ROWS):
         raise RecordError(f"{len(rows)} rows, the deck has {len(ROWS)}")
     check_steps(record, rows)
-    time = record["time"]
-    held = [at(time, record["vout"], row.hold + SETTLE) for row in rows]
+    held = [held_output(record, row) for row in rows]
     steps = [column_step(record, row) for row in rows]
     result = {}
     for index, (name, _) in enumerate(ROWS[1:], start=1):

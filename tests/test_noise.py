@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -152,33 +154,44 @@ def test_bad_weighted_power_fails(frequency, density, interval):
 # into 10 pF, so the 1 kohm makes two thirds of the 666.7 ohm node's 4kTR
 
 FOUR_KT = 4 * 1.380649e-23 * 300.15
-RAW = CASES / "noise_rc.raw"
 
 
-def test_rawfile_spectra():
-    frequency, densities = noise.load_raw(RAW)
+@pytest.fixture(scope="module")
+def raw(tmp_path_factory):
+    """The rawfile that ngspice writes for tests/cases/noise_rc.sp, made afresh for each test run."""
+    folder = tmp_path_factory.mktemp("noise_rc")
+    shutil.copy(CASES / "noise_rc.sp", folder)
+    result = subprocess.run(["ngspice", "-b", "noise_rc.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    path = folder / "noise_rc.raw"
+    if result.returncode != 0 or not path.is_file():
+        pytest.fail(f"ngspice wrote no rawfile for noise_rc.sp: {result.stdout[-400:]} {result.stderr[-400:]}")
+    return path
+
+
+def test_rawfile_spectra(raw):
+    frequency, densities = noise.load_raw(raw)
     assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e9) and len(frequency) == 13
     assert densities["onoise_spectrum"][0] == pytest.approx(FOUR_KT * 666.67, rel=1e-3)
     assert densities["onoise_rsource"][0] == pytest.approx(FOUR_KT * 1e3 * (2 / 3) ** 2, rel=1e-3)
     assert densities["onoise_r.x1.rload"][0] == pytest.approx(FOUR_KT * 2e3 * (1 / 3) ** 2, rel=1e-3)
 
 
-def test_device_totals_leave_out_each_devices_sources():
-    _, densities = noise.load_raw(RAW)
+def test_device_totals_leave_out_each_devices_sources(raw):
+    _, densities = noise.load_raw(raw)
     assert noise.device_totals(densities) == ["onoise_r.x1.rload", "onoise_rsource"]
     names = ["onoise_n.x1.nmos", "onoise_n.x1.nmos_flicker", "onoise_n.x10.nmos", "onoise_spectrum", "inoise_spectrum"]
     assert noise.device_totals(names) == ["onoise_n.x1.nmos", "onoise_n.x10.nmos"]
 
 
-def test_by_source_adds_up():
-    frequency, densities = noise.load_raw(RAW)
+def test_by_source_adds_up(raw):
+    frequency, densities = noise.load_raw(raw)
     sources = noise.by_source(densities, lambda name: "load" if ".x1." in name else "source")
     assert sources["source"] == pytest.approx(2 * sources["load"])
     assert sources["source"] + sources["load"] == pytest.approx(densities["onoise_spectrum"])
 
 
-def test_by_source_fails_on_a_missing_device():
-    _, densities = noise.load_raw(RAW)
+def test_by_source_fails_on_a_missing_device(raw):
+    _, densities = noise.load_raw(raw)
     for name in [name for name in densities if name.startswith("onoise_r.x1.rload")]:
         del densities[name]
     with pytest.raises(RecordError):
@@ -188,8 +201,8 @@ def test_by_source_fails_on_a_missing_device():
         noise.by_source(densities, lambda name: "all")
 
 
-def garble(path, old, new):
-    data = RAW.read_bytes()
+def garble(raw, path, old, new):
+    data = raw.read_bytes()
     assert old in data
     path.write_bytes(data.replace(old, new, 1))
     return path
@@ -202,14 +215,14 @@ def garble(path, old, new):
     (b"Binary:\n", b"Values:\n"),
     (b"\t0\tfrequency", b"\t0\ttime"),
 ])
-def test_garbled_rawfiles_fail(tmp_path, old, new):
+def test_garbled_rawfiles_fail(raw, tmp_path, old, new):
     with pytest.raises(RecordError):
-        noise.load_raw(garble(tmp_path / "garbled.raw", old, new))
+        noise.load_raw(garble(raw, tmp_path / "garbled.raw", old, new))
 
 
-def test_truncated_or_absent_rawfile_fails(tmp_path):
+def test_truncated_or_absent_rawfile_fails(raw, tmp_path):
     path = tmp_path / "short.raw"
-    path.write_bytes(RAW.read_bytes()[:-8])
+    path.write_bytes(raw.read_bytes()[:-8])
     with pytest.raises(RecordError):
         noise.load_raw(path)
     with pytest.raises(RecordError):
