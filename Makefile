@@ -61,26 +61,26 @@ typ: seq layout
 	signoff sim $(CONFIG) cycle --corner tt | tee build/typ.txt
 
 # CPU tally of signoff/crucds.toml, in seconds of one thread for each run (from a run folder's first
-# file to its last), in the clean-clone CI run of 542f785 on 2026-12-26 on the 8 cores of this
-# machine, which the other two configurations shared for their first 109 s:
+# file to its last), in the clean-clone CI run of 227199c on 2026-12-26 on the 8 cores of this
+# machine, which the other two configurations shared for their first 112 s:
 #
 #   bench        tt   slow_hot  slow_cold  fast_hot   in all  rows
-#   cycle        249  237       262        250        998     function_typ, function, active_current
-#   inl          266  251       265        272        1054    inl, lag
-#   wake         192  181       191        189        950     wake, wake_stretch, and 196 s for
+#   cycle        239  215       233        233        920     function_typ, function, active_current
+#   inl          250  242       257        255        1005    inl, lag
+#   wake         176  166       175        174        868     wake, wake_stretch, and 177 s for
 #                                                             wake_fast_cold at fast_hot, -40 C
-#   settle       185  176       182        181        723     settling
-#   pd           121  115       126        123        486     powerdown_current
-#   offset       30 samples at tt, 8 to 10 s each     251     offset
-#   supply_step  125  117       -          -          242     supply_step, pixel_supply_step
-#   model        32   32        33         29         127     model_agreement, ota_gain
-#   startup      26   27        28         25         107     startup
-#   stability    10   10        10         10         40      stability_autozero, stability_amplify
+#   settle       170  162       177        170        680     settling
+#   pd           119  109       121        122        472     powerdown_current
+#   offset       30 samples at tt, 8 to 9 s each      249     offset
+#   supply_step  116  108       -          -          223     supply_step, pixel_supply_step
+#   model        33   32        34         30         130     model_agreement, ota_gain
+#   startup      26   26        29         27         107     startup
+#   stability    10   10        10         10         39      stability_autozero, stability_amplify
 #   seq_flow     35 (no corner)                       35      flow and slack rows
 #   noise        -    28        -          -          28      noise, noise_stretch
 #   seq_tb, seq_reset: under 1 s each (no corner)
-#   in all 5041 s of CPU; crucds ended 721 s after the start of make signoff, beside
-#   signoff/bias.toml (109 s) and signoff/ota.toml (34 s), and .ci/run took 12 min 12 s
+#   in all 4755 s of CPU; crucds ended 677 s after the start of make signoff, beside
+#   signoff/bias.toml (112 s) and signoff/ota.toml (31 s), and .ci/run took 11 min 27 s
 #
 # every bench at every corner, and the mismatch run
 corners: seq layout

@@ -170,7 +170,8 @@ run.
      - clean-clone CI run of 89fbd45 on 2026-12-25, 29 min 9 s in all, with bias ending 278 s,
        crucds 1729 s and ota 92 s after the start, as make test printed them; the clean-clone CI
        run of 542f785 on 2026-12-26 took 12 min 12 s, with crucds ending 721 s after the start,
-       and the Makefile keeps the CPU tally of each bench at each corner from it
+       and that of 227199c 11 min 27 s; the Makefile keeps the CPU tally of each bench at each
+       corner from the latter
    * - V2
      - Ready comes 0.987 to 0.991 us after the release at the first cut's clock phase, 1% inside
        the 1 us stretch row, because the 16-cycle count starts only after the synchroniser.
