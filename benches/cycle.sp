@@ -1,4 +1,4 @@
-* crucds cycle: two frames, each woken from power-down, one CDS row at a 0.4 V column step
+* crucds cycle: two frames, each woken from power-down, one CDS row at the column step of a 1.6 V output
 .include ../spice/cds.sp
 .include ../spice/column.sp
 .include ../build/seq/sequencer.sp
@@ -18,7 +18,7 @@ vclk2 clk_mid 0 pulse(0 {vddl} {frame+wake+20n} 1n 1n 24n 50n 40)
 vpd pd_src 0 pulse({vddl} 0 {wake} 2n 2n {awake} {frame} 2)
 vavdd_step avdd_step 0 0
 vpix_step pix_step 0 0
-vq q 0 {qfull}
+vq q 0 {qfull*4/gain}
 
 * row phases in cycles: sel 0-80, rst 0-10, flush 0-4, az 0-20, tx 22-24, hold 1-40
 vsel sel_src 0 pulse(0 {vdd} {row} 2n 2n {80*tc} {frame} 2)
@@ -30,7 +30,7 @@ vhold hold_src 0 pulse(0 {vdd} {row+tc} 2n 2n {39*tc} {frame} 2)
 
 .control
 set num_threads=1
-save v(sel_src) v(az_src) v(tx_src) v(hold_src) v(col) v(vout) v(vref) v(ready) i(vavdd) i(vpix)
+save v(sel_src) v(az_src) v(tx_src) v(hold_src) v(col) v(vout) v(vref) v(ready) i(vavdd) i(vpix) v(gain_value)
 tran 0.5n 16.1u 0 2n uic
 set wr_singlescale
 set wr_vecnames
@@ -43,6 +43,7 @@ let vout = v(vout)
 let vref = v(vref)
 let ready = v(ready)
 let idd = -(i(vavdd) + i(vpix))
-wrdata cycle.txt sel az tx hold col vout vref ready idd
+let gain = v(gain_value)
+wrdata cycle.txt sel az tx hold col vout vref ready idd gain
 .endc
 .end

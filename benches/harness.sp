@@ -20,6 +20,15 @@ cdvddl vddl 0 20p
 * clock at vddl, 100 ohm
 rclk clk_drv clk 100
 
+* gain pins at vddl, static once the supplies are up: code 00 for gain 4, 01 for 8, 10 for 16
+.param gain=4
+vgain0 gain0_src 0 pwl(0 0 0.5u {gain == 8 ? vddl : 0})
+vgain1 gain1_src 0 pwl(0 0 0.5u {gain == 16 ? vddl : 0})
+rgain0 gain0_src gain_0 1k
+rgain1 gain1_src gain_1 1k
+* the gain as a node, for the records, because a control block cannot read a parameter
+vgain gain_value 0 {gain}
+
 * power-down and the avdd phases, 1 kohm
 rpd pd_src pd 1k
 rrst rst_src rst 1k
@@ -40,7 +49,7 @@ vvref vref_src 0 0.7
 rvref vref_src vref 2k
 cvref vref 0 10p
 
-xdut avdd vdd_pix vrd vddl 0 clk pd rst tx sel az hold vref pd_node pix_col col vout ready column
+xdut avdd vdd_pix vrd vddl 0 clk pd gain_0 gain_1 rst tx sel az hold vref pd_node pix_col col vout ready column
 
 * column line, the other rows' followers parked at a dark level
 xline pix_col col rows 0 column_line

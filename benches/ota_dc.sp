@@ -15,7 +15,7 @@ vref inn 0 0.7
 vtarget target 0 1.5
 edrive drive 0 target out 1000
 einp inp inn drive 0 1m
-xota inp inn out avdd 0 vbp vcp vcn vbn pd_hv ota
+xota inp inn out avdd 0 vbp vcp vcn vbn pd_hv avdd ota
 cload out 0 1.3p
 
 * tight tolerances, because the gain is a derivative of the sweep

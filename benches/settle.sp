@@ -1,4 +1,4 @@
-* crucds settle: one frame with the 1.6 V output step, amplify held 4 us after two calibration rows
+* crucds settle: one frame with the 1.6 V output step at the harness gain, amplify held 4 us after two calibration rows
 .include ../spice/cds.sp
 .include ../spice/column.sp
 .include ../build/seq/sequencer.sp
@@ -17,14 +17,14 @@ vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0)
 vavdd_step avdd_step 0 0
 vpix_step pix_step 0 0
 
-* two calibration rows of 56 cycles trim the charge for a 0.4 V column step
+* two calibration rows of 56 cycles trim the charge for the column step of a 1.6 V output step
 vs1r s1r 0 pwl(0 0 {cal1+19.5*tc} 0 {cal1+19.5*tc+1n} 1 {cal1+19.9*tc} 1 {cal1+19.9*tc+1n} 0)
 vs1s s1s 0 pwl(0 0 {cal1+39.5*tc} 0 {cal1+39.5*tc+1n} 1 {cal1+39.9*tc} 1 {cal1+39.9*tc+1n} 0)
 vs2r s2r 0 pwl(0 0 {cal2+19.5*tc} 0 {cal2+19.5*tc+1n} 1 {cal2+19.9*tc} 1 {cal2+19.9*tc+1n} 0)
 vs2s s2s 0 pwl(0 0 {cal2+39.5*tc} 0 {cal2+39.5*tc+1n} 1 {cal2+39.9*tc} 1 {cal2+39.9*tc+1n} 0)
 vtrim1 trim1 0 pwl(0 0 {cal1+53*tc} 0 {cal1+53*tc+10n} 1)
 vtrim2 trim2 0 pwl(0 0 {cal2+53*tc} 0 {cal2+53*tc+10n} 1)
-xtrim col q s1r s1s s2r s2s trim1 trim2 charge_trim qstart={qfull} target=0.4
+xtrim col q s1r s1s s2r s2s trim1 trim2 charge_trim qstart={qfull*4/gain} target={1.6/gain}
 
 * calibration rows: sel 0-52, rst 0-10, flush 0-4, az 0-20, tx 22-24, hold 1-40
 * measured row: sel 0-110, hold 1-104, amplify held 4 us

@@ -35,6 +35,10 @@ SMALL_PIXEL_UM = 3
 GATE_RATING_V = 3.3
 OTA_GAIN_TARGET_DB = 66
 
+# the capacitor array's unit, cap_cmim 6.45 um square
+UNIT_CAPACITANCE_FF = 62.5
+UNIT_SIDE_UM = 6.45
+
 PLOTS = ("settle", "inl", "wake", "noise", "offset", "supply")
 
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -184,10 +188,126 @@ def python_constant(text, name):
     return float(match.group(1))
 
 
+def python_numbers(text, name):
+    """A module constant that is a tuple of numbers, such as GAINS = (4.0, 8.0, 16.0)."""
+    match = re.search(rf"^{name}\s*=\s*\(([^)]*)\)\s*$", text, re.MULTILINE)
+    if not match:
+        raise RecordError(f"no tuple constant {name}")
+    words = [word.strip() for word in match.group(1).split(",") if word.strip()]
+    try:
+        numbers = tuple(float(word) for word in words)
+    except ValueError:
+        raise RecordError(f"{name} holds {match.group(1)!r}, not numbers") from None
+    if not numbers or not all(math.isfinite(number) and number > 0 for number in numbers):
+        raise RecordError(f"{name} must hold positive numbers")
+    return numbers
+
+
+def device_values(text, name):
+    """Parameters of one instance line, {'w': '96u', ...}."""
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] == name:
+            return dict(word.split("=", 1) for word in words if "=" in word)
+    raise RecordError(f"no device {name}")
+
+
+def array_units(text):
+    """Units of Cs and of each feedback section of sc_array, e.g. {'cs': 16, 'a': 1, 'b': 1, 'c': 2}.
+
+    Section a runs from the summing node to the amplifier output, and a switched section x between
+    the plates x_inner and x_outer. Every unit must be the same square, and C_hold is left out."""
+    inside, units, sizes = False, {}, set()
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "sc_array"
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or "cap_cmim" not in words:
+            continue
+        nodes = tuple(words[1:3])
+        plates = [re.fullmatch(r"([a-z]\w*)_(inner|outer)", node) for node in nodes]
+        if set(nodes) == {"vout", "vss"}:
+            continue
+        if set(nodes) == {"sum", "col"}:
+            part = "cs"
+        elif set(nodes) == {"sum", "amp"}:
+            part = "a"
+        elif all(plates) and plates[0].group(1) == plates[1].group(1) and plates[0].group(2) != plates[1].group(2):
+            part = plates[0].group(1)
+        else:
+            raise RecordError(f"capacitor {words[0]} of sc_array on {' '.join(nodes)} is in no section")
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        if "w" not in values or "l" not in values:
+            raise RecordError(f"capacitor {words[0]} has no w or l")
+        sizes.add((spice_number(values["w"]) * 1e6, spice_number(values["l"]) * 1e6))
+        units[part] = units.get(part, 0) + 1
+    if "cs" not in units or "a" not in units:
+        raise RecordError("sc_array has no Cs or no fixed feedback section")
+    if len(sizes) != 1 or not all(math.isclose(side, UNIT_SIDE_UM) for side in next(iter(sizes))):
+        raise RecordError(f"the units of sc_array are not all {UNIT_SIDE_UM} um square")
+    return units
+
+
+def logic_value(expression, code):
+    """Value of an assign of the sequencer on gain_code[0] and gain_code[1], for a code of 0 to 3."""
+    if not re.fullmatch(r"(?:\s|~|&|\||\^|\(|\)|gain_code\[[01]\])+", expression):
+        raise RecordError(f"the sequencer's {expression.strip()!r} is not logic of gain_code alone")
+    python = re.sub(r"~\s*gain_code\[([01])\]", r"(1 - bit\1)", expression)
+    python = re.sub(r"gain_code\[([01])\]", r"bit\1", python)
+    if "~" in python:
+        raise RecordError(f"the sequencer's {expression.strip()!r} inverts more than one bit")
+    try:
+        value = eval(python, {"__builtins__": {}}, {"bit0": code & 1, "bit1": code >> 1})
+    except SyntaxError:
+        raise RecordError(f"the sequencer's {expression.strip()!r} does not parse") from None
+    return value
+
+
+def rtl_assign(text, name):
+    match = re.search(rf"^\s*assign\s+{name}\s*=\s*([^;]+);", text, re.MULTILINE)
+    if not match:
+        raise RecordError(f"the sequencer has no assign of {name}")
+    return match.group(1)
+
+
+def gain_codes(rtl, units):
+    """[(code as gain_1 gain_0, sections in, gain)] for the four codes of the gain pins."""
+    switched = sorted(part for part in units if part not in ("cs", "a"))
+    expressions = {part: rtl_assign(rtl, f"section_{part}") for part in switched}
+    codes = []
+    for code in range(4):
+        sections = ["a"] + [part for part in switched if logic_value(expressions[part], code)]
+        feedback = sum(units[part] for part in sections)
+        codes.append((f"{code >> 1}{code & 1}", sections, units["cs"] / feedback))
+    return codes
+
+
+def reset_code(rtl):
+    """The code that pd loads into the sequencer, as gain_1 gain_0."""
+    match = re.search(r"if\s*\(\s*pd\s*\)\s*gain_code\s*<=\s*2'b([01]{2})\s*;", rtl)
+    if not match:
+        raise RecordError("the sequencer loads no gain code on pd")
+    return match.group(1)
+
+
 class Design:
     """The numbers that the datasheet takes from the project's sources."""
 
     def __init__(self, sources):
+        # gains first, because sources older than the programmable gain fail here with the plainest message
+        rows = sources.text("measure/rows.py")
+        if not re.search(r"^GAINS\s*=", rows, re.MULTILINE):
+            where = f" at commit {sources.commit[:7]}" if sources.commit else ""
+            raise RecordError(f"measure/rows.py{where} has no GAINS, so the sources predate the programmable gain")
+        self.gains = python_numbers(rows, "GAINS")
+        self.gain = self.gains[0]
+
         self.limits = sources.toml("signoff/crucds.limits.toml")
         self.config = sources.toml("signoff/crucds.toml")
 
@@ -196,8 +316,17 @@ class Design:
         pixel = sources.text("spice/pixel.sp")
         self.follower = device_size(pixel, "xsf")
         self.select = device_size(pixel, "xsel")
-        self.wait_cycles = localparam(sources.text("rtl/sequencer.sv"), "WAIT_CYCLES")
-        self.sync_cycles = localparam(sources.text("rtl/sequencer.sv"), "SYNC_CYCLES", required=False)
+        rtl = sources.text("rtl/sequencer.sv")
+        self.wait_cycles = localparam(rtl, "WAIT_CYCLES")
+        self.sync_cycles = localparam(rtl, "SYNC_CYCLES", required=False)
+
+        # programmable gain
+        self.units = array_units(sources.text("spice/sc_array.sp"))
+        self.codes = gain_codes(rtl, self.units)
+        self.reset_code = reset_code(rtl)
+        ota = sources.text("spice/ota.sp")
+        self.tail = device_values(ota, "xtail")
+        self.boost = device_values(ota, "xboost")
 
         # bench conditions
         cycle = sources.text("benches/cycle.sp")
@@ -213,8 +342,6 @@ class Design:
         self.pd_stop = spice_number(stop.group(1))
 
         # what the measurement scripts take
-        rows = sources.text("measure/rows.py")
-        self.gain = python_constant(rows, "GAIN")
         self.output_span = python_constant(rows, "OUTPUT_SPAN")
         self.settle_time = python_constant(sources.text("measure/settle.py"), "SETTLE_TIME")
         self.wake_tolerance = python_constant(sources.text("measure/wake.py"), "TOLERANCE")
@@ -232,8 +359,38 @@ class Design:
             if "vddl" not in corner.get("params", {}):
                 raise RecordError(f"corner {corner['name']} has no vddl")
 
+        by_code = {gain for _, _, gain in self.codes}
+        if by_code != set(self.gains):
+            raise RecordError(f"the gain codes give {sorted(by_code)}, measure/rows.py holds {list(self.gains)}")
+        if self.code_gain(self.reset_code) != self.gain:
+            raise RecordError(f"pd loads code {self.reset_code}, which is not gain {fmt(self.gain)}")
+
     def corner_names(self):
         return [corner["name"] for corner in self.corners]
+
+    def code_gain(self, code):
+        return next(gain for found, _, gain in self.codes if found == code)
+
+    def feedback_units(self, gain):
+        """Units of Cf at a gain, from the first code that gives it."""
+        for _, sections, found in self.codes:
+            if found == gain:
+                return sum(self.units[part] for part in sections)
+        raise RecordError(f"no code gives a gain of {fmt(gain)}")
+
+    def boost_share(self):
+        """The boost leg's current over the tail's, from their widths at one length and finger width."""
+        tail, boost = self.tail, self.boost
+        for device in (tail, boost):
+            if not {"w", "l"} <= set(device):
+                raise RecordError("the OTA's tail or boost device has no w or l")
+        if spice_number(tail["l"]) != spice_number(boost["l"]):
+            raise RecordError("the OTA's tail and boost devices differ in length")
+        tail_finger = spice_number(tail["w"]) / int(tail.get("ng", "1"))
+        boost_finger = spice_number(boost["w"]) / int(boost.get("ng", "1"))
+        if not math.isclose(tail_finger, boost_finger):
+            raise RecordError("the OTA's tail and boost devices differ in finger width")
+        return spice_number(boost["w"]) / spice_number(tail["w"])
 
     def span(self, key):
         if key == "vddl":
@@ -409,8 +566,14 @@ def results_table(record, model, design):
 # the run and its netlists
 
 def cell_list(cells):
-    names = sorted(cells)
-    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return word_list(sorted(cells))
+
+
+def word_list(words, last="and"):
+    words = list(words)
+    if not words:
+        raise RecordError("an empty list to name")
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + f" {last} " + words[-1]
 
 
 def extracted_phrase(cells):
@@ -533,7 +696,7 @@ def corner_table(design):
 def pin_table(design):
     low, high = design.span("vdd")
     logic_low, logic_high = design.span("vddl")
-    step = design.output_span / design.gain
+    steps = [volts(design.output_span / gain) for gain in (max(design.gains), design.gain)]
     top = design.vref + design.output_span
     supply = f"{volts(low)} to {volts(high)} V"
     pins = {
@@ -546,6 +709,10 @@ def pin_table(design):
         "vss": ("ground", "", "common ground and substrate", "0 V"),
         "clk": ("in", "vddl", f"sequencer clock, {fmt(design.clock_mhz())} MHz, may stop while pd is high", ""),
         "pd": ("in", "vddl", "power-down, asynchronous, active high, held high while the supplies ramp", ""),
+        "gain_0": ("in", "vddl", "gain code, low bit, static, taken while the stage is held in reset "
+                   "(Programmable gain)", ""),
+        "gain_1": ("in", "vddl", "gain code, high bit, static, taken while the stage is held in reset "
+                   "(Programmable gain)", ""),
         "rst": ("in", "avdd", "pixel reset gate", ""),
         "tx": ("in", "avdd", "transfer gate, rising edge starts amplify", ""),
         "sel": ("in", "avdd", "row select, passed to the pixel only once ready is high", ""),
@@ -555,8 +722,10 @@ def pin_table(design):
                  f"{volts(design.vref)} V"),
         "pd_node": ("inout", "analog", "photodiode node of the pixel, where the bench puts the charge", ""),
         "pix_col": ("out", "analog", "pixel follower output, the far end of the column line", ""),
-        "col": ("in", "analog", "column line at the CDS input and the sink", f"step of 0 to {volts(step)} V below the reset level"),
-        "vout": ("out", "analog", "held output, vref plus 4 times the column step",
+        "col": ("in", "analog", "column line at the CDS input and the sink",
+                f"step below the reset level of up to {steps[1]} V (gain {fmt(design.gain)}) or {steps[0]} V "
+                f"(gain {fmt(max(design.gains))})"),
+        "vout": ("out", "analog", "held output, vref plus the gain times the column step",
                  f"{volts(design.vref)} to {volts(top)} V"),
         "ready": ("out", "vddl", "macro ready, raised by the sequencer once the bias has started", ""),
     }
@@ -587,8 +756,9 @@ def phase_table(design):
         f"during the flush, so the loop precharges C_hold to vref while the column has time to settle. |",
         f"| sample reset | {reset_end} | az falls, and Cs keeps the reset level of the column. |",
         f"| signal | {tx_start} to {tx_end} | tx is high and moves the photodiode charge to the floating diffusion, "
-        f"so the column falls by up to {volts(design.output_span / design.gain)} V. |",
-        f"| amplify | from {tx_start} | The output rises by {fmt(design.gain)} times the column step. The settling "
+        f"so the column falls by up to {volts(design.output_span)} V over the gain "
+        f"({volts(design.output_span / design.gain)} V at gain {fmt(design.gain)}). |",
+        f"| amplify | from {tx_start} | The output rises by the gain times the column step. The settling "
         f"row counts {fmt(design.settle_time * 1e9)} ns from the rising tx edge. |",
         f"| hold | {hold_end} | hold falls after {fmt(amplify)} ns of amplify, and C_hold keeps the output until "
         f"cycle {hold_start} of the next row. |",
@@ -704,6 +874,22 @@ class Context:
     def values(self, row):
         return [(entry["value"], entry["where"]) for entry in self.record.values if entry["row"] == row]
 
+    def changes(self, gain):
+        """The conditions of a run at a gain: none at the specification's gain, else the gain parameter."""
+        return {} if gain == self.design.gain else {"gain": float(gain)}
+
+    def gain_figure(self, bench, corner, gain, name):
+        run = self.record.run_name(bench, corner, self.changes(gain), self.design.corner_names())
+        return self.record.figure(bench, run, name)
+
+    def caption_netlists(self, bench):
+        """The run's short words for a bench that simulates its whole set of cells, else the bench's own."""
+        entry = self.record.cells.get(bench)
+        whole = set(self.record.run["extracted"]) | set(self.record.run["schematic"])
+        if entry is not None and set(entry["extracted"].split()) | set(entry["schematic"].split()) == whole:
+            return self.netlists
+        return self.bench_phrase(bench)
+
     def bench_phrase(self, bench):
         entry = self.record.cells.get(bench)
         if entry is None:
@@ -718,6 +904,7 @@ def section_design(context):
     design = context.design
     step = design.output_span / design.gain
     top = design.vref + design.output_span
+    gains = word_list([fmt(gain) for gain in design.gains], "or")
     model_source = ", build/model/figures.csv" if context.model.date else ""
     return [
         f"*Generated by doc/datasheet.py from doc/record ({context.label}){model_source} and the project's sources "
@@ -726,10 +913,11 @@ def section_design(context):
         "# crucds column readout",
         "",
         "crucds reads one pixel column of an automotive CMOS image sensor on IHP SG13G2. A 4T pixel drives the "
-        "column line, which a current sink biases. A switched-capacitor stage with a gain of "
-        f"{fmt(design.gain)} takes the difference between the reset and the signal level of the column (correlated "
-        f"double sampling) and leaves it on a hold capacitor, so that a column step of 0 to {volts(step)} V gives a "
-        f"held output from {volts(design.vref)} V up to {volts(top)} V. A constant-gm bias feeds the amplifier and "
+        f"column line, which a current sink biases. A switched-capacitor stage with a gain of {gains}, set by two "
+        "pins, takes the difference between the reset and the signal level of the column (correlated double "
+        f"sampling) and leaves it on a hold capacitor. At gain {fmt(design.gain)} a column step of 0 to "
+        f"{volts(step)} V gives a held output from {volts(design.vref)} V up to {volts(top)} V. A constant-gm bias "
+        "feeds the amplifier and "
         "the sink. It powers down to leakage between frames and restarts on every frame, and a small sequencer on "
         "the standard cells keeps the stage in reset until the bias has started, then raises ready.",
         "",
@@ -777,9 +965,9 @@ def section_timing(context):
         "",
     ] + phase_table(design) + [
         "",
-        f"The held output is vout = vref + vos + q_az/Cf + {fmt(design.gain)} (V_reset - V_signal). The OTA offset "
-        "vos appears once at the output, and the residual charge of the auto-zero switch q_az/Cf counts in the "
-        "function rows.",
+        f"The held output is vout = vref + vos + q_az/Cf + G (V_reset - V_signal), with G the gain of "
+        f"{word_list([fmt(gain) for gain in design.gains], 'or')}. The OTA offset vos appears once at the output, "
+        "and the residual charge of the auto-zero switch q_az/Cf counts in the function rows.",
         "",
     ]
 
@@ -850,6 +1038,258 @@ def section_wake(context):
     return lines
 
 
+# names of the gain-16 figures that the noise and stability benches print beside their gain-4 ones, with
+# vn_in_gain16_uv the noise total. The noise bench's names may still change, so they live here alone.
+BENCH_GAIN = 16.0
+NOISE_GAIN16 = "vn_{}_gain16_uv"
+STABILITY_GAIN16 = ("pm_{}_gain16_deg", "fc_{}_gain16_mhz")
+STABILITY_LOOPS = (("az", "auto-zero"), ("amp", "amplify"))
+
+
+def feedback_factors(design, cs, cf, cp):
+    """beta = Cf/(Cs + Cf + Cp) at each gain, from Cs, Cf and Cp at the specification's gain, Cf scaled by its units."""
+    if not (cs > 0 and cf > 0 and cp >= 0):
+        raise RecordError(f"Cs {cs}, Cf {cf} and Cp {cp} fF give no feedback factor")
+    units = design.feedback_units(design.gain)
+    factors = {}
+    for gain in design.gains:
+        feedback = cf * design.feedback_units(gain) / units
+        factors[gain] = feedback / (cs + feedback + cp)
+    return factors
+
+
+def code_table(design, factors):
+    lines = ["| gain_1 | gain_0 | Gain | Sections in | Cf (fF) | beta | Column step for a "
+             f"{volts(design.output_span)} V output (V) |", "|---|---|---|---|---|---|---|"]
+    for code, sections, gain in design.codes:
+        capacitance = sum(design.units[part] for part in sections) * UNIT_CAPACITANCE_FF
+        lines.append(f"| {code[0]} | {code[1]} | {fmt(gain)} | {word_list(part.upper() for part in sections)} | "
+                     f"{fmt(capacitance)} | {fmt(factors[gain])} | {volts(design.output_span / gain)} |")
+    return lines
+
+
+def section_gain(context):
+    design, record = context.design, context.record
+    units = design.units
+    switched = sorted(part for part in units if part not in ("cs", "a"))
+    corner = design.corner_names()[0]
+    capacitance = {name: record.figure("model", corner, f"{name}_ff") for name in ("cs", "cf", "cp")}
+    factors = feedback_factors(design, **capacitance)
+    sections = word_list(f"{part.upper()} ({units[part]} unit{'s' * (units[part] > 1)})" for part in switched)
+    high = max(design.gains)
+    tail_width, boost_width = spice_number(design.tail["w"]) * 1e6, spice_number(design.boost["w"]) * 1e6
+    return [
+        "## Programmable gain",
+        "",
+        f"The pins gain_1 and gain_0 select the feedback capacitor Cf of the CDS stage. Cs is {units['cs']} units of "
+        f"{fmt(UNIT_CAPACITANCE_FF)} fF (cap_cmim, {fmt(UNIT_SIDE_UM)} um square). Cf is made of section A "
+        f"({units['a']} unit{'s' * (units['a'] > 1)}), which is always in, and the switched sections {sections}. A "
+        "switched section has a series NMOS on its plate at the summing node and a transmission gate on its plate at "
+        "the output. While the section is out, both are open and both plates are tied to vref. The section then "
+        "holds no charge and its switches see no voltage.",
+        "",
+    ] + code_table(design, factors) + [
+        "",
+        f"beta is the feedback factor Cf/(Cs + Cf + Cp). It is taken from the model bench's Cs of "
+        f"{fmt(capacitance['cs'])} fF, Cf of {fmt(capacitance['cf'])} fF and Cp of {fmt(capacitance['cp'])} fF at "
+        f"{corner} and gain {fmt(design.gain)} ({context.label}), with Cf scaled by its units. At gains "
+        f"{word_list([fmt(gain) for gain in design.gains[1:]])} it therefore leaves out any change of Cp when "
+        "sections are out.",
+        "",
+        "The sequencer takes the code on every clock edge while it holds the stage in reset, the edge that ends the "
+        f"wake-up wait included, and keeps it until the next pd, which loads code {design.reset_code} (gain "
+        f"{fmt(design.code_gain(design.reset_code))}). A change of the pins within a frame takes effect at the next "
+        "wake-up. If bias_ok dips after ready, the sequencer returns the stage to reset and takes the code again "
+        "until its wait ends once more. The pins have no synchroniser, and the code that counts is the one sampled "
+        "on the edge that raises ready. They must be steady around that edge, and the simple rule is to hold them "
+        "from the fall of pd until ready is high.",
+        "",
+        f"At gain {fmt(high)} beta is smallest and the loop is slowest. The OTA then adds a tail boost leg on vbp, "
+        f"{fmt(boost_width)} um wide beside the tail's {fmt(tail_width)} um at the same length, which raises the tail "
+        f"current by {fmt(100 * design.boost_share())}% and the input pair's gm with it. The level shifters turn "
+        f"the leg on (boost_b low) only at gain {fmt(high)} and only once the sequencer has released the stage, so "
+        "the wake-up runs without the boost, in auto-zero with hold open. The folding sinks set the OTA's total "
+        "current, and the leg takes its current from the output branches rather than from the supply. The section "
+        "controls reach the array through two more up-shifters in the level shifters, which count in the power-down "
+        "current.",
+        "",
+    ]
+
+
+def offset_by_gain(context, row):
+    """(gain, corner, samples, column-referred sigma, output-referred sigma) of an offset row, from its samples.
+
+    The row's own value must be the sigma of its figure over the same samples, which catches samples of two
+    gains taken for one."""
+    design, record = context.design, context.record
+    gain = float(row.get("at", {}).get("gain", design.gain))
+    corner = row_corners(row, design)[0]
+    runs = record.samples("offset", corner, context.changes(gain), design.corner_names())
+    if len(runs) != row.get("samples"):
+        raise RecordError(f"{row['name']}: {len(runs)} samples in the record, the row asks for {row.get('samples')}")
+    spreads = {name: sigma([record.figure("offset", run, name) for run in runs])[1]
+               for name in ("vos_in_mv", "vos_out_mv")}
+    figure = row["figure"].split(".", 1)[1]
+    entries = context.values(row["name"])
+    if figure not in spreads or len(entries) != 1:
+        raise RecordError(f"{row['name']}: {len(entries)} figures of {row['figure']} in the record, one expected")
+    if not math.isclose(entries[0][0], spreads[figure], rel_tol=1e-6):
+        raise RecordError(f"{row['name']} gives {entries[0][0]:.6g} mV, its samples a sigma of "
+                          f"{spreads[figure]:.6g} mV")
+    return gain, corner, len(runs), spreads["vos_in_mv"], spreads["vos_out_mv"]
+
+
+def stability_cell(context, corner, loop, gain):
+    if gain == context.design.gain:
+        names = (f"pm_{loop}_deg", f"fc_{loop}_mhz")
+    elif gain == BENCH_GAIN:
+        names = tuple(name.format(loop) for name in STABILITY_GAIN16)
+    else:
+        raise RecordError(f"the stability bench prints no figures at gain {fmt(gain)}")
+    margin, crossover = (context.record.figure("stability", corner, name) for name in names)
+    return margin, f"{fmt(margin)} ({fmt(crossover)} MHz)"
+
+
+def noise_name(figure, gain, design):
+    """A noise bench figure at a gain: vn_in_uv at the specification's gain, NOISE_GAIN16's form at 16."""
+    if gain == design.gain:
+        return figure
+    if gain == BENCH_GAIN:
+        return NOISE_GAIN16.format(figure.removeprefix("vn_").removesuffix("_uv"))
+    raise RecordError(f"the noise bench prints no figures at gain {fmt(gain)}")
+
+
+def section_gain_results(context):
+    record, design = context.record, context.design
+    high = max(design.gains)
+    typical = design.corner_names()[0]
+    others = word_list([fmt(gain) for gain in design.gains[1:]])
+    lines = [
+        "## Results at each gain",
+        "",
+        f"The rows above run at gain {fmt(design.gain)}, the specification's gain, except the rows of our own at gains "
+        f"{others}. These run the same benches with the bench's gain parameter set, which drives gain_0 and gain_1 "
+        "(the offset bench has no sequencer and sets the sections itself). Every figure here comes from the "
+        f"{context.label}.",
+        "",
+    ]
+
+    # settling at every corner
+    settle_row = spec_row(design, "settling")
+    bench, figure = settle_row["figure"].split(".", 1)
+    corners = row_corners(settle_row, design)
+    table = {gain: [(context.gain_figure(bench, corner, gain, figure), corner) for corner in corners]
+             for gain in design.gains}
+    worst_text = word_list(f"{fmt(value)} at {corner} for gain {fmt(gain)}"
+                           for gain, (value, corner) in ((gain, worst(table[gain], True)) for gain in design.gains))
+    lines += [
+        f"The settling rows read the held output {fmt(design.settle_time * 1e9)} ns after the rising tx edge on a "
+        f"{volts(design.output_span)} V output step, in % of the step ({limit_text(settle_row)}). The worst is "
+        f"{worst_text}.",
+        "",
+        "| Corner | " + " | ".join(f"Gain {fmt(gain)}" for gain in design.gains) + " |",
+        "|---|" + "---|" * len(design.gains),
+    ] + [f"| {corner} | " + " | ".join(fmt(table[gain][index][0]) for gain in design.gains) + " |"
+         for index, corner in enumerate(corners)] + [
+        "",
+        f"({bench} bench, {context.caption_netlists(bench)}.)",
+        "",
+    ]
+
+    # the cycle bench at the typical corner
+    rows = []
+    for gain in design.gains:
+        printed = context.gain_figure("cycle", typical, gain, "gain")
+        if printed != gain:
+            raise RecordError(f"the cycle run at {typical} and gain {fmt(gain)} printed a gain of {fmt(printed)}")
+        figures = [context.gain_figure("cycle", typical, gain, name)
+                   for name in ("col_step_v", "vout_err_pct", "idd_ua")]
+        rows.append(f"| {fmt(gain)} | " + " | ".join(fmt(value) for value in figures) + " |")
+    lines += [
+        f"The cycle bench wakes the column from power-down twice and reads one row each time. Its photodiode charge "
+        f"is scaled with the gain, so every gain gives a held output of about {volts(design.output_span)} V. The "
+        f"function figure is the worse error of the two rows in % of {volts(design.output_span)} V, and the active "
+        "current is avdd and vdd_pix together, averaged over a row.",
+        "",
+        f"| Gain | Column step at {typical} (V) | Function error (% of {volts(design.output_span)} V) | "
+        "Active current (uA) |",
+        "|---|---|---|---|",
+    ] + rows + [
+        "",
+        f"(cycle bench, {context.caption_netlists('cycle')}.)",
+        "",
+    ]
+
+    # offset sigma from the samples of each offset row
+    offsets = [offset_by_gain(context, row) for row in design.spec_rows()
+               if row["figure"].startswith("offset.") and row.get("statistic") == "sigma"]
+    if len({gain for gain, *_ in offsets}) < 2:
+        raise RecordError("the offset rows hold no second gain")
+    lines += [
+        "The offset bench prints each sample's offset at the output and referred to the column, which is the output "
+        f"offset over the gain. The offset row holds the column-referred sigma at gain {fmt(design.gain)}. The row at "
+        f"gain {fmt(high)} holds the output-referred sigma instead, because there the auto-zero charge lands on the "
+        "smallest Cf and the output offset grows. Both are given here from the same samples.",
+        "",
+        "| Gain | Samples | Column-referred sigma (mV) | Output-referred sigma (mV) |",
+        "|---|---|---|---|",
+    ] + [f"| {fmt(gain)} | {count} at {corner} | {fmt(column)} | {fmt(output)} |"
+         for gain, corner, count, column, output in offsets] + [
+        "",
+        f"(offset bench, {context.caption_netlists('offset')}.)",
+        "",
+    ]
+
+    # noise beside the specification's gain
+    noise_corner = row_corners(spec_row(design, "noise"), design)[0]
+    noise = {gain: [record.figure("noise", noise_corner, noise_name(name, gain, design)) for name, _ in NOISE_TERMS]
+             + [record.figure("noise", noise_corner, noise_name("vn_in_uv", gain, design))]
+             for gain in (design.gain, BENCH_GAIN)}
+    low, high = fmt(design.gain), fmt(BENCH_GAIN)
+    lines += [
+        f"The noise bench runs gain {high} beside gain {low} at {noise_corner}, with Cs, Cf and Cp "
+        f"measured again with the sections out. Both are referred to the column per CDS sample, and no row holds the "
+        f"gain-{high} figure. The total is {fmt(noise[BENCH_GAIN][-1])} uV rms at gain {high} against "
+        f"{fmt(noise[design.gain][-1])} uV rms at gain {low}.",
+        "",
+        f"| Sample | Gain {low} (uV rms) | Gain {high} (uV rms) |",
+        "|---|---|---|",
+    ] + [f"| {label} | {fmt(noise[design.gain][index])} | {fmt(noise[BENCH_GAIN][index])} |"
+         for index, (_, label) in enumerate(NOISE_TERMS + (("vn_in_uv", "total, power sum"),))] + [
+        "",
+        f"(noise bench, {context.caption_netlists('noise')}.)",
+        "",
+    ]
+
+    # loop stability beside the specification's gain
+    margins, rows = [], []
+    for corner in ordered_corners(record, design, "stability"):
+        cells = []
+        for loop, name in STABILITY_LOOPS:
+            for gain in (design.gain, BENCH_GAIN):
+                margin, cell = stability_cell(context, corner, loop, gain)
+                cells.append(cell)
+                if gain == BENCH_GAIN:
+                    margins.append((margin, f"{name} at {corner}"))
+        rows.append(f"| {corner} | " + " | ".join(cells) + " |")
+    least, where = worst(margins, False)
+    lines += [
+        f"The stability bench runs gain-{high} copies of its two loops beside the gain-{low} ones, auto-zero and "
+        "amplify, both with hold closed and the boost on. The table gives the phase margin in degrees and the "
+        f"crossover frequency. No row holds the gain-{high} margins, and the least is {fmt(least)} deg, in "
+        f"{where}.",
+        "",
+        "| Corner | " + " | ".join(f"{name.capitalize()}, gain {fmt(gain)}" for _, name in STABILITY_LOOPS
+                                  for gain in (design.gain, BENCH_GAIN)) + " |",
+        "|---|---|---|---|---|",
+    ] + rows + [
+        "",
+        f"(stability bench, {context.caption_netlists('stability')}.)",
+        "",
+    ]
+    return lines
+
+
 def section_results(context):
     record, model, design = context.record, context.model, context.design
     verdict = record.run["verdict"]
@@ -859,7 +1299,9 @@ def section_results(context):
         f"The figures come from the {context.label}. {run_netlists(record)} Its verdict was SIGNOFF {verdict}"
         + (", not signed off." if verdict != "PASS" else "."),
         "",
-        "Each figure is the worst over the row's corners, with the corner where it was found.",
+        "Each figure is the worst over the row's corners, with the corner where it was found. A place such as "
+        f"tt gain={fmt(max(design.gains))} is the corner with the bench's gain parameter set, which drives the gain "
+        "pins.",
         "",
     ] + results_table(record, model, design) + [""]
     if record.schematic is None:
@@ -1068,8 +1510,9 @@ def section_offset(context):
         mean, spread = sigma(record.offsets)
         same = ("with the netlists of the sign-off run" if run["same_netlists"]
                 else "with netlists that differ from the sign-off run's")
-        text += (f" A longer run of {run['samples']} samples at {run['corner']} ({run['date']}, {same}) gives a mean "
-                 f"of {fmt(mean)} mV and a sigma of {fmt(spread)} mV.")
+        at_gain = f" and gain {fmt(run['gain'])}" if "gain" in run else ""
+        text += (f" A longer run of {run['samples']} samples at {run['corner']}{at_gain} ({run['date']}, {same}) gives "
+                 f"a mean of {fmt(mean)} mV and a sigma of {fmt(spread)} mV.")
     text += (" The pixel's own share, mostly the charge of the transfer gate, is pixel fixed-pattern noise and is "
              "left out of the column offset.")
     lines += [text, ""]
@@ -1159,8 +1602,9 @@ def section_limits(context):
     return lines
 
 
-SECTIONS = (section_design, section_pins, section_conditions, section_timing, section_wake, section_results,
-            section_supply, section_noise, section_rejection, section_offset, section_pitch, section_core, section_limits)
+SECTIONS = (section_design, section_pins, section_conditions, section_timing, section_wake, section_gain,
+            section_results, section_gain_results, section_supply, section_noise, section_rejection, section_offset,
+            section_pitch, section_core, section_limits)
 
 
 def render(record, model, design, pending, plots=True):

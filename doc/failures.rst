@@ -445,3 +445,49 @@ Column taken as a quiet node in the auto-zero term
    slow_hot run by signoff sim on 2026-12-25, report of model/report.py). The model's amplify term
    stays 14% above the bench's (82.3 against 72.5 uV), because the bench's loop rolls off near
    4.2 MHz against the model's 5.5 MHz and the bench also has the S_hold and C_hold pole.
+
+Programmable gain
+-----------------
+
+Gain 16 settling at slow_hot
+   With the feedback bank alone, gain 16 settled to 0.185% of its step 800 ns after tx at
+   slow_hot, against the 0.1% of settling_gain16 (signoff sim of the settle bench on 2026-12-26,
+   OTA and bias extracted). tt gave 0.036%, slow_cold 0.079% and fast_hot 0.036%. The output
+   approached its final value with a time constant of 121 ns at slow_hot and 94 ns at tt, against
+   the plan's 90 ns, because the pair's gm at slow_hot is near 190 uS and not 300 uS. The OTA got
+   a tail boost of 4 more vbp units (20 uA) behind a PMOS switch, on at gain 16 alone. On the
+   schematic at slow_hot the figure went from 0.162% to 0.058%, and on the drawn OTA from 0.185%
+   to 0.069%. The boost takes its current out of the two output branches (10 uA each instead of
+   20), so the OTA's supply current does not change.
+
+Function at gain 16
+   Before the boost the held output at gain 16 was 17.5 mV low at tt (1.09% of 1.6 V, against
+   the 1% of function_gain16): 12.8 mV of gain error (a closed-loop gain of 15.86 for 16) and 5.0
+   mV of auto-zero injection on the 62.5 fF feedback capacitor. The boost halves the output
+   branch current, which raises the OTA's gain, and the function figure at tt came down to 0.64%
+   on the schematic (signoff sim of the cycle bench, 2026-12-26).
+
+Boosted OTA in auto-zero with hold open
+   With the boost on whenever section B is out, the auto-zero loop with hold open had 49.1
+   degrees of phase margin at fast_hot on the schematic (48.0 on the drawn OTA), against 66.8
+   degrees at gain 4, because the output branches at 10 uA move the fold-node pole down while the
+   pair's gm goes up. The stage sits in that state through the whole wake-up, with cds_reset
+   forcing az and hold open. lvlshift now holds the boost off while cds_reset is high
+   (the boost is nor(section_b_hv, reset_hv)), and a row closes hold at cycle 1, one cycle
+   after az rises. The stability bench's gain-16 auto-zero copy takes hold closed and the boost
+   on: 79.1 degrees at fast_hot on the schematic. The 50 ns from az rising to hold closing at the
+   start of every row still run with the boost on and hold open.
+
+Boost gate and the supply ramp on the schematic
+   The boost gate was first a NAND of section_b_hv_b and reset_hv_b with a stacked NMOS pull-down.
+   With it, the settle bench on the schematic at fast_hot stopped with "timestep too small" 116 ns
+   into the supply ramp, at gain 4 and gain 16 (signoff sim of the settle bench with --schematic,
+   2026-12-26), while the runs with the drawn OTA went through. The named node moved between runs
+   (avdd, the bias's ok_mid, the shifter's ok_b), and the NAND with its stack turned over failed
+   at gain 16 alone, so the gate only tipped a ramp that was already near the simulator's limit.
+   The same logic as a NOR of section_b_hv and reset_hv with an inverter ran at all three gains.
+
+Stability bench without a drawn capacitor array
+   Listing sc_array among the stability bench's cells made signoff/ota.toml fail, because a cell
+   without a layout there is only met on the schematic. The stability bench takes the array's
+   schematic from spice/, as it takes the parent cds, until the array is drawn.

@@ -15,7 +15,7 @@ import inl  # noqa: E402
 import settle  # noqa: E402
 import wake  # noqa: E402
 from datasheet import NOISE_SOURCES, Model, extracted_phrase, noise_sources, worst  # noqa: E402
-from record import VALUES_HEADER, Record, csv_rows, read_values, under_header  # noqa: E402
+from record import VALUES_HEADER, Record, csv_rows, read_values, run_folder, under_header  # noqa: E402
 from records import RecordError, at, crossings, load  # noqa: E402
 from rows import half  # noqa: E402
 
@@ -92,8 +92,9 @@ def corners_of(record, row):
     return corners
 
 
-def bench_record(run, bench, corner, required):
-    folder = Path(run) / "spec" / bench / corner
+def bench_record(run, bench, where, required):
+    """A run's waveforms, from its place as values.csv gives it (slow_hot gain=16 runs in slow_hot_gain_16)."""
+    folder = Path(run) / "spec" / bench / run_folder(where)
     if not folder.is_dir():
         raise RecordError(f"{folder}: no run folder")
     return load(folder / f"{bench}.txt", required)

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 from records import RecordError  # noqa: E402
+from rows import GAINS  # noqa: E402
 from spicerun import FIGURE  # noqa: E402
 
 LOGS = ("run.log", "post.log", "command.log")
@@ -23,12 +24,48 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 OUTPUTS = ("run.toml", "values.csv", "figures.csv", "rows.csv", "cells.csv", "schematic.csv", "offsets.csv")
 STRETCH_NOTE = re.compile(r"^stretch row (\w+), (met|missed)\b[^:]*: (.*)$")
 CELL_LINE = re.compile(r"^\*\s+([A-Za-z_][A-Za-z0-9_]*)(, extracted by \w+)?\s*$")
-SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
+SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 
 
 def natural(text):
     """Sort key that puts sample_2 before sample_10."""
     return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", text)]
+
+
+def run_folder(where):
+    """Name of a run's folder under spec/BENCH, from its place as values.csv gives it (tt gain=16 is tt_gain_16)."""
+    return re.sub(r"[^\w.+-]", "_", where)
+
+
+def split_run(name, corners):
+    """(corner, {condition: value}, sample or None) of a run folder's name, given the names of the corners.
+
+    A condition's name must hold no underscore, since the folder name joins everything with them."""
+    sample = None
+    match = SAMPLE.match(name)
+    if match:
+        name, sample = match.group(1), int(match.group(2))
+    base = max((corner for corner in corners if name == corner or name.startswith(corner + "_")), key=len, default=None)
+    if base is None:
+        raise RecordError(f"run {name} is at none of the corners {', '.join(corners)}")
+    words = name[len(base) + 1:].split("_") if name != base else []
+    if len(words) % 2:
+        raise RecordError(f"run {name}: {'_'.join(words)} is not a list of conditions and values")
+    changes = {}
+    for key, value in zip(words[::2], words[1::2]):
+        if not re.fullmatch(r"[A-Za-z][A-Za-z0-9]*", key) or not value or key in changes:
+            raise RecordError(f"run {name}: {key}_{value} is not a condition and its value")
+        try:
+            changes[key] = float(value)
+        except ValueError:
+            changes[key] = value
+    return base, changes, sample
+
+
+def point_text(corner, changes):
+    """A corner and its conditions as values.csv writes them, e.g. tt gain=16."""
+    shown = [f"{value:g}" if isinstance(value, float) else str(value) for value in changes.values()]
+    return " ".join([corner] + [f"{key}={value}" for key, value in zip(changes, shown)])
 
 
 def banner(source):
@@ -305,38 +342,65 @@ def describe_schematic(folder):
 
 # the mismatch run
 
+def single_figure(figures, name, log):
+    values = [value for figure, value in figures if figure == name]
+    if len(values) != 1:
+        raise RecordError(f"{log}: {len(values)} {name} lines, one expected")
+    return values[0]
+
+
 def describe_offsets(folder, run):
-    """Offsets of every sample of a mismatch run of the offset bench, numbered from 1 without a gap."""
-    samples = {}
-    runs = [entry for entry in run_folders(folder / "spec") if entry[0] == "offset"]
-    for _, corner, path in runs:
-        match = SAMPLE.match(corner)
+    """Offsets of the samples at the specification's gain in a mismatch run of the offset bench.
+
+    The run may hold samples at other gains too, each point in folders of its own. Each sample prints
+    the gain it ran at, and exactly one point must have run at the specification's gain, with its
+    samples numbered from 1 without a gap."""
+    points = {}
+    for bench, name, path in run_folders(folder / "spec"):
+        if bench != "offset":
+            continue
+        match = SAMPLE.match(name)
         if not match:
             raise RecordError(f"{path}: not a sample folder")
         log = path / "run.log"
         if not log.is_file():
             raise RecordError(f"{log}: no log")
-        values = [text for name, text in read_figures(log) if name == "vos_in_mv"]
-        if len(values) != 1:
-            raise RecordError(f"{log}: {len(values)} vos_in_mv lines, one expected")
-        samples[int(match.group(2))] = values[0]
-    if not samples:
+        figures = read_figures(log)
+        offset = single_figure(figures, "vos_in_mv", log)
+        gain = float(single_figure(figures, "gain_run", log))
+        points.setdefault(match.group(1), {})[int(match.group(2))] = (offset, gain, path)
+    if not points:
         raise RecordError(f"{folder}: no offset samples")
+
+    chosen = []
+    for point, samples in points.items():
+        gains = sorted({gain for _, gain, _ in samples.values()})
+        if len(gains) > 1:
+            shown = ", ".join(f"{gain:g}" for gain in gains)
+            raise RecordError(f"{folder}: the samples at {point} ran at gains {shown}")
+        if gains[0] == GAINS[0]:
+            chosen.append(point)
+    if len(chosen) != 1:
+        raise RecordError(f"{folder}: {len(chosen)} points with samples at gain {GAINS[0]:g}, one expected")
+    point = chosen[0]
+    samples = points[point]
     if sorted(samples) != list(range(1, len(samples) + 1)):
-        raise RecordError(f"{folder}: samples are not numbered 1 to {len(samples)}")
+        raise RecordError(f"{folder}: the samples at {point} are not numbered 1 to {len(samples)}")
+
     extracted, schematic = netlist_views(folder)
-    first = folder / "spec" / "offset" / runs[0][1] / "cells.spice"
-    signoff = sorted((run / "spec" / "offset").glob("*_sample_1/cells.spice"))
-    same = bool(signoff) and first.read_bytes() == signoff[0].read_bytes()
+    first = samples[1][2] / "cells.spice"
+    signoff = run / "spec" / "offset" / f"{point}_sample_1" / "cells.spice"
+    same = signoff.is_file() and first.read_bytes() == signoff.read_bytes()
     table = {
         "samples": len(samples),
-        "corner": SAMPLE.match(runs[0][1]).group(1),
-        "date": max(file_date(path / "run.log") for _, _, path in runs),
+        "corner": point,
+        "gain": GAINS[0],
+        "date": max(file_date(path / "run.log") for _, _, path in samples.values()),
         "extracted": extracted,
         "schematic": schematic,
         "same_netlists": same,
     }
-    return table, [(number, samples[number]) for number in sorted(samples)]
+    return table, [(number, samples[number][0]) for number in sorted(samples)]
 
 
 def copied(path):
@@ -461,12 +525,36 @@ class Record:
         return found[0]
 
     def corners(self, bench):
-        """Corners at which a bench ran, in the record's order."""
+        """Run folders of a bench (corners, at-runs and samples), in the record's order."""
         corners = []
         for row in self.figures:
             if row["bench"] == bench and row["corner"] not in corners:
                 corners.append(row["corner"])
         return corners
+
+    def run_name(self, bench, corner, changes, corners):
+        """The one run of a bench at a corner with exactly these conditions (none for the corner itself)."""
+        found = [name for name in self.corners(bench) if split_run(name, corners) == (corner, changes, None)]
+        if len(found) != 1:
+            shown = point_text(corner, changes)
+            raise RecordError(f"{bench} at {shown}: {len(found)} runs in the record, one expected")
+        return found[0]
+
+    def samples(self, bench, corner, changes, corners):
+        """Runs of the mismatch samples of a bench at one point, in sample order, numbered from 1 without a gap."""
+        numbered = {}
+        for name in self.corners(bench):
+            base, found, sample = split_run(name, corners)
+            if sample is not None and (base, found) == (corner, changes):
+                if sample in numbered:
+                    raise RecordError(f"{bench}: {numbered[sample]} and {name} are the same sample")
+                numbered[sample] = name
+        shown = point_text(corner, changes)
+        if not numbered:
+            raise RecordError(f"{bench} at {shown}: no samples in the record")
+        if sorted(numbered) != list(range(1, len(numbered) + 1)):
+            raise RecordError(f"{bench} at {shown}: the samples are not numbered 1 to {len(numbered)}")
+        return [numbered[number] for number in sorted(numbered)]
 
 
 def main(argv):

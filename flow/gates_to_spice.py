@@ -17,13 +17,18 @@ def kit_cells(spice_path):
     return pins, bodies
 
 
+def clean_name(name):
+    """A SPICE node name: a bus bit gain[0] becomes gain_0."""
+    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\$")).strip("_") or "n"
+
+
 def net_names(module):
     names = {}
     for name, port in module["ports"].items():
         for index, bit in enumerate(port["bits"]):
-            names.setdefault(bit, name if len(port["bits"]) == 1 else f"{name}_{index}")
+            names.setdefault(bit, clean_name(name) if len(port["bits"]) == 1 else f"{clean_name(name)}_{index}")
     for name, net in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
-        clean = re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\$")).strip("_") or "n"
+        clean = clean_name(name)
         for index, bit in enumerate(net["bits"]):
             names.setdefault(bit, clean if len(net["bits"]) == 1 else f"{clean}_{index}")
     return names
@@ -34,7 +39,7 @@ def convert(json_path, spice_path, top):
     module = design["modules"][top]
     pins, bodies = kit_cells(spice_path)
     names = net_names(module)
-    ports = list(module["ports"])
+    ports = [clean_name(port) for port in module["ports"]]
 
     lines = [
         f"* {top}: gate netlist written by flow/gates_to_spice.py from the Yosys netlist",

@@ -347,10 +347,41 @@ def draw_ota(layout):
         tail.column(index, avdd_y if index % 2 == 0 else top_tracks.y("tail"))
         if index % 2:
             top_tracks.drop("tail", tail.columns[index])
+
+    # tail boost, the switch first and then 4 more vbp units on the same avdd rail
+    # The switch sits 0.6 um below the tail's top, which leaves room for a boost strap under the
+    # tail track. Its outer columns (boost) meet on that strap, and its middle column (tail) passes
+    # the strap to reach the track.
+    switch = Mos(ota, "pmosHV", 10, 0.4, 2, tail.right + 0.6, tail.top - 0.6 - 5, "below")
+    boost = Mos(ota, "pmosHV", 48, 1, 4, switch.right + 0.6, tail_y, "below")
+    boost_track = Tracks(ota, {"boost": top_tracks.y("tail")})
+    boost_strap = Tracks(ota, {"boost": switch.top + 0.6})
+    switch.column(1, top_tracks.y("tail"))
+    top_tracks.drop("tail", switch.columns[1])
+    for index in (0, 2):
+        switch.column(index, boost_strap.y("boost"))
+        boost_strap.drop("boost", switch.columns[index])
+    switch.column(2, boost_track.y("boost"))
+    boost_track.drop("boost", switch.columns[2])
+    for index in range(5):
+        boost.column(index, avdd_y if index % 2 == 0 else boost_track.y("boost"))
+        if index % 2:
+            boost_track.drop("boost", boost.columns[index])
+    cover(ota, [tail, switch, boost])
+    strap(ota, "ThickGateOx", tail.left - 0.62, tail.bottom - 0.62, boost.right + 0.62, tail.top + 0.62)
+
+    # gates of the tail, the boost and the switch
     tail.stub(vbp, 3)
+    boost.stub(vbp, 1)
     via(ota, tail.gates[3], vbp)
-    strap(ota, "Metal2", tail.gates[3] - 0.4, vbp - TRACK / 2, tail.gates[3] + 0.4, vbp + TRACK / 2)
+    via(ota, boost.gates[1], vbp)
+    strap(ota, "Metal2", tail.gates[3] - 0.4, vbp - TRACK / 2, boost.gates[1] + 0.4, vbp + TRACK / 2)
     label(ota, "Metal2", tail.gates[3], vbp, "vbp")
+    boost_b = switch.bar - 0.6
+    switch.stub(boost_b)
+    via(ota, switch.gates[0], boost_b)
+    strap(ota, "Metal2", switch.gates[0] - 0.4, boost_b - TRACK / 2, switch.gates[-1] + 0.4, boost_b + TRACK / 2)
+    label(ota, "Metal2", switch.gates[0], boost_b, "boost_b")
 
     # tail over to the pair channel
     gap_x = pair_right + 0.62 + 1.25
@@ -361,13 +392,13 @@ def draw_ota(layout):
     strap(ota, "Metal3", gap_x - 0.15, channel.y("tail"), gap_x + 0.15, top_tracks.y("tail"))
 
     # avdd rail and the load well
-    load_right = tail.right + 0.62
+    load_right = boost.right + 0.62
     strap(ota, "Metal1", load_x - 0.62, avdd_y, load_right, avdd_y + 2)
     ties(ota, "ntap1", load_x + 0.4, avdd_y + 0.5, round(load_right - load_x - 1.4, 2), 1)
     well(ota, load_x - 0.62, casp_y - 0.62, load_right, avdd_y + 2.3)
     strap(ota, "ThickGateOx", load_x - 0.62, casp_y - 0.62, load_right, load_y + 3.5 + 0.62)
 
-    for tracks in (lower, upper, channel, gates2, gates1, middle_tracks, top_tracks):
+    for tracks in (lower, upper, channel, gates2, gates1, middle_tracks, top_tracks, boost_track, boost_strap):
         tracks.draw()
     label(ota, "Metal1", 1, rail_top / 2, "vss")
     label(ota, "Metal1", load_x + 1, avdd_y + 1, "avdd")

@@ -1,15 +1,17 @@
 """Noise per CDS sample, referred to the column line, from .noise spectra and kT/C.
 
 When S_az opens, the summing node keeps the charge Cs (sum - col) + Cf (sum - amp) + Cp sum,
-so the reset sample seen at the column is (sum - col) + (Cf/Cs)(sum - amp) + (Cp/Cs) sum. The
-auto-zero spectrum of that expression carries the OTA noise sampled by the loop and the column's
-noise. Each sample's kT/C is counted once: the own share of the switch that opens (S_az and its
-dummy for the reset sample, S_hold for the hold sample) is taken out of its spectrum and kT/C
-of the node is added, or the switch's share where that is larger. The amplify spectrum at the
-held output is divided by the gain of 4. Both spectra are weighted by 1 - cos(2 pi f T), the
-correlated double sampling of a process seen twice T apart, which keeps white noise at weight 1
-on average and removes slow drift. Each term is an integral over frequency of a stationary
-spectrum, so the figure is an estimate for a clocked circuit.
+so the reset sample seen at the column is (sum - col) + (Cf/Cs)(sum - amp) + (Cp/Cs) sum. A
+switched feedback section holds its share of Cf between its own plates, so its term takes those
+plates in place of sum and amp. The auto-zero spectrum of that expression carries the OTA noise
+sampled by the loop and the column's noise. Each sample's kT/C is counted once: the own share of
+the switch that opens (S_az and its dummy for the reset sample, S_hold for the hold sample) is
+taken out of its spectrum and kT/C of the node is added, or the switch's share where that is
+larger. The amplify spectrum at the held output and the hold kT/C are divided by the stage gain
+of the run (4, 8 or 16). Both spectra are weighted by 1 - cos(2 pi f T), the correlated double
+sampling of a process seen twice T apart, which keeps white noise at weight 1 on average and
+removes slow drift. Each term is an integral over frequency of a stationary spectrum, so the
+figure is an estimate for a clocked circuit.
 """
 import math
 from collections import Counter
@@ -20,7 +22,6 @@ import numpy as np
 from records import RecordError
 
 BOLTZMANN = 1.380649e-23
-GAIN = 4.0
 
 
 def integrate(frequency, density):
@@ -149,6 +150,21 @@ def reset_weights(cs, cf, cp):
     return 1.0, cf / cs, cp / cs
 
 
+def section_weights(output_weight, units):
+    """{section: weight} of each feedback section in the reset sample, the weight Cf/Cs shared by unit count.
+
+    The series switch of a section moves charge between the summing node and the section's inner
+    plate, which leaves the charge of the whole node unchanged. Weighing every section on sum - amp
+    would count that switch's noise as frozen, so each section is weighed on its own plates.
+    """
+    if not output_weight > 0:
+        raise RecordError("the section weights need a positive Cf/Cs")
+    if not units or any(not count > 0 for count in units.values()):
+        raise RecordError(f"feedback sections of no units: {units!r}")
+    total = sum(units.values())
+    return {section: output_weight * count / total for section, count in units.items()}
+
+
 def reset_sample(summing, column, output, cs, cf, cp):
     """The reset sample at the column for node voltages of the summing node, column and OTA output."""
     weight_column, weight_output, weight_summing = reset_weights(cs, cf, cp)
@@ -170,18 +186,31 @@ def ktc(capacitance, kelvin):
     return BOLTZMANN * kelvin / capacitance
 
 
-def per_sample(autozero_power, reset_power, amplify_power, hold_capacitance, kelvin, hold_switch_power=0.0):
+def stage_gain(gain):
+    """The stage gain as a float; anything but a finite number of 1 or more fails."""
+    try:
+        value = float(gain)
+    except (TypeError, ValueError):
+        raise RecordError(f"no stage gain in {gain!r}") from None
+    if not math.isfinite(value) or value < 1:
+        raise RecordError(f"a stage gain of {gain!r}")
+    return value
+
+
+def per_sample(autozero_power, reset_power, amplify_power, hold_capacitance, kelvin, gain, hold_switch_power=0.0):
     """Input-referred noise per CDS sample in V rms, with its terms in V rms.
 
-    The hold sample takes kT/C_hold, or the hold switch's own share at the output where that is larger.
+    The amplify sample's powers at the held output are divided by the square of the stage gain. The
+    hold sample takes kT/C_hold, or the hold switch's own share at the output where that is larger.
     """
+    gain = stage_gain(gain)
     if min(autozero_power, reset_power, amplify_power, hold_switch_power) < 0:
         raise RecordError("a noise power is negative")
     terms = {
         "autozero": autozero_power,
         "reset": reset_power,
-        "amplify": amplify_power / GAIN**2,
-        "hold": max(ktc(hold_capacitance, kelvin), hold_switch_power) / GAIN**2,
+        "amplify": amplify_power / gain**2,
+        "hold": max(ktc(hold_capacitance, kelvin), hold_switch_power) / gain**2,
     }
     total = math.sqrt(sum(terms.values()))
     return total, {name: math.sqrt(power) for name, power in terms.items()}
@@ -199,20 +228,23 @@ def split_shared(whole, first, second):
 
 
 # blocks of the per-device spectra, with the bias already split between its two paths
-BLOCKS = ("column", "bias_column", "bias_ota", "ota", "reference", "reset_switch", "hold_switch", "other")
+BLOCKS = ("column", "bias_column", "bias_ota", "ota", "reference", "reset_switch", "hold_switch", "section_switch",
+          "other")
 
 
-def referred(shares, block):
-    """Power of a block over both samples, referred to the column: the amplify sample is divided by the gain."""
-    return shares["autozero"].get(block, 0.0) + shares["amplify"].get(block, 0.0) / GAIN**2
+def referred(shares, block, gain):
+    """Power of a block over both samples, referred to the column, the amplify sample divided by the gain squared."""
+    return shares["autozero"].get(block, 0.0) + shares["amplify"].get(block, 0.0) / stage_gain(gain)**2
 
 
-def source_terms(shares, reset_power, hold_power):
+def source_terms(shares, reset_power, hold_power, gain):
     """Input-referred power (V^2) of each source from {"autozero": {block: power}, "amplify": {...}}.
 
     The switch that opens at a sample is counted by that sample's kT/C term, so its share in that
-    sample's spectrum is left out, and its share in the other sample counts with the switches.
+    sample's spectrum is left out, and its share in the other sample counts with the switches. The
+    feedback sections' switches never open within a frame, so both samples of theirs count there.
     """
+    gain = stage_gain(gain)
     if set(shares) != {"autozero", "amplify"}:
         raise RecordError("the terms by source need the autozero and amplify spectra")
     unknown = (set(shares["autozero"]) | set(shares["amplify"])) - set(BLOCKS)
@@ -220,13 +252,14 @@ def source_terms(shares, reset_power, hold_power):
         raise RecordError(f"blocks with no source term: {', '.join(sorted(unknown))}")
     if min([reset_power, hold_power] + [value for sample in shares.values() for value in sample.values()]) < 0:
         raise RecordError("a noise power is negative")
+    sample_switches = shares["autozero"].get("hold_switch", 0.0) + shares["amplify"].get("reset_switch", 0.0) / gain**2
     return {
-        "column": referred(shares, "column") + referred(shares, "bias_column"),
-        "ota": referred(shares, "ota"),
-        "ota_bias": referred(shares, "bias_ota"),
-        "reference": referred(shares, "reference"),
-        "switch": shares["autozero"].get("hold_switch", 0.0) + shares["amplify"].get("reset_switch", 0.0) / GAIN**2,
-        "other": referred(shares, "other"),
+        "column": referred(shares, "column", gain) + referred(shares, "bias_column", gain),
+        "ota": referred(shares, "ota", gain),
+        "ota_bias": referred(shares, "bias_ota", gain),
+        "reference": referred(shares, "reference", gain),
+        "switch": sample_switches + referred(shares, "section_switch", gain),
+        "other": referred(shares, "other", gain),
         "reset": reset_power,
         "hold": hold_power,
     }

@@ -6,7 +6,7 @@ import numpy as np
 from records import RecordError, at, crossings
 
 OUTPUT_SPAN = 1.6
-GAIN = 4.0
+GAINS = (4.0, 8.0, 16.0)
 # the held output is read this long after hold falls
 HELD_READ = 500e-9
 
@@ -61,7 +61,15 @@ def held_output(record, row):
     return at(record["time"], record["vout"], row.hold + HELD_READ)
 
 
-def held_error(record, row):
-    """Held output against vref plus 4 times the column step, in volts."""
-    expected = at(record["time"], record["vref"], row.sample) + GAIN * column_step(record, row)
+def stage_gain(record):
+    """The gain that the deck set, from its gain column, which must hold one of the stage's gains."""
+    values = record["gain"]
+    if float(np.min(values)) != float(np.max(values)) or float(values[0]) not in GAINS:
+        raise RecordError(f"gain column runs from {np.min(values):g} to {np.max(values):g}, not one of {GAINS}")
+    return float(values[0])
+
+
+def held_error(record, row, gain):
+    """Held output against vref plus the gain times the column step, in volts."""
+    expected = at(record["time"], record["vref"], row.sample) + gain * column_step(record, row)
     return held_output(record, row) - expected

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # The cut sits at the OTA output ahead of Cf and S_az. The 10 Mohm pair only gives the amplify
 # copy a dc path that holds its output near 1.5 V (corner near 60 kHz).
 CUT = """
-.subckt ota_cut inp inn out avdd vss vbp vcp vcn vbn pd_hv
-xcore inp inn core avdd vss vbp vcp vcn vbn pd_hv ota
+.subckt ota_cut inp inn out avdd vss vbp vcp vcn vbn pd_hv boost_b
+xcore inp inn core avdd vss vbp vcp vcn vbn pd_hv boost_b ota
 vprobe out core dc 0 ac {probe_v}
 iprobe vss core dc 0 ac {probe_i}
 rdc_feedback out inn 10meg
@@ -77,6 +77,9 @@ def deck(header, netlist, cds, loop, seeds=""):
         f".include {header}",
         f".include {netlist}",
         ".param probe_v=1 probe_i=0",
+        # The capacitor array is not drawn, and a cell without a layout fails the ota configuration,
+        # so the bench takes its schematic from spice/ as it takes the parent cds.
+        (ROOT / "spice" / "sc_array.sp").read_text(),
         cut_instance(cds, "cds", "xota", "ota_cut"),
         CUT,
         seeds,

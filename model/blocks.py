@@ -61,8 +61,8 @@ def phase(name, rise, fall):
     return f"v{name} {name}_src 0 pwl({points})\nr{name} {name}_src {name} 1k\n"
 
 
-SHIFT_IDLE = """xshift avdd avdd vddl 0 pd 0 0 0 0 0 pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int bias_ok
-+ bias_ok_lv lvlshift
+SHIFT_IDLE = """xshift avdd avdd vddl 0 pd 0 0 0 0 0 vddl vddl pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int
++ section_b section_b_b section_c section_c_b boost_b bias_ok bias_ok_lv lvlshift
 """
 
 # OTA copies on the lines for the sweeps
@@ -74,18 +74,18 @@ COPIES = f"""
 vinn inn 0 {VREF}
 vtarget target 0 1.5
 binp inp 0 v = v(inn) + 0.01*tanh((v(target) - v(out))/0.01)
-xopen inp inn out avdd 0 vbp vcp vcn vbn pd_hv ota
+xopen inp inn out avdd 0 vbp vcp vcn vbn pd_hv avdd ota
 cout out 0 1p
 
 * output on a source
 vcm_gm inn_gm 0 {VREF}
 vdiff inp_gm inn_gm dc 0 ac 0
 vout_gm out_gm 0 dc 1.5 ac 0
-xgm inp_gm inn_gm out_gm avdd 0 vbp vcp vcn vbn pd_hv ota
+xgm inp_gm inn_gm out_gm avdd 0 vbp vcp vcn vbn pd_hv avdd ota
 
 * unity-gain follower
 vin_nz inp_nz 0 dc {VREF} ac 0
-xfollow inp_nz out_nz out_nz avdd 0 vbp vcp vcn vbn pd_hv ota
+xfollow inp_nz out_nz out_nz avdd 0 vbp vcp vcn vbn pd_hv avdd ota
 cload_nz out_nz 0 1p
 
 * sink on a source
@@ -95,14 +95,14 @@ xsink col vbn 0 col_sink
 * stage held as just after S_az opens, hold open
 vcol_c col_c 0 dc 1.0 ac 0
 vvout_c vout_c 0 dc {VREF} ac 0
-xc col_c inn vout_c 0 avdd 0 avdd pd_hv avdd 0 vbp vcp vcn vbn cds
+xc col_c inn vout_c 0 avdd 0 avdd avdd 0 avdd 0 avdd pd_hv avdd 0 vbp vcp vcn vbn cds
 xnext_c 0 vout_c 0 0 sg13_hv_nmos w=4u l=1u
 cnext_c vout_c 0 50f
 """
 
 HELD = f"""
-.subckt ota_held inp inn out avdd vss vbp vcp vcn vbn pd_hv
-xcore inp inn core avdd vss vbp vcp vcn vbn pd_hv ota
+.subckt ota_held inp inn out avdd vss vbp vcp vcn vbn pd_hv boost_b
+xcore inp inn core avdd vss vbp vcp vcn vbn pd_hv boost_b ota
 vcore core vss dc {VREF}
 vsum inn vss dc {VREF} ac 0
 vamp out vss dc {VREF} ac 0
@@ -121,10 +121,22 @@ xline_nz col_pix col_nz rows_nz 0 column_line
 vrows_nz rows_nz 0 1.0
 xsink_nz col_nz vbn 0 col_sink
 vquiet quiet 0 {VREF}
-xcs_nz1 quiet col_nz cap_cmim w=12.9u l=12.9u
-xcs_nz2 quiet col_nz cap_cmim w=12.9u l=12.9u
-xcs_nz3 quiet col_nz cap_cmim w=12.9u l=12.9u
-xcs_nz4 quiet col_nz cap_cmim w=12.9u l=12.9u
+xcs_nz1 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz2 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz3 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz4 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz5 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz6 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz7 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz8 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz9 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz10 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz11 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz12 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz13 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz14 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz15 quiet col_nz cap_cmim w=6.45u l=6.45u
+xcs_nz16 quiet col_nz cap_cmim w=6.45u l=6.45u
 """
 
 
@@ -246,7 +258,8 @@ rfollow follow pix {FOLLOWER_OHM:g}
 xline pix col rows 0 column_line
 vrows rows 0 1.0
 xsink col vbn 0 col_sink
-xcds col vref vout az_int az_int_b hold_int hold_int_b pd_hv avdd 0 vbp vcp vcn vbn cds
+xcds col vref vout az_int az_int_b hold_int hold_int_b section_b section_b_b section_c section_c_b
++ boost_b pd_hv avdd 0 vbp vcp vcn vbn cds
 xnext 0 vout 0 0 sg13_hv_nmos w=4u l=1u
 cnext vout 0 50f
 """
@@ -264,8 +277,8 @@ def switching_deck(header, netlist, cds):
 {phase("az", phases["az_rise"], phases["az_fall"])}vhold hold_src 0 {phases['hold']}
 rhold hold_src hold 1k
 vsel sel 0 0
-xshift avdd avdd vddl 0 pd 0 0 az hold sel pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int bias_ok
-+ bias_ok_lv lvlshift
+xshift avdd avdd vddl 0 pd 0 0 az hold sel vddl vddl pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int
++ section_b section_b_b section_c section_c_b boost_b bias_ok bias_ok_lv lvlshift
 cok bias_ok_lv 0 5f
 {BIAS}
 {stage(phases['reference'], COLUMN_DARK)}
@@ -326,8 +339,8 @@ def cycle_deck(header, netlist, cds):
 {cds}
 {RAMPED}
 {phase("az", phases["az_rise"], phases["az_fall"])}{phase("hold", phases["hold_rise"], phases["hold_fall"])}vsel sel 0 0
-xshift avdd avdd vddl 0 pd 0 0 az hold sel pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int bias_ok
-+ bias_ok_lv lvlshift
+xshift avdd avdd vddl 0 pd 0 0 az hold sel vddl vddl pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int
++ section_b section_b_b section_c section_c_b boost_b bias_ok bias_ok_lv lvlshift
 {BIAS}
 {stage(VREF, f"pwl(0 {COLUMN_DARK} {transfer:.4g} {COLUMN_DARK} {transfer + EDGE:.4g} {COLUMN_DARK - COLUMN_STEP:g})")}
 .control

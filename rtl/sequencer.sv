@@ -5,13 +5,19 @@
 // Only the second flop reaches the count. A dip that the first flop samples reloads it one edge
 // later, and the wait restarts from the next edge that samples bias_ok high. Any power-up state
 // clears within three cycles of bias_ok low.
+// The gain code is taken on every edge while the stage is held in reset, the edge that ends the
+// wait included, and kept until the next pd, which returns it to gain 4. A change of the gain pins
+// inside a frame therefore waits for the next wake-up.
 module sequencer (
-    input  logic clk,
-    input  logic pd,
-    input  logic bias_ok,
-    output logic ready,
-    output logic cds_reset,
-    output logic row_en
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       bias_ok,
+    input  logic [1:0] gain,
+    output logic       ready,
+    output logic       cds_reset,
+    output logic       row_en,
+    output logic       section_b,
+    output logic       section_c
 );
 
   localparam int unsigned WAIT_CYCLES = 16;
@@ -22,6 +28,7 @@ module sequencer (
   logic [3:0] count;
   logic       done;
   logic       run_n;
+  logic [1:0] gain_code;
 
   // pd release
   always_ff @(posedge clk or posedge pd) begin
@@ -51,8 +58,18 @@ module sequencer (
     end
   end
 
+  // gain code, frozen once the wait is done
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd)         gain_code <= 2'b00;
+    else if (!done) gain_code <= gain;
+  end
+
   assign ready     = done;
   assign row_en    = done;
   assign cds_reset = ~done;
+
+  // feedback sections: B in at gains 4 and 8, C at gain 4 alone
+  assign section_b = ~gain_code[1];
+  assign section_c = ~gain_code[1] & ~gain_code[0];
 
 endmodule

@@ -18,13 +18,28 @@ xo2p out out_b avdd avdd sg13_hv_pmos w=2u l=0.4u
 xo2n out out_b vss vss sg13_hv_nmos w=1u l=0.45u
 .ends lvlshift_up
 
-.subckt lvlshift avdd vdd_pix vddl vss pd cds_reset row_en az hold sel pd_hv pd_hv_b az_int az_int_b
-+ hold_int hold_int_b sel_int bias_ok bias_ok_lv
+.subckt lvlshift avdd vdd_pix vddl vss pd cds_reset row_en az hold sel section_b section_c pd_hv pd_hv_b
++ az_int az_int_b hold_int hold_int_b sel_int section_b_hv section_b_hv_b section_c_hv section_c_hv_b
++ boost_b bias_ok bias_ok_lv
 
 * up-shifters
 xuppd pd pd_hv pd_hv_b avdd vddl vss lvlshift_up
 xupreset cds_reset reset_hv reset_hv_b avdd vddl vss lvlshift_up
 xuprow row_en row_hv row_hv_b avdd vddl vss lvlshift_up
+
+* feedback sections, static for a whole frame
+xupsecb section_b section_b_hv section_b_hv_b avdd vddl vss lvlshift_up
+xupsecc section_c section_c_hv section_c_hv_b avdd vddl vss lvlshift_up
+
+* OTA tail boost at gain 16, held off while cds_reset is high: boost = nor(section_b_hv, reset_hv)
+* Through the wake-up the stage sits in auto-zero with hold open, the lightest load, where the
+* boosted OTA has 49 degrees of phase margin at fast_hot. A row closes hold at cycle 1.
+xbnp1 boost_mid section_b_hv avdd avdd sg13_hv_pmos w=2u l=0.4u $ series pair of the NOR, twice the width
+xbnp2 boost reset_hv boost_mid avdd sg13_hv_pmos w=2u l=0.4u
+xbnn1 boost section_b_hv vss vss sg13_hv_nmos w=0.5u l=0.45u
+xbnn2 boost reset_hv vss vss sg13_hv_nmos w=0.5u l=0.45u
+xbip boost_b boost avdd avdd sg13_hv_pmos w=1u l=0.4u
+xbin boost_b boost vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * az forced while cds_reset is high: az_int_b = nor(az, reset_hv)
 xazp1 az_mid az avdd avdd sg13_hv_pmos w=2u l=0.4u $ series pair of the NOR, twice the width

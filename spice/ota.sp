@@ -1,8 +1,15 @@
 * folded-cascode ota, pmos input
-.subckt ota inp inn out avdd vss vbp vcp vcn vbn pd_hv
+.subckt ota inp inn out avdd vss vbp vcp vcn vbn pd_hv boost_b
 
 * tail
 xtail tail vbp avdd avdd sg13_hv_pmos w=96u l=1u ng=8 $ 40 uA, 8 vbp units
+
+* tail boost at gain 16, on while boost_b is low
+* Beta falls to 0.052 at gain 16, and the loop took 120 ns a time constant at slow_hot. Half as much
+* tail current again raises the pair's gm by about a third. The output branches drop to 10 uA each,
+* which the small feedback factor leaves room for.
+xboost boost vbp avdd avdd sg13_hv_pmos w=48u l=1u ng=4 $ 20 uA, 4 vbp units
+xboost_switch tail boost_b boost avdd sg13_hv_pmos w=10u l=0.4u ng=2 $ wide, so the leg stays out of triode at 3.0 V
 
 * input pair, bodies on the tail for common-mode headroom at 0.7 V
 xinp fold_a inp tail tail sg13_hv_pmos w=80u l=0.5u ng=8 $ 300 uS at 20 uA, short L keeps the fold node light

@@ -8,8 +8,9 @@ module seq_reset;
   logic clk_run = 1'b0;
   logic pd;
   logic bias_ok;
+  logic [1:0] gain;
 
-  wire [2:0] rtl_out, gate_out;
+  wire [4:0] rtl_out, gate_out;
 
   integer unknown = 0;
   integer wrong = 0;
@@ -18,29 +19,36 @@ module seq_reset;
       .clk(clk),
       .pd(pd),
       .bias_ok(bias_ok),
+      .gain(gain),
       .ready(rtl_out[0]),
       .cds_reset(rtl_out[1]),
-      .row_en(rtl_out[2])
+      .row_en(rtl_out[2]),
+      .section_b(rtl_out[3]),
+      .section_c(rtl_out[4])
   );
 
   sequencer_gates gates (
       .clk(clk),
       .pd(pd),
       .bias_ok(bias_ok),
+      .\gain[0] (gain[0]),
+      .\gain[1] (gain[1]),
       .ready(gate_out[0]),
       .cds_reset(gate_out[1]),
-      .row_en(gate_out[2])
+      .row_en(gate_out[2]),
+      .section_b(gate_out[3]),
+      .section_c(gate_out[4])
   );
 
   always #25 if (clk_run) clk = ~clk;
 
-  // ready and row_en low, cds_reset high
-  localparam logic [2:0] RESET_VALUE = 3'b010;
-  string names[3] = '{"ready", "cds_reset", "row_en"};
+  // ready and row_en low, cds_reset high, both feedback sections in for gain 4
+  localparam logic [4:0] RESET_VALUE = 5'b11010;
+  string names[5] = '{"ready", "cds_reset", "row_en", "section_b", "section_c"};
 
-  task automatic judge(input string when, input logic [2:0] rtl_value, input logic [2:0] gate_value,
-                       inout logic [5:0] seen_unknown);
-    for (int index = 0; index < 3; index++) begin
+  task automatic judge(input string when, input logic [4:0] rtl_value, input logic [4:0] gate_value,
+                       inout logic [9:0] seen_unknown);
+    for (int index = 0; index < 5; index++) begin
       if (rtl_value[index] !== 1'b0 && rtl_value[index] !== 1'b1) begin
         seen_unknown[index] = 1'b1;
         $display("RTL %s is %b %s", names[index], rtl_value[index], when);
@@ -50,7 +58,7 @@ module seq_reset;
                  RESET_VALUE[index]);
       end
       if (gate_value[index] !== 1'b0 && gate_value[index] !== 1'b1) begin
-        seen_unknown[index + 3] = 1'b1;
+        seen_unknown[index + 5] = 1'b1;
         $display("gate %s is %b %s", names[index], gate_value[index], when);
       end else if (gate_value[index] !== RESET_VALUE[index]) begin
         wrong = wrong + 1;
@@ -61,12 +69,12 @@ module seq_reset;
   endtask
 
   initial begin
-    logic [5:0] seen_unknown;
+    logic [9:0] seen_unknown;
     seen_unknown = '0;
 
     // The test means something only if every output starts unknown.
     #1;
-    if (rtl_out !== 3'bxxx || gate_out !== 3'bxxx) begin
+    if (rtl_out !== 5'bxxxxx || gate_out !== 5'bxxxxx) begin
       $display("outputs before pd: RTL %b, gate %b, not all unknown", rtl_out, gate_out);
       $fatal(1, "the sequencer did not start from unknown state");
     end
@@ -75,7 +83,7 @@ module seq_reset;
     #4 pd = 1'b1;
     #5 judge("with the clock stopped", rtl_out, gate_out, seen_unknown);
 
-    // four cycles with the clock running and bias_ok still unknown
+    // four cycles with the clock running, bias_ok and gain still unknown
     #15 clk_run = 1'b1;
     repeat (4) @(posedge clk);
     #10 judge("after four cycles", rtl_out, gate_out, seen_unknown);

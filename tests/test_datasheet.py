@@ -14,9 +14,9 @@ from record import Record  # noqa: E402
 from records import RecordError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
-SOURCES = ("spice/column.sp", "spice/pixel.sp", "benches/cycle.sp", "benches/harness.sp", "benches/column_line.sp",
-           "benches/pd.sp", "rtl/sequencer.sv", "measure/rows.py", "measure/settle.py", "measure/pd.py",
-           "measure/wake.py")
+SOURCES = ("spice/column.sp", "spice/pixel.sp", "spice/sc_array.sp", "spice/ota.sp", "benches/cycle.sp",
+           "benches/harness.sp", "benches/column_line.sp", "benches/pd.sp", "rtl/sequencer.sv", "measure/rows.py",
+           "measure/settle.py", "measure/pd.py", "measure/wake.py")
 LABEL = "CI run of commit 0123456, 2026-12-24, .ci/run on a clean clone"
 
 
@@ -28,7 +28,8 @@ def design(tmp_path):
         shutil.copy(ROOT / name, tree / name)
     (tree / "signoff").mkdir()
     shutil.copy(CASES / "datasheet_limits.toml", tree / "signoff" / "crucds.limits.toml")
-    shutil.copy(CASES / "datasheet_config.toml", tree / "signoff" / "crucds.toml")
+    config = (CASES / "datasheet_config.toml").read_text() + (CASES / "gain_config.toml").read_text()
+    (tree / "signoff" / "crucds.toml").write_text(config)
     return datasheet.Design(datasheet.Sources(tree))
 
 
@@ -60,6 +61,12 @@ def test_results_table_rows(record_folder, model, design):
         "| lag (own row) | at most 0.16 mV | not run | 0.009 (slow_hot) | not run | met |",
         "| supply_step (own row) | at most 1 mV | not run | 0.24 (slow_hot) | not run | met |",
         "| pixel_supply_step (own row) | at most 20 mV | not run | 87.2 (tt) | not run | missed (stretch, gates nothing) |",
+        "| settling_gain8 (own row) | at most 0.1 % of the step | not run | 0.02 (slow_hot gain=8) | not run | met |",
+        "| settling_gain16 (own row) | at most 0.1 % of the step | not run | 0.08 (slow_hot gain=16) | not run | met |",
+        "| function_gain8 (own row) | at most 1 % of 1.6 V | not run | 0.45 (tt gain=8) | not run | met |",
+        "| function_gain16 (own row) | at most 1 % of 1.6 V | not run | 0.64 (tt gain=16) | not run | met |",
+        "| offset_gain16 (own row) | at most 6 mV | not run | 4.4 (tt gain=16, sigma of 30 samples) | not run | met |",
+        "| active_current_gain16 (own row) | at most 160 uA | not run | 124.5 (tt gain=16) | not run | met |",
     ]
     assert lines[2:] == expected
 
@@ -161,7 +168,10 @@ def test_wake_figure_is_traced_to_its_part(record_folder):
 
 def test_pins_follow_the_macro(design):
     lines = datasheet.pin_table(design)
-    assert "| vout | out | analog | held output, vref plus 4 times the column step | 0.7 to 2.3 V |" in lines
+    assert "| vout | out | analog | held output, vref plus the gain times the column step | 0.7 to 2.3 V |" in lines
+    assert ("| col | in | analog | column line at the CDS input and the sink | step below the reset level of up to "
+            "0.4 V (gain 4) or 0.1 V (gain 16) |") in lines
+    assert [line.split(" | ")[0] for line in lines if "gain code" in line] == ["| gain_0", "| gain_1"]
     assert "| avdd | supply |  | analog supply of the bias, the CDS stage and the level shifters | 3.0 to 3.6 V |" in lines
     design.ports = design.ports + ["spare"]
     with pytest.raises(RecordError):
@@ -399,3 +409,295 @@ def test_rejection_corners_in_the_specification_order(record_folder, model, desi
     figures.write_text(figures.read_text() + "supply_step,nokit_corner,avdd_step_mv,0.2\n")
     with pytest.raises(RecordError):
         datasheet.section_rejection(context_of(record_folder, model, design))
+
+
+# programmable gain
+
+def test_gain_codes_from_the_sources(design):
+    assert design.gains == (4.0, 8.0, 16.0) and design.gain == 4.0
+    assert design.units == {"cs": 16, "a": 1, "b": 1, "c": 2}
+    assert design.codes == [("00", ["a", "b", "c"], 4.0), ("01", ["a", "b"], 8.0), ("10", ["a"], 16.0),
+                            ("11", ["a"], 16.0)]
+    assert design.reset_code == "00"
+    assert [design.feedback_units(gain) for gain in design.gains] == [4, 2, 1]
+    assert design.boost_share() == pytest.approx(0.5)
+
+
+def test_gain_codes_follow_the_assigns():
+    # C on code 01 instead of 00 swaps gains 4 and 8 between the two codes
+    rtl = "assign section_b = ~gain_code[1];\nassign section_c = ~gain_code[1] & gain_code[0];\n"
+    units = {"cs": 16, "a": 1, "b": 1, "c": 2}
+    assert [gain for _, _, gain in datasheet.gain_codes(rtl, units)] == [8.0, 4.0, 16.0, 16.0]
+    with pytest.raises(RecordError):
+        datasheet.gain_codes("assign section_b = ~gain_code[1];\n", units)
+
+
+@pytest.mark.parametrize("expression, values", [
+    ("~gain_code[1]", [1, 1, 0, 0]),
+    ("~gain_code[1] & ~gain_code[0]", [1, 0, 0, 0]),
+    ("gain_code[0] | gain_code[1]", [0, 1, 1, 1]),
+    ("gain_code[0] ^ gain_code[1]", [0, 1, 1, 0]),
+])
+def test_logic_value_known_answers(expression, values):
+    assert [datasheet.logic_value(expression, code) for code in range(4)] == values
+
+
+@pytest.mark.parametrize("expression", ["gain_code[2]", "~(gain_code[0] & gain_code[1])", "gain & 1",
+                                        "gain_code[0] &", "__import__('os')"])
+def test_garbled_logic_fails(expression):
+    with pytest.raises(RecordError):
+        datasheet.logic_value(expression, 0)
+
+
+def test_reset_code_must_be_loaded():
+    assert datasheet.reset_code("if (pd)         gain_code <= 2'b01;") == "01"
+    with pytest.raises(RecordError):
+        datasheet.reset_code("if (pd) gain_code <= 0;")
+
+
+ARRAY = """* unit array
+.subckt sc_array col sum amp vout vref
+* a comment that names cap_cmim
+xcs1 sum col cap_cmim w=6.45u l=6.45u $ unit
+xcs2 sum col cap_cmim w=6.45u l=6.45u
+xcfa sum amp cap_cmim w=6.45u l=6.45u
+xcfb b_inner b_outer cap_cmim w=6.45u l=6.45u
+xchold vout vss cap_cmim w=25.8u l=25.8u
+.ends sc_array
+"""
+
+
+def test_array_units_known_answer():
+    assert datasheet.array_units(ARRAY) == {"cs": 2, "a": 1, "b": 1}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xcs2 sum col cap_cmim w=6.45u l=6.45u", "xcs2 sum col cap_cmim w=6.45u l=6.5u"),
+    ("xcfb b_inner b_outer", "xcfb b_inner c_outer"),
+    ("xcfb b_inner b_outer", "xcfb amp vref"),
+    ("xcfa sum amp cap_cmim w=6.45u l=6.45u", "xcfa sum amp cap_cmim w=6.45u"),
+    ("xcfa sum amp", "xcfa sum vref"),
+    ("xcs1 sum col cap_cmim w=6.45u l=6.45u $ unit\nxcs2 sum col cap_cmim w=6.45u l=6.45u\n", ""),
+])
+def test_garbled_array_fails(old, new):
+    assert old in ARRAY
+    with pytest.raises(RecordError):
+        datasheet.array_units(ARRAY.replace(old, new))
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("GAINS = (4.0, 8.0, 16.0)\n", (4.0, 8.0, 16.0)),
+    ("OTHER = 1\nGAINS = (16, 4)\n", (16.0, 4.0)),
+])
+def test_python_numbers(text, expected):
+    assert datasheet.python_numbers(text, "GAINS") == expected
+
+
+@pytest.mark.parametrize("text", ["GAIN = 4.0\n", "GAINS = (4.0, four)\n", "GAINS = ()\n", "GAINS = (4.0, -8.0)\n"])
+def test_garbled_gains_fail(text):
+    with pytest.raises(RecordError):
+        datasheet.python_numbers(text, "GAINS")
+
+
+def test_sources_before_the_programmable_gain_fail(design, tmp_path):
+    rows = tmp_path / "tree" / "measure" / "rows.py"
+    rows.write_text(rows.read_text().replace("GAINS = (4.0, 8.0, 16.0)", "GAIN = 4.0"))
+    with pytest.raises(RecordError, match="predate the programmable gain"):
+        datasheet.Design(datasheet.Sources(tmp_path / "tree"))
+
+
+def test_gains_must_match_the_codes(design, tmp_path):
+    rows = tmp_path / "tree" / "measure" / "rows.py"
+    rows.write_text(rows.read_text().replace("GAINS = (4.0, 8.0, 16.0)", "GAINS = (4.0, 8.0, 32.0)"))
+    with pytest.raises(RecordError):
+        datasheet.Design(datasheet.Sources(tmp_path / "tree"))
+    rows.write_text(rows.read_text().replace("GAINS = (4.0, 8.0, 32.0)", "GAINS = (8.0, 4.0, 16.0)"))
+    with pytest.raises(RecordError, match="pd loads code 00"):
+        datasheet.Design(datasheet.Sources(tmp_path / "tree"))
+
+
+def test_feedback_factors_known_answer(design):
+    # Cf of 250 fF at gain 4 scales to 125 and 62.5 fF: 250/1400, 125/1275 and 62.5/1212.5
+    factors = datasheet.feedback_factors(design, 1000, 250, 150)
+    assert factors == {4.0: pytest.approx(0.178571, rel=1e-5), 8.0: pytest.approx(0.0980392, rel=1e-5),
+                       16.0: pytest.approx(0.0515464, rel=1e-5)}
+    for capacitances in ((0, 250, 150), (1000, 0, 150), (1000, 250, -1)):
+        with pytest.raises(RecordError):
+            datasheet.feedback_factors(design, *capacitances)
+
+
+def test_gain_section(record_folder, model, design):
+    lines = datasheet.section_gain(context_of(record_folder, model, design))
+    text = "\n".join(lines)
+    assert "| 0 | 0 | 4 | A, B and C | 250 | 0.1786 | 0.4 |" in lines
+    assert "| 0 | 1 | 8 | A and B | 125 | 0.09804 | 0.2 |" in lines
+    assert "| 1 | 0 | 16 | A | 62.5 | 0.05155 | 0.1 |" in lines
+    assert "| 1 | 1 | 16 | A | 62.5 | 0.05155 | 0.1 |" in lines
+    assert "Cs is 16 units of 62.5 fF" in text and "switched sections B (1 unit) and C (2 units)" in text
+    assert "Cs of 1000 fF, Cf of 250 fF and Cp of 150 fF at tt and gain 4 (" + LABEL + ")" in text
+    assert "which loads code 00 (gain 4)" in text
+    assert "raises the tail current by 50%" in text and "only at gain 16" in text
+
+
+@pytest.mark.parametrize("line", ["model,tt,cp_ff,150", "model,tt,cs_ff,1000"])
+def test_gain_section_missing_capacitance_fails(record_folder, model, design, line):
+    figures = record_folder / "figures.csv"
+    assert line + "\n" in figures.read_text()
+    figures.write_text(figures.read_text().replace(line + "\n", ""))
+    with pytest.raises(RecordError):
+        datasheet.section_gain(context_of(record_folder, model, design))
+
+
+def gain_results(record_folder, model, design):
+    return datasheet.section_gain_results(context_of(record_folder, model, design))
+
+
+def test_gain_results_known_answers(record_folder, model, design):
+    lines = gain_results(record_folder, model, design)
+    text = "\n".join(lines)
+    assert "| tt | 0.002 | 0.003 | 0.009 |" in lines
+    assert "| slow_hot | 0.004 | 0.02 | 0.08 |" in lines
+    assert "| fast_hot | 0.005 | 0.012 | 0.05 |" in lines
+    assert "The worst is 0.005 at fast_hot for gain 4, 0.02 at slow_hot for gain 8 and 0.08 at slow_hot for gain 16." \
+        in text
+    assert "| 4 | 0.39 | 0.17 | 123.7 |" in lines
+    assert "| 8 | 0.196 | 0.45 | 123.9 |" in lines
+    assert "| 16 | 0.093 | 0.64 | 124.5 |" in lines
+    # the offset row's 0.74 mV at the column is 2.96 mV at the output at gain 4, and offset_gain16's 4.4 mV at
+    # the output is 0.275 mV at the column at gain 16
+    assert "| 4 | 30 at tt | 0.74 | 2.96 |" in lines
+    assert "| 16 | 30 at tt | 0.275 | 4.4 |" in lines
+    assert "The total is 282.9 uV rms at gain 16 against 312.6 uV rms at gain 4." in text
+    assert "| kT/C of the hold sample, divided by the gain | 18.5 | 4.6 |" in lines
+    assert "| total, power sum | 312.6 | 282.9 |" in lines
+    assert "| fast_hot | 65.7 (70 MHz) | 52.4 (36 MHz) | 101.8 (8 MHz) | 93.5 (2.5 MHz) |" in lines
+    assert "the least is 52.4 deg, in auto-zero at fast_hot" in text
+    assert "(settle bench, OTA and bias extracted.)" in lines
+    assert "(offset bench, OTA and bias extracted, col_sink and lvlshift from the schematic.)" in lines
+    assert LABEL in text
+
+
+def test_gain_results_read_either_folder_name(record_folder, model, design):
+    # signoff run names a run of at = {gain = 16} tt_gain_16, and signoff sim --at gain=16 names it tt_gain_16.0
+    before = gain_results(record_folder, model, design)
+    figures = record_folder / "figures.csv"
+    figures.write_text(figures.read_text().replace("_gain_16,", "_gain_16.0,").replace("_gain_8,", "_gain_8.0,")
+                       .replace("_gain_16_sample_", "_gain_16.0_sample_"))
+    assert gain_results(record_folder, model, design) == before
+
+
+def test_gain_results_refuse_two_runs_of_one_gain(record_folder, model, design):
+    figures = record_folder / "figures.csv"
+    figures.write_text(figures.read_text() + "settle,tt_gain_16.0,err_pct,0.01\n")
+    with pytest.raises(RecordError):
+        gain_results(record_folder, model, design)
+
+
+@pytest.mark.parametrize("old, new, settle, margin", [
+    # the case as it stands
+    (None, None, "0.08 at slow_hot for gain 16", "52.4 deg, in auto-zero at fast_hot"),
+    # gain 16 settles worst at fast_hot, and amplify at tt has the least margin
+    ("settle,fast_hot_gain_16,err_pct,0.05", "settle,fast_hot_gain_16,err_pct,0.09", "0.09 at fast_hot for gain 16",
+     "52.4 deg, in auto-zero at fast_hot"),
+    ("stability,tt,pm_amp_gain16_deg,95", "stability,tt,pm_amp_gain16_deg,45", "0.08 at slow_hot for gain 16",
+     "45 deg, in amplify at tt"),
+])
+def test_gain_results_worst_in_both_orders(record_folder, model, design, old, new, settle, margin):
+    figures = record_folder / "figures.csv"
+    if old:
+        assert old + "\n" in figures.read_text()
+        figures.write_text(figures.read_text().replace(old + "\n", new + "\n"))
+    for flip in (False, True):
+        if flip:
+            reverse_rows(figures)
+        text = "\n".join(gain_results(record_folder, model, design))
+        assert settle in text
+        assert f"the least is {margin}" in text
+
+
+@pytest.mark.parametrize("line", [
+    "settle,slow_hot_gain_8,err_pct,0.02",
+    "settle,tt,err_pct,0.002",
+    "cycle,tt_gain_16,gain,16",
+    "cycle,tt_gain_8,idd_ua,123.9",
+    "noise,slow_hot,vn_in_gain16_uv,282.9",
+    "noise,slow_hot,vn_hold_gain16_uv,4.6",
+    "stability,fast_hot,pm_amp_gain16_deg,93.5",
+    "stability,slow_hot,fc_az_gain16_mhz,26",
+    "offset,tt_gain_16_sample_30,vos_out_mv,-4.3260451531",
+    "offset,tt_sample_7,gain_run,4",
+])
+def test_gain_results_missing_figure_fails(record_folder, model, design, line):
+    figures = record_folder / "figures.csv"
+    lines = figures.read_text().splitlines()
+    if line.endswith(",gain_run,4"):
+        # a sample whose every figure is gone leaves a gap in the numbering
+        lines = [one for one in lines if not one.startswith("offset,tt_sample_7,")]
+    else:
+        assert line in lines
+        lines.remove(line)
+    figures.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RecordError):
+        gain_results(record_folder, model, design)
+
+
+def test_gain_results_refuse_a_swapped_gain(record_folder, model, design):
+    # the cycle runs of gains 8 and 16 swapped: each prints the other's gain
+    figures = record_folder / "figures.csv"
+    text = figures.read_text().replace("cycle,tt_gain_8,", "cycle,tt_gain_x,")
+    text = text.replace("cycle,tt_gain_16,", "cycle,tt_gain_8,").replace("cycle,tt_gain_x,", "cycle,tt_gain_16,")
+    figures.write_text(text)
+    with pytest.raises(RecordError, match="printed a gain of"):
+        gain_results(record_folder, model, design)
+
+
+def test_offset_samples_of_two_gains_are_not_mixed(record_folder, model, design):
+    # a gain-16 sample filed with the gain-4 ones makes 31 samples, and the row's sigma no longer matches
+    figures = record_folder / "figures.csv"
+    figures.write_text(figures.read_text() + "offset,tt_sample_31,gain_run,16\noffset,tt_sample_31,vos_out_mv,4.3\n"
+                       "offset,tt_sample_31,vos_in_mv,0.27\n")
+    with pytest.raises(RecordError):
+        gain_results(record_folder, model, design)
+
+
+def test_offset_row_must_match_its_samples(record_folder, model, design):
+    values = record_folder / "values.csv"
+    place = '"tt gain=16, sigma of 30 samples"'
+    values.write_text(values.read_text().replace(f"{place},4.4,", f"{place},2.2,"))
+    with pytest.raises(RecordError, match="offset_gain16"):
+        gain_results(record_folder, model, design)
+
+
+def test_caption_netlists(record_folder, model, design):
+    context = context_of(record_folder, model, design)
+    assert context.caption_netlists("cycle") == "OTA and bias extracted"
+    assert context.caption_netlists("noise") == "OTA and bias extracted, col_sink from the schematic"
+    with pytest.raises(RecordError):
+        context.caption_netlists("nokit_bench")
+
+
+def test_noise_names_by_gain(design):
+    assert datasheet.noise_name("vn_in_uv", 4.0, design) == "vn_in_uv"
+    assert datasheet.noise_name("vn_in_uv", 16.0, design) == "vn_in_gain16_uv"
+    assert datasheet.noise_name("vn_hold_uv", 16.0, design) == "vn_hold_gain16_uv"
+    with pytest.raises(RecordError):
+        datasheet.noise_name("vn_in_uv", 8.0, design)
+
+
+def test_record_without_the_gain_figures_fails(tmp_path, model, design):
+    # the record as it was before the programmable gain: no gain rows, runs or figures
+    folder = tmp_path / "old"
+    folder.mkdir()
+    for name in ("run.toml", "values.csv", "figures.csv", "rows.csv", "cells.csv", "schematic.csv", "offsets.csv"):
+        shutil.copy(CASES / f"datasheet_{name}", folder / name)
+    with pytest.raises(RecordError):
+        datasheet.render(Record(folder), model, design, "", plots=False)
+
+
+def test_render_holds_the_gain_sections(record_folder, model, design):
+    text = datasheet.render(Record(record_folder), model, design, "", plots=False)
+    headings = [line for line in text.splitlines() if line.startswith("## ")]
+    assert headings[3:7] == ["## Power-down and wake-up", "## Programmable gain", "## Results",
+                             "## Results at each gain"]
+    assert "A place such as tt gain=16 is the corner with the bench's gain parameter set" in text
+    assert "a gain of 4, 8 or 16, set by two pins" in text

@@ -148,3 +148,25 @@ def test_drawn_plots_carry_the_run(record_folder, tmp_path):
     plots.draw_noise(recorded, datasheet.Model(CASES / "datasheet_model.csv"), tmp_path / "noise.png")
     for name in ("supply", "offset", "noise"):
         assert datasheet.png_label(tmp_path / f"{name}.png") == recorded.label()
+
+
+def test_bench_record_of_an_at_run(tmp_path):
+    # values.csv gives the place as slow_hot gain=16, and signoff runs it in slow_hot_gain_16
+    folder = tmp_path / "run" / "spec" / "settle" / "slow_hot_gain_16"
+    folder.mkdir(parents=True)
+    (folder / "settle.txt").write_text("time tx vout\n0 0 0.7\n1e-9 3.3 0.8\n2e-9 3.3 0.9\n")
+    found = plots.bench_record(tmp_path / "run", "settle", "slow_hot gain=16", ("tx", "vout"))
+    assert list(found["vout"]) == [0.7, 0.8, 0.9]
+    with pytest.raises(RecordError):
+        plots.bench_record(tmp_path / "run", "settle", "slow_hot gain=8", ("tx", "vout"))
+    with pytest.raises(RecordError):
+        plots.bench_record(tmp_path / "run", "settle", "slow_hot gain=16", ("tx", "vout", "col"))
+
+
+def test_drawn_plots_leave_the_gain_runs_out(record_folder, tmp_path):
+    # the supply plot takes the corners of its rows, not the cycle runs at gains 8 and 16
+    recorded = Record(record_folder)
+    assert plots.corners_of(recorded, "powerdown_current") == ["tt", "slow_hot", "fast_hot"]
+    assert plots.corners_of(recorded, "settling") == ["tt", "slow_hot", "fast_hot"]
+    plots.draw_supply(recorded, tmp_path / "supply.png")
+    assert datasheet.png_label(tmp_path / "supply.png") == recorded.label()

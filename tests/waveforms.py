@@ -21,13 +21,18 @@ def pulse(time, start, stop, high):
     return high * (rise - fall)
 
 
-def rows_record(rows, vdd=3.3, vref=0.7, gain=4.0):
-    """CDS rows, each a dict of step, error (added to the held output), current and start."""
+def rows_record(rows, vdd=3.3, vref=0.7, gain=4.0, deck_gain=None):
+    """CDS rows, each a dict of step, error (added to the held output), current and start.
+
+    The output is built with gain, and the gain column that the deck writes holds deck_gain, by
+    default the same.
+    """
     end = max(row["start"] for row in rows) + 90 * CYCLE
     time = np.arange(0, end, STEP)
     record = {name: np.zeros_like(time) for name in ("sel", "az", "tx", "hold", "col", "vout", "idd")}
     record["time"] = time
     record["vref"] = np.full_like(time, vref)
+    record["gain"] = np.full_like(time, gain if deck_gain is None else deck_gain)
     record["col"][:] = 1.2
     record["vout"][:] = vref
     for row in rows:

@@ -1,27 +1,28 @@
 # crucds
 
 crucds is a column readout macro for an automotive CMOS image sensor on IHP SG13G2. A 4T pixel
-drives a 1080-row column line biased by a 15 uA sink. A switched-capacitor stage with a gain of 4
-takes the difference between the reset and the signal level of the column (correlated double
-sampling) and leaves it on a 1 pF hold capacitor, from 0.7 V up to 2.3 V. A constant-gm bias feeds
-the amplifier and the sink, powers down to leakage between frames and restarts on every frame. A
-small sequencer on the 1.2 V standard cells keeps the stage in reset until the bias has started,
-then flags ready.
+drives a 1080-row column line biased by a 15 uA sink. A switched-capacitor stage with a gain of 4,
+8 or 16 takes the difference between the reset and the signal level of the column (correlated
+double sampling) and leaves it on a 1 pF hold capacitor, from 0.7 V up to 2.3 V. A constant-gm bias
+feeds the amplifier and the sink, powers down to leakage between frames and restarts on every
+frame. A small sequencer on the 1.2 V standard cells keeps the stage in reset until the bias has
+started, takes the gain code, then flags ready. The specification's rows are all held at gain 4.
 
 ```
- bench: photodiode charge, rst, vrd, tx, sel, az, hold, vref (0.7 V), clk (20 MHz), pd
+ bench: photodiode charge, rst, vrd, tx, sel, az, hold, vref (0.7 V), clk (20 MHz), pd, gain_1 gain_0
     |
  +-------+ pix_col  +-------------+ col  +-----+ Cs 1 pF +-----------------+  S_hold   vout
  | pixel |--------->| column line |----->| cds |--||-----| ota, folded     |---/ /---+----->
- |  4T   |          | (bench)     |  |   |     |  Cf 250 fF, S_az + dummy  |          |
- +-------+          +-------------+  |   +-----+---------------------------+      C_hold 1 pF
+ |  4T   |          | (bench)     |  |   |     |  Cf 250, 125 or 62.5 fF   |          |
+ +-------+          +-------------+  |   |     |  (sc_array), S_az + dummy |      C_hold 1 pF
+                                     |   +-----+---------------------------+
                                      |                 ^ vbp vcp vcn vbn
                                +----------+            |
                                | col_sink |<-----------+---- bias (constant gm, start-up,
                                +----------+                   power-down clamps, bias_ok)
                                                                  ^ pd_hv         | bias_ok
-                 lvlshift: pd, cds_reset and row_en up to avdd, az and sel gating, switch drivers,
-                           bias_ok down to vddl
+                 lvlshift: pd, cds_reset, row_en and the two feedback sections up to avdd, az and
+                           sel gating, switch drivers, the OTA's tail boost, bias_ok down to vddl
                                                                  ^               v
                                        sequencer (SystemVerilog, sg13g2_stdcell) --> ready
 ```
@@ -300,7 +301,7 @@ commit.
 
 | Folder | Contents |
 |---|---|
-| spice | one block a file: pixel, col_sink, bias, ota, lvlshift, the parent cds and the top column |
+| spice | one block a file: pixel, col_sink, bias, ota, sc_array, lvlshift, the parent cds and the top column |
 | benches | ngspice decks, the bench fixture, the bench-side photodiode and column line, and the hand-run configuration of crossings and extra benches (hand.toml) |
 | rtl, tb | the sequencer, its self-checking testbench and its reset test |
 | flow | synthesis of the sequencer, the gate netlist writer, and the stock OpenROAD flow script with its configuration and constraints |
