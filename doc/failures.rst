@@ -487,6 +487,23 @@ Boost gate and the supply ramp on the schematic
    at gain 16 alone, so the gate only tipped a ramp that was already near the simulator's limit.
    The same logic as a NOR of section_b_hv and reset_hv with an inverter ran at all three gains.
 
+Avdd step through the series switches
+   With 1 um series switches in sections B and C, the supply_step row read 1.158 mV at tt and
+   1.079 mV at slow_hot, against its 1 mV and against 0.203 and 0.237 mV before the gain (clean-clone
+   CI run of 27623d1's successor 8976dce, 2026-12-26). An on series switch has its gate at avdd, so
+   a 50 mV step on avdd pulls charge through its channel out of the summing node, about 0.28 mV at
+   the output for each 1 um switch at gain 4. The series switches are now 0.3 um wide, whose Ron
+   still puts the zero with the section above 100 MHz, and the step moves the output 0.449 mV at tt
+   and 0.481 mV at slow_hot (signoff sim of the supply_step bench, 2026-12-26).
+
+Timestep at a clock edge at slow_cold
+   The same CI run stopped the cycle bench at slow_cold (gain 4) and the settle bench at slow_cold
+   (gain 8) with "timestep too small" at 1.5505 us, the tenth clock edge after the release, with
+   avdd named. The earlier design ran through. With the 0.3 um series switches both benches ran
+   at slow_cold at all three gains (signoff sim, 2026-12-26). No cause was found beyond the
+   netlist's change, so a column bench that stops on a clock edge at one corner is a known risk,
+   as the note on the current tolerance says.
+
 Stability bench without a drawn capacitor array
    Listing sc_array among the stability bench's cells made signoff/ota.toml fail, because a cell
    without a layout there is only met on the schematic. The stability bench takes the array's

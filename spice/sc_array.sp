@@ -31,7 +31,9 @@ xcfa sum amp cap_cmim w=6.45u l=6.45u
 * An off section is cut at both plates and both plates are tied to vref. It then holds no charge,
 * and its off series switch has no voltage across it, so nothing leaks into the summing node.
 xcfb b_inner b_outer cap_cmim w=6.45u l=6.45u
-xbser sum section_b b_inner vss sg13_hv_nmos w=1u l=0.45u $ NMOS alone at the 0.7 V summing node, Ron zero near 1 GHz
+* The series switch's gate sits at avdd while it is on, so its channel couples an avdd step into the
+* summing node, 0.28 mV at the output for 50 mV at 1 um. It is the narrowest device for that reason.
+xbser sum section_b b_inner vss sg13_hv_nmos w=0.3u l=0.45u $ NMOS alone at the 0.7 V summing node, Ron zero near 240 MHz
 xbout_n amp section_b b_outer vss sg13_hv_nmos w=1u l=0.45u $ transmission gate for the 0.7 to 2.3 V output
 xbout_p amp section_b_b b_outer avdd sg13_hv_pmos w=2u l=0.4u
 xbtie_i b_inner section_b_b vref vss sg13_hv_nmos w=0.5u l=0.45u $ ties only hold a static level
@@ -40,7 +42,7 @@ xbtie_o b_outer section_b_b vref vss sg13_hv_nmos w=0.5u l=0.45u
 * feedback section C, 2 units, in at gain 4 alone
 xcfc1 c_inner c_outer cap_cmim w=6.45u l=6.45u
 xcfc2 c_inner c_outer cap_cmim w=6.45u l=6.45u
-xcser sum section_c c_inner vss sg13_hv_nmos w=1u l=0.45u $ Ron zero near 600 MHz with 125 fF
+xcser sum section_c c_inner vss sg13_hv_nmos w=0.3u l=0.45u $ Ron zero near 120 MHz with 125 fF
 xcout_n amp section_c c_outer vss sg13_hv_nmos w=1u l=0.45u
 xcout_p amp section_c_b c_outer avdd sg13_hv_pmos w=2u l=0.4u
 xctie_i c_inner section_c_b vref vss sg13_hv_nmos w=0.5u l=0.45u
