@@ -17,6 +17,11 @@ cdavdd avdd 0 100p $ board and package decoupling
 cdpix vdd_pix 0 100p
 cdvddl vddl 0 20p
 
+* A touch of damping in the trapezoidal rule. The supplies' 0.5 ohm into 100 pF is a 50 ps pole
+* under 2 ns steps, and pure trapezoidal steps ring on it. With the programmable gain's devices
+* in the netlist, runs stopped with "timestep too small" on avdd at clock edges of the wake-up.
+.option xmu=0.49
+
 * clock at vddl, 100 ohm
 rclk clk_drv clk 100
 

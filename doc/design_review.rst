@@ -291,3 +291,43 @@ unless the row names another run. The figures before the fix are in Design failu
        at tt.
      - supply_step bench's vdd_pix row, pixel_supply_step row (stretch), tt
 
+
+Review of the programmable gain
+-------------------------------
+
+The plan's programmable gain was read against the landed design by one further reviewer, by
+reading only, and its findings were checked against the netlists. E2 and E5 are the two that the
+gain answers; E1, E3 and E4 belong to the converter. The figures under "Covered by" come from the
+clean-clone CI run of @CI_COMMIT@ on 2026-12-26 (OTA and bias extracted, every other block from
+its schematic), SIGNOFF PASS on crucds, ota and bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 26 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E2
+     - Gain 4 with a 1/2/4/8 bank. The off sections kept their outer plates on the OTA output and
+       their inner plates on vref, so the amplify load rose from 1.33 to about 2.1 pF, the gain-8
+       loop slowed to about 74 ns, and each row pushed about 1.2 pC into vref. Gains 1 and 2 left
+       half or more of the output range unused with the 0.4 V pixel.
+     - degrades the specification's settling, blocks gain 8
+     - Gains 4, 8 and 16 from sections A, B and C of 1, 1 and 2 units of 62.5 fF in sc_array, so
+       every section is in at gain 4. An off section is cut at both plates by a series NMOS and a
+       transmission gate, and both plates are tied to vref. Gain 16 then settled to 0.185% at
+       slow_hot, so the OTA gets a tail boost at gain 16 (Design failures, Programmable gain).
+     - settle bench at gains 4, 8 and 16, every corner: @SETTLE@
+   * - E5
+     - Clean-clone CI after the three steps: settle at two more gains on four corners, offset at
+       more gains, more analog configurations and a 400 MHz clock add 200 to 300 CPU minutes,
+       near 60 minutes of wall time.
+     - blocks the CI time target
+     - The Makefile keeps a CPU tally of every bench and corner. Function and active current at
+       gains 8 and 16 run at tt alone on the cycle bench, the offset at gain 16 at tt, the noise at
+       gain 16 inside the noise bench's one slow_hot run, and the gain-16 loops inside the
+       stability bench's runs. Only the settle bench runs the new gains at every corner.
+     - @CI_TIME@

@@ -472,37 +472,52 @@ Boosted OTA in auto-zero with hold open
    degrees of phase margin at fast_hot on the schematic (48.0 on the drawn OTA), against 66.8
    degrees at gain 4, because the output branches at 10 uA move the fold-node pole down while the
    pair's gm goes up. The stage sits in that state through the whole wake-up, with cds_reset
-   forcing az and hold open. lvlshift now holds the boost off while cds_reset is high
-   (the boost is nor(section_b_hv, reset_hv)), and a row closes hold at cycle 1, one cycle
-   after az rises. The stability bench's gain-16 auto-zero copy takes hold closed and the boost
-   on: 79.1 degrees at fast_hot on the schematic. The 50 ns from az rising to hold closing at the
-   start of every row still run with the boost on and hold open.
+   forcing az and hold open. lvlshift now holds the boost off while cds_reset is high, and a row
+   closes hold at cycle 1, one cycle after az rises. The stability bench's gain-16 auto-zero copy
+   takes hold closed and the boost on: 79.1 degrees at fast_hot on the schematic. The 50 ns from
+   az rising to hold closing at the start of every row still run with the boost on and hold open.
 
-Boost gate and the supply ramp on the schematic
+Boost gate left floating in the wake-up
    The boost gate was first a NAND of section_b_hv_b and reset_hv_b with a stacked NMOS pull-down.
    With it, the settle bench on the schematic at fast_hot stopped with "timestep too small" 116 ns
    into the supply ramp, at gain 4 and gain 16 (signoff sim of the settle bench with --schematic,
-   2026-12-26), while the runs with the drawn OTA went through. The named node moved between runs
-   (avdd, the bias's ok_mid, the shifter's ok_b), and the NAND with its stack turned over failed
-   at gain 16 alone, so the gate only tipped a ramp that was already near the simulator's limit.
-   The same logic as a NOR of section_b_hv and reset_hv with an inverter ran at all three gains.
+   2026-12-26), while the runs with the drawn OTA went through. As a NOR of section_b_hv and
+   reset_hv with an inverter it ran there, but the clean-clone CI run of 8976dce stopped the
+   cycle bench at slow_cold (gain 4) and the settle bench at slow_cold (gain 8) at 1.5505 us, the
+   tenth clock edge after the release, and a later cycle run at tt stopped at a clock edge of the
+   second wake-up. Every stop fell inside a wake-up, where at gain 4 both series devices of the
+   gate are off and its stack node floats on junction leakage alone. The same cycle run with the
+   gate taken out ran through. The gate is now a pull-up and a transmission gate: boost_b is avdd
+   while section B is in and follows reset_hv while it is out, so none of its nodes floats. The
+   cycle bench then ran at tt and slow_cold at all three gains, but the settle bench at slow_cold
+   stopped at 1.85 us at gain 16, on a clock edge again, while the cycle bench, the same circuit
+   up to its first row at 3.5 us, ran through (signoff sim, 2026-12-26). So the floating node was
+   not the whole cause, and the trapezoidal rule's ringing on the stiff supply nodes (0.5 ohm into
+   100 pF, a 50 ps pole under 2 ns steps) is the likelier one. The same settle run went through
+   with a damped trapezoidal rule (xmu=0.49, 261 s for the three gains), with trtol=1 (341 s) and
+   with the gear method (294 s), with settling figures within 3e-5% of each other. The harness now
+   sets xmu=0.49 for every whole-column bench.
 
 Avdd step through the series switches
    With 1 um series switches in sections B and C, the supply_step row read 1.158 mV at tt and
    1.079 mV at slow_hot, against its 1 mV and against 0.203 and 0.237 mV before the gain (clean-clone
-   CI run of 27623d1's successor 8976dce, 2026-12-26). An on series switch has its gate at avdd, so
+   CI run of 8976dce, 2026-12-26). An on series switch has its gate at avdd, so
    a 50 mV step on avdd pulls charge through its channel out of the summing node, about 0.28 mV at
    the output for each 1 um switch at gain 4. The series switches are now 0.3 um wide, whose Ron
    still puts the zero with the section above 100 MHz, and the step moves the output 0.449 mV at tt
    and 0.481 mV at slow_hot (signoff sim of the supply_step bench, 2026-12-26).
 
-Timestep at a clock edge at slow_cold
-   The same CI run stopped the cycle bench at slow_cold (gain 4) and the settle bench at slow_cold
-   (gain 8) with "timestep too small" at 1.5505 us, the tenth clock edge after the release, with
-   avdd named. The earlier design ran through. With the 0.3 um series switches both benches ran
-   at slow_cold at all three gains (signoff sim, 2026-12-26). No cause was found beyond the
-   netlist's change, so a column bench that stops on a clock edge at one corner is a known risk,
-   as the note on the current tolerance says.
+Auto-zero injection at gain 16
+   With the half-size dummy beside S_az, the held output at gain 16 sat 15.9 mV under vref plus 16
+   times the column step at tt, 0.99% of 1.6 V against the 1% of function_gain16 (clean-clone CI
+   run of 95b1134, 2026-12-26). 6.0 mV of it was the auto-zero injection and 10 mV the gain error
+   (a closed-loop gain of 15.89, of which the drawn OTA's coupling from its output to the
+   inverting input takes 0.37%). The slow az edge sends most of S_az's channel charge into the OTA
+   output, so the half-size dummy took back more than S_az left on the summing node. The offset
+   bench without mismatch gave an auto-zero output of -2.61, -0.41 and +0.69 mV at gain 4 at tt for
+   dummies of 0.5, 0.4 and 0.35 um, and -4.76, -1.92 and -0.50 mV at fast_hot (signoff sim,
+   2026-12-26). The dummy is now 0.35 um, and function_gain16 at tt read 0.165% (signoff sim of
+   the cycle bench, 2026-12-26).
 
 Stability bench without a drawn capacitor array
    Listing sc_array among the stability bench's cells made signoff/ota.toml fail, because a cell

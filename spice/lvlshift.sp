@@ -31,15 +31,16 @@ xuprow row_en row_hv row_hv_b avdd vddl vss lvlshift_up
 xupsecb section_b section_b_hv section_b_hv_b avdd vddl vss lvlshift_up
 xupsecc section_c section_c_hv section_c_hv_b avdd vddl vss lvlshift_up
 
-* OTA tail boost at gain 16, held off while cds_reset is high: boost = nor(section_b_hv, reset_hv)
+* OTA tail boost at gain 16, held off while cds_reset is high
 * Through the wake-up the stage sits in auto-zero with hold open, the lightest load, where the
 * boosted OTA has 49 degrees of phase margin at fast_hot. A row closes hold at cycle 1.
-xbnp1 boost_mid section_b_hv avdd avdd sg13_hv_pmos w=2u l=0.4u $ series pair of the NOR, twice the width
-xbnp2 boost reset_hv boost_mid avdd sg13_hv_pmos w=2u l=0.4u
-xbnn1 boost section_b_hv vss vss sg13_hv_nmos w=0.5u l=0.45u
-xbnn2 boost reset_hv vss vss sg13_hv_nmos w=0.5u l=0.45u
-xbip boost_b boost avdd avdd sg13_hv_pmos w=1u l=0.4u
-xbin boost_b boost vss vss sg13_hv_nmos w=0.5u l=0.45u
+* boost_b is avdd while section B is in, and follows reset_hv through a transmission gate while it
+* is out, so no node of the gate is ever left floating. A NOR or NAND here had its stack node
+* floating through every wake-up at gain 4, and with it the column benches stopped on clock edges
+* with "timestep too small".
+xbup boost_b section_b_hv_b avdd avdd sg13_hv_pmos w=1u l=0.4u
+xbpass_n boost_b section_b_hv_b reset_hv vss sg13_hv_nmos w=1u l=0.45u
+xbpass_p boost_b section_b_hv reset_hv avdd sg13_hv_pmos w=2u l=0.4u
 
 * az forced while cds_reset is high: az_int_b = nor(az, reset_hv)
 xazp1 az_mid az avdd avdd sg13_hv_pmos w=2u l=0.4u $ series pair of the NOR, twice the width

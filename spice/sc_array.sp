@@ -49,10 +49,12 @@ xctie_i c_inner section_c_b vref vss sg13_hv_nmos w=0.5u l=0.45u
 xctie_o c_outer section_c_b vref vss sg13_hv_nmos w=0.5u l=0.45u
 
 * auto-zero switch and dummy
-* S_az is an NMOS alone because a PMOS would not conduct at the 0.7 V summing node. The dummy
-* has half its width, drain and source both on the summing node, and takes back its channel charge.
+* S_az is an NMOS alone because a PMOS would not conduct at the 0.7 V summing node. The dummy has
+* drain and source both on the summing node and takes back its channel charge. It is 0.35 of S_az
+* and not half, because the slow az edge sends most of S_az's charge into the OTA output. At half
+* size the held output at gain 16 sat 6 mV low.
 xsaz amp az_int sum vss sg13_hv_nmos w=1u l=0.45u $ small for low channel charge, its Ron pole stays far above the loop crossover
-xsaz_dummy sum az_int_b sum vss sg13_hv_nmos w=0.5u l=0.45u $ half of S_az
+xsaz_dummy sum az_int_b sum vss sg13_hv_nmos w=0.35u l=0.45u $ nulls the net injection at tt
 
 * hold switch and capacitor
 xshold_n amp hold_int vout vss sg13_hv_nmos w=1u l=0.45u $ conducts at the 0.7 V end

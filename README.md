@@ -143,6 +143,42 @@ above, the bench photodiode charge of 4.1 fC gives column steps of 0.34 V (fast_
 The active current is 123.4 uA at tt and 182.1 uA at fast_hot (cycle bench); the datasheet gives it
 at every corner.
 
+## Programmable gain
+
+The stage's gain is set by its feedback bank, so the column load and the reset kT/C stay as they
+are at every gain. Cs is 16 units of 62.5 fF of cap_cmim, and the feedback bank is section A (1
+unit, always in), B (1 unit) and C (2 units), all in the leaf sc_array. A switched section reaches
+the summing node through a 0.3 um series NMOS and the OTA output through a transmission gate. An
+off section is cut at both plates, and two ties hold both plates at vref, so it neither loads the
+OTA nor draws charge from vref, and its series switch has no voltage across it.
+
+| gain_1 gain_0 | Gain | Cf | Sections in | beta (Cp about 84 fF) | Column step for a 1.6 V output | OTA tail |
+|---|---|---|---|---|---|---|
+| 0 0 | 4 | 250 fF | A, B, C | 0.18 | 0.4 V | 40 uA |
+| 0 1 | 8 | 125 fF | A, B | 0.10 | 0.2 V | 40 uA |
+| 1 0, 1 1 | 16 | 62.5 fF | A | 0.05 | 0.1 V | 60 uA |
+
+The gain pins gain_1 and gain_0 are vddl inputs. The sequencer takes the code on every clock edge
+while it holds the stage in reset and keeps it until the next pd, which returns it to gain 4. A
+change of the pins inside a frame therefore takes effect at the next wake-up. The pins have no
+synchroniser, so they must be steady around the edge that ends the wake-up wait. A bias_ok dip
+after ready returns the stage to reset, and the code is taken again then. Two more up-shifters
+with complements drive the sections at avdd.
+
+At gain 16 beta is near 0.052, and the loop settled with a 121 ns time constant at slow_hot, too
+slow for 0.1% at 800 ns. The OTA therefore has a tail boost of 4 more vbp units (20 uA) behind a
+PMOS switch, which lvlshift turns on at gain 16 once the sequencer has released the stage. It is
+held off through the wake-up, where the stage sits in auto-zero with hold open and the boosted
+loop would have only 48 degrees of phase margin at fast_hot (Design failures, Programmable gain).
+The boost takes its current from the two output branches, so the OTA's supply current is the same
+at every gain.
+
+Figures at each gain, from the CI run above (OTA and bias extracted, the rest schematic):
+
+@GAIN_TABLE@
+
+@GAIN_TEXT@
+
 ## Model
 
 `model/` holds a Python model of the held output, vout = vref + vos + q_az/Cf + (Cs/Cf)(V_reset -
