@@ -20,6 +20,10 @@ vaz az_src 0 0
 vtx tx_src 0 0
 vhold hold_src 0 0
 
+* As in the wake bench, a tighter truncation error keeps the steps from collapsing on avdd at a
+* clock edge of the wake-up, which stopped this bench at tt once the programmable gain was in.
+.option trtol=1
+
 .control
 set num_threads=1
 save i(vavdd) i(vpix)

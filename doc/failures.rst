@@ -496,7 +496,11 @@ Boost gate left floating in the wake-up
    100 pF, a 50 ps pole under 2 ns steps) is the likelier one. The same settle run went through
    with a damped trapezoidal rule (xmu=0.49, 261 s for the three gains), with trtol=1 (341 s) and
    with the gear method (294 s), with settling figures within 3e-5% of each other. The harness now
-   sets xmu=0.49 for every whole-column bench.
+   sets xmu=0.49 for every whole-column bench. In the clean-clone CI run of 36f1ddc every other
+   run went through with it, but the pd bench stopped at tt at 1.45036 us, on a clock edge of the
+   wake-up, with avdd named. With gmin at 1e-15 or itl4 at 100 it stopped at the same instant;
+   with trtol=1 or the gear method it ran (signoff sim, 2026-12-26). The pd bench now sets
+   trtol=1, as the wake bench already did.
 
 Avdd step through the series switches
    With 1 um series switches in sections B and C, the supply_step row read 1.158 mV at tt and

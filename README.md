@@ -224,13 +224,14 @@ mismatch, so its offset is the OTA's systematic offset alone.
 `build/layout/` (the GDS is never committed). The OTA's input pair is a two-row common-centroid
 array (ABBA over BAAB) in its own n-well on the tail, with dummies at both ends. The folding
 sinks, the NMOS cascodes and the PMOS mirror load with its cascodes are interdigitated pairs
-(ABBAABBA) with end dummies. In the bias, the unit devices of each mirror are interleaved with
+(ABBAABBA) with end dummies. The tail's 8 units, the boost switch and the boost's 4 units sit in
+one row beside the load, on one vbp track. In the bias, the unit devices of each mirror are interleaved with
 dummies, the four units of the degenerated branch sit two on each side of the diode unit, and the
 rppd has a dummy strip on each side.
 
 | Cell | Size | DRC, LVS | Configuration |
 |---|---|---|---|
-| ota | 52.1 x 41.9 um | zero errors, match | signoff/ota.toml: auto-zero phase margin on the extracted OTA |
+| ota | 56.5 x 41.9 um | zero errors, match | signoff/ota.toml: auto-zero phase margin on the extracted OTA |
 | bias | 62.6 x 84.6 um | zero errors, match | signoff/bias.toml: start-up on the extracted bias |
 
 ![OTA](doc/ota.png) ![bias](doc/bias.png)
@@ -248,7 +249,8 @@ figures, and runs settle at every corner and noise at slow_hot on the extracted 
 schematic, side by side. On a clean clone of 41bfcf3 on 2026-12-25 it took 15 min 25 s, beside
 the other make targets on the same cores. For the record of the CI run above, its schematic run
 alone (`signoff sim signoff/crucds.toml settle noise --schematic`) was made again on that run's
-clone of 542f785 on 2026-12-26; the extracted column is the CI run's own:
+clone of 542f785 on 2026-12-26; the extracted column is that CI run's own. These figures are of
+the design before the programmable gain, and `make core` was not run again on it:
 
 | Row | Corner | Schematic | Extracted OTA and bias |
 |---|---|---|---|
@@ -316,6 +318,11 @@ process (tt, ss, ff or a named corner), supply and temperature; on a clean clone
 0.917 us, with the ready flag at 0.899 us. `make corners` runs every column
 bench at the four corners, `make mc` the three mismatch runs above, and `make core` the drawn core
 against the schematic. `make model` fits the model at the four corners and prints its figures.
+Every column bench takes the gain from the deck parameter gain (4, 8 or 16), which the harness
+turns into the gain pins, so `signoff sim signoff/crucds.toml cycle --corner tt --at gain=16` runs
+one CDS cycle at gain 16. The benches that have rows at other gains run those gains too, so
+`make corners`, `make core` and `make mc` now take longer than the times given above (the 300
+samples of `make mc` run at gain 16 as well).
 
 `make seq_tb`, `make seq_reset` and `make seq_flow` run the sequencer's self-checking bench, its
 reset test from unknown state (RTL and gate netlist side by side) and the stock OpenROAD flow to a
