@@ -61,26 +61,31 @@ typ: seq layout
 	signoff sim $(CONFIG) cycle --corner tt | tee build/typ.txt
 
 # CPU tally of signoff/crucds.toml, in seconds of one thread for each run (from a run folder's first
-# file to its last), in the clean-clone CI run of 227199c on 2026-12-26 on the 8 cores of this
-# machine, which the other two configurations shared for their first 112 s:
+# file to its last), in the clean-clone CI run of e3a6dc0 on 2026-12-26 on the 8 cores of this
+# machine, which the other two configurations shared for their first 131 s:
 #
 #   bench        tt   slow_hot  slow_cold  fast_hot   in all  rows
-#   cycle        239  215       233        233        920     function_typ, function, active_current
-#   inl          250  242       257        255        1005    inl, lag
-#   wake         176  166       175        174        868     wake, wake_stretch, and 177 s for
+#   settle       264  248       265        262        2641    settling, and at each corner again at
+#                207  201       197        190                gain 8 (settling_gain8) and
+#                206  201       200        199                gain 16 (settling_gain16)
+#   cycle        381  354       376        374        2088    function_typ, function, active_current,
+#                                                             and 296 s at tt gain 8 (function_gain8),
+#                                                             305 s at tt gain 16 (function_gain16,
+#                                                             active_current_gain16)
+#   inl          399  389       401        393        1582    inl, lag
+#   wake         298  285       314        305        1509    wake, wake_stretch, and 307 s for
 #                                                             wake_fast_cold at fast_hot, -40 C
-#   settle       170  162       177        170        680     settling
-#   pd           119  109       121        122        472     powerdown_current
-#   offset       30 samples at tt, 8 to 9 s each      249     offset
-#   supply_step  116  108       -          -          223     supply_step, pixel_supply_step
-#   model        33   32        34         30         130     model_agreement, ota_gain
-#   startup      26   26        29         27         107     startup
-#   stability    10   10        10         10         39      stability_autozero, stability_amplify
-#   seq_flow     35 (no corner)                       35      flow and slack rows
-#   noise        -    28        -          -          28      noise, noise_stretch
+#   pd           304  263       295        324        1186    powerdown_current
+#   offset       60 samples at tt, 11 to 12 s each    710     offset, offset_gain16 (30 at each gain)
+#   supply_step  179  172       -          -          350     supply_step, pixel_supply_step
+#   model        43   43        50         42         178     model_agreement, ota_gain
+#   startup      32   31        31         29         122     startup
+#   stability    29   28        30         33         119     stability rows at gains 4 and 16
+#   noise        -    54        -          -          54      noise, noise_stretch, gain 16 printed
+#   seq_flow     41 (no corner)                       41      flow and slack rows
 #   seq_tb, seq_reset: under 1 s each (no corner)
-#   in all 4755 s of CPU; crucds ended 677 s after the start of make signoff, beside
-#   signoff/bias.toml (112 s) and signoff/ota.toml (31 s), and .ci/run took 11 min 27 s
+#   in all 10,582 s of CPU; crucds ended 1642 s after the start of make signoff, beside
+#   signoff/bias.toml (131 s) and signoff/ota.toml (70 s), and make test took 1652 s
 #
 # every bench at every corner, and the mismatch run
 corners: seq layout

@@ -1139,6 +1139,17 @@ def offset_by_gain(context, row):
     return gain, corner, len(runs), spreads["vos_in_mv"], spreads["vos_out_mv"]
 
 
+def holding_rows(design, bench, names, what):
+    """A sentence naming the spec rows that judge any of a bench's figures, or saying that none does."""
+    rows = [row for row in design.spec_rows() if row["figure"] in {f"{bench}.{name}" for name in names}]
+    if not rows:
+        return f"No row holds the {what}."
+    limits = {limit_text(row) for row in rows}
+    subject = ("The row " if len(rows) == 1 else "The rows ") + word_list([row["name"] for row in rows])
+    verb = " holds" if len(rows) == 1 else " hold"
+    return subject + verb + f" the {what}" + (f", {limits.pop()}." if len(limits) == 1 else ".")
+
+
 def stability_cell(context, corner, loop, gain):
     if gain == context.design.gain:
         names = (f"pm_{loop}_deg", f"fc_{loop}_mhz")
@@ -1248,8 +1259,9 @@ def section_gain_results(context):
     low, high = fmt(design.gain), fmt(BENCH_GAIN)
     lines += [
         f"The noise bench runs gain {high} beside gain {low} at {noise_corner}, with Cs, Cf and Cp "
-        f"measured again with the sections out. Both are referred to the column per CDS sample, and no row holds the "
-        f"gain-{high} figure. The total is {fmt(noise[BENCH_GAIN][-1])} uV rms at gain {high} against "
+        f"measured again with the sections out. Both are referred to the column per CDS sample. "
+        f"{holding_rows(design, 'noise', [noise_name('vn_in_uv', BENCH_GAIN, design)], f'gain-{high} total')} "
+        f"The total is {fmt(noise[BENCH_GAIN][-1])} uV rms at gain {high} against "
         f"{fmt(noise[design.gain][-1])} uV rms at gain {low}.",
         "",
         f"| Sample | Gain {low} (uV rms) | Gain {high} (uV rms) |",
@@ -1276,8 +1288,10 @@ def section_gain_results(context):
     lines += [
         f"The stability bench runs gain-{high} copies of its two loops beside the gain-{low} ones, auto-zero and "
         "amplify, both with hold closed and the boost on. The table gives the phase margin in degrees and the "
-        f"crossover frequency. No row holds the gain-{high} margins, and the least is {fmt(least)} deg, in "
-        f"{where}.",
+        "crossover frequency. "
+        + holding_rows(design, "stability", [STABILITY_GAIN16[0].format(loop) for loop, _ in STABILITY_LOOPS],
+                       f"gain-{high} margins")
+        + f" The least is {fmt(least)} deg, in {where}.",
         "",
         "| Corner | " + " | ".join(f"{name.capitalize()}, gain {fmt(gain)}" for _, name in STABILITY_LOOPS
                                   for gain in (design.gain, BENCH_GAIN)) + " |",

@@ -298,7 +298,7 @@ Review of the programmable gain
 The plan's programmable gain was read against the landed design by one further reviewer, by
 reading only, and its findings were checked against the netlists. E2 and E5 are the two that the
 gain answers; E1, E3 and E4 belong to the converter. The figures under "Covered by" come from the
-clean-clone CI run of @CI_COMMIT@ on 2026-12-26 (OTA and bias extracted, every other block from
+clean-clone CI run of e3a6dc0 on 2026-12-26 (OTA and bias extracted, every other block from
 its schematic), SIGNOFF PASS on crucds, ota and bias.
 
 .. list-table::
@@ -320,7 +320,9 @@ its schematic), SIGNOFF PASS on crucds, ota and bias.
        every section is in at gain 4. An off section is cut at both plates by a series NMOS and a
        transmission gate, and both plates are tied to vref. Gain 16 then settled to 0.185% at
        slow_hot, so the OTA gets a tail boost at gain 16 (Design failures, Programmable gain).
-     - settle bench at gains 4, 8 and 16, every corner: @SETTLE@
+     - settle bench at gains 4, 8 and 16, every corner: settling_gain8 at most 0.0142% and settling_gain16 at
+       most 0.0665% (slow_hot), against 0.1%; the specification's settling row at gain 4 reads at
+       most 0.0049% (fast_hot), against 0.0047% before the gain (CI run of 542f785)
    * - E5
      - Clean-clone CI after the three steps: settle at two more gains on four corners, offset at
        more gains, more analog configurations and a 400 MHz clock add 200 to 300 CPU minutes,
@@ -330,4 +332,6 @@ its schematic), SIGNOFF PASS on crucds, ota and bias.
        gains 8 and 16 run at tt alone on the cycle bench, the offset at gain 16 at tt, the noise at
        gain 16 inside the noise bench's one slow_hot run, and the gain-16 loops inside the
        stability bench's runs. Only the settle bench runs the new gains at every corner.
-     - @CI_TIME@
+     - clean-clone CI run of e3a6dc0: make test took 1652 s, and
+       signoff/crucds.toml ended 1642 s after the start of make signoff, with 10,582 s of CPU in
+       its runs; the Makefile's tally gives each bench at each corner

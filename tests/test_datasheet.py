@@ -345,12 +345,16 @@ def test_rejection_worst_in_both_orders(record_folder, model, design, old, new, 
         assert f"noise on it of at most {allowed}" in text
 
 
-@pytest.mark.parametrize("line", ["inl,fast_hot,lag_mv,0.002", "supply_step,slow_hot,pixel_sensitivity,-1.902",
-                                  "supply_step,tt,avdd_column_mv,0.01", "noise,slow_hot,vn_in_uv,312.6"])
-def test_rejection_missing_figure_fails(record_folder, model, design, line):
+def drop_figure(record_folder, line):
     figures = record_folder / "figures.csv"
     assert line + "\n" in figures.read_text()
     figures.write_text(figures.read_text().replace(line + "\n", ""))
+
+
+@pytest.mark.parametrize("line", ["inl,fast_hot,lag_mv,0.002", "supply_step,slow_hot,pixel_sensitivity,-1.902",
+                                  "supply_step,tt,avdd_column_mv,0.01", "noise,slow_hot,vn_in_uv,312.6"])
+def test_rejection_missing_figure_fails(record_folder, model, design, line):
+    drop_figure(record_folder, line)
     with pytest.raises(RecordError):
         datasheet.section_rejection(context_of(record_folder, model, design))
 
@@ -541,9 +545,7 @@ def test_gain_section(record_folder, model, design):
 
 @pytest.mark.parametrize("line", ["model,tt,cp_ff,150", "model,tt,cs_ff,1000"])
 def test_gain_section_missing_capacitance_fails(record_folder, model, design, line):
-    figures = record_folder / "figures.csv"
-    assert line + "\n" in figures.read_text()
-    figures.write_text(figures.read_text().replace(line + "\n", ""))
+    drop_figure(record_folder, line)
     with pytest.raises(RecordError):
         datasheet.section_gain(context_of(record_folder, model, design))
 
@@ -571,7 +573,7 @@ def test_gain_results_known_answers(record_folder, model, design):
     assert "| kT/C of the hold sample, divided by the gain | 18.5 | 4.6 |" in lines
     assert "| total, power sum | 312.6 | 282.9 |" in lines
     assert "| fast_hot | 65.7 (70 MHz) | 52.4 (36 MHz) | 101.8 (8 MHz) | 93.5 (2.5 MHz) |" in lines
-    assert "the least is 52.4 deg, in auto-zero at fast_hot" in text
+    assert "The least is 52.4 deg, in auto-zero at fast_hot" in text
     assert "(settle bench, OTA and bias extracted.)" in lines
     assert "(offset bench, OTA and bias extracted, col_sink and lvlshift from the schematic.)" in lines
     assert LABEL in text
@@ -612,7 +614,7 @@ def test_gain_results_worst_in_both_orders(record_folder, model, design, old, ne
             reverse_rows(figures)
         text = "\n".join(gain_results(record_folder, model, design))
         assert settle in text
-        assert f"the least is {margin}" in text
+        assert f"The least is {margin}" in text
 
 
 @pytest.mark.parametrize("line", [
@@ -701,3 +703,20 @@ def test_render_holds_the_gain_sections(record_folder, model, design):
                              "## Results at each gain"]
     assert "A place such as tt gain=16 is the corner with the bench's gain parameter set" in text
     assert "a gain of 4, 8 or 16, set by two pins" in text
+
+
+def test_holding_rows_names_the_rows_or_none(design):
+    # the gain configuration of the cases holds no gain-16 stability or noise row
+    assert datasheet.holding_rows(design, "stability", ["pm_az_gain16_deg"], "gain-16 margins") == \
+        "No row holds the gain-16 margins."
+    design.config.setdefault("spec", []).extend([
+        {"name": "stability_autozero_gain16", "figure": "stability.pm_az_gain16_deg", "min": 60, "unit": "deg"},
+        {"name": "stability_amplify_gain16", "figure": "stability.pm_amp_gain16_deg", "min": 60, "unit": "deg"},
+    ])
+    names = ["pm_az_gain16_deg", "pm_amp_gain16_deg"]
+    assert datasheet.holding_rows(design, "stability", names, "gain-16 margins") == (
+        "The rows stability_autozero_gain16 and stability_amplify_gain16 hold the gain-16 margins, at least 60 deg.")
+    assert datasheet.holding_rows(design, "stability", names[:1], "margin") == (
+        "The row stability_autozero_gain16 holds the margin, at least 60 deg.")
+    # a row on another bench's figure of the same name does not count
+    assert datasheet.holding_rows(design, "noise", names, "margins") == "No row holds the margins."

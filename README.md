@@ -36,99 +36,106 @@ every bench simulates their extracted netlists.
 ## Results
 
 Figures are from `signoff run` as `make test` ran it in `.ci/run` on a clean clone of commit
-542f785 on 2026-12-26 (12 min 12 s in all; the three configurations ran side by side, and
-signoff/crucds.toml ended 721 s after their start), at the corners of the specification (tt, slow_hot,
-slow_cold, fast_hot). In every column bench the OTA and the bias are their extracted netlists
-(capacitance only) and the other blocks their schematics; the stability and startup rows run on
-the OTA and bias alone, both extracted. The verdict of that run is SIGNOFF PASS for all three
-configurations: signoff/crucds.toml (every row below), signoff/ota.toml and signoff/bias.toml (DRC,
-LVS, their row and their planted fault). signoff/pending holds one row, pixel_supply_step, a
-stretch row of our own that is missed (below). The datasheet,
-doc/datasheet.md, gives the same figures with the schematic's and the model's beside them.
+e3a6dc0 on 2026-12-26 (27 min 35 s in all; the three configurations ran side by side, and
+signoff/crucds.toml ended 1642 s after their start), at the corners of the specification (tt,
+slow_hot, slow_cold, fast_hot). In every column bench the OTA and the bias are their extracted
+netlists (capacitance only) and the other blocks their schematics; the stability rows run on the
+extracted OTA and bias with the capacitor array's schematic, and the startup row on the extracted
+bias alone. The verdict
+of that run is SIGNOFF PASS for all three configurations: signoff/crucds.toml (every row below),
+signoff/ota.toml and signoff/bias.toml (DRC, LVS, their row and their planted fault).
+signoff/pending holds one row, pixel_supply_step, a stretch row of our own that is missed (below).
+The rows at gains 8 and 16 are in the next section. The datasheet, doc/datasheet.md, gives the same
+figures with the model's beside them. Its schematic column is empty, since `make core`'s schematic
+run was not made for this design.
 
 | Row | Limit | Worst figure | Where | Over the corners | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typ | at most 1 % of 1.6 V | 0.172 | tt | | extracted OTA and bias, other blocks schematic | met |
-| function | at most 1 % of 1.6 V | 0.373 | fast_hot | 0.115 to 0.373 | extracted OTA and bias, other blocks schematic | met |
-| settling | at most 0.1 % of the step | 0.0047 | fast_hot | 1.1e-5 to 0.0047 | extracted OTA and bias, other blocks schematic | met |
-| wake | at most 2 us | 0.920 | slow_hot | 0.915 to 0.920 | extracted OTA and bias, other blocks schematic | met |
-| wake_stretch | at most 1 us | 0.920 | slow_hot | 0.915 to 0.920 | extracted OTA and bias, other blocks schematic | met (stretch) |
-| wake_fast_cold (own row) | at most 2 us | 0.911 | ff MOS, -40 C, 3.6 V | | extracted OTA and bias, other blocks schematic | met |
-| powerdown_current | at most 300 nA | 12.65 | fast_hot | 0.094 to 12.65 | extracted OTA and bias, other blocks schematic | met |
-| active_current | at most 160 uA | 123.4 | tt | | extracted OTA and bias, other blocks schematic | met |
-| noise | at most 500 uV rms | 321.3 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met |
-| noise_stretch | at most 350 uV rms | 321.3 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met (stretch) |
-| offset | at most 1.5 mV | 0.74 | tt, sigma of 30 samples | | extracted OTA and bias, other blocks schematic | met |
-| inl | at most 0.2 % of full scale | 0.074 | fast_hot | 0.034 to 0.074 | extracted OTA and bias, other blocks schematic | met |
-| lag (own row) | at most 0.16 mV | 0.0100 | tt | 0.00006 to 0.0100 | extracted OTA and bias, other blocks schematic | met |
-| supply_step (own row) | at most 1 mV | 0.237 | slow_hot | 0.203 to 0.237 | extracted OTA and bias, other blocks schematic | met |
-| pixel_supply_step (own row) | at most 20 mV | 87.2 | tt | | extracted OTA and bias, other blocks schematic | missed (stretch), pending |
-| stability_autozero | at least 60 deg | 65.7 | fast_hot | 65.7 to 72.5 | extracted OTA and bias | met |
-| stability_amplify | at least 60 deg | 101.1 | tt | 101.1 to 105.4 | extracted OTA and bias | met |
+| function_typ | at most 1 % of 1.6 V | 0.029 | tt | | extracted OTA and bias, other blocks schematic | met |
+| function | at most 1 % of 1.6 V | 0.107 | fast_hot | 0.028 to 0.107 | extracted OTA and bias, other blocks schematic | met |
+| settling | at most 0.1 % of the step | 0.0049 | fast_hot | 3.7e-5 to 0.0049 | extracted OTA and bias, other blocks schematic | met |
+| wake | at most 2 us | 0.921 | slow_hot | 0.916 to 0.921 | extracted OTA and bias, other blocks schematic | met |
+| wake_stretch | at most 1 us | 0.921 | slow_hot | 0.916 to 0.921 | extracted OTA and bias, other blocks schematic | met (stretch) |
+| wake_fast_cold (own row) | at most 2 us | 0.912 | ff MOS, -40 C, 3.6 V | | extracted OTA and bias, other blocks schematic | met |
+| powerdown_current | at most 300 nA | 16.28 | fast_hot | 0.10 to 16.28 | extracted OTA and bias, other blocks schematic | met |
+| active_current | at most 160 uA | 123.5 | tt | | extracted OTA and bias, other blocks schematic | met |
+| noise | at most 500 uV rms | 322.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met |
+| noise_stretch | at most 350 uV rms | 322.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met (stretch) |
+| offset | at most 1.5 mV | 0.75 | tt, sigma of 30 samples | | extracted OTA and bias, other blocks schematic | met |
+| inl | at most 0.2 % of full scale | 0.070 | fast_hot | 0.032 to 0.070 | extracted OTA and bias, other blocks schematic | met |
+| lag (own row) | at most 0.16 mV | 0.0117 | tt | 0.0016 to 0.0117 | extracted OTA and bias, other blocks schematic | met |
+| supply_step (own row) | at most 1 mV | 0.411 | slow_hot | 0.391 to 0.411 | extracted OTA and bias, other blocks schematic | met |
+| pixel_supply_step (own row) | at most 20 mV | 87.1 | tt | | extracted OTA and bias, other blocks schematic | missed (stretch), pending |
+| stability_autozero | at least 60 deg | 66.3 | fast_hot | 66.3 to 72.7 | extracted OTA and bias | met |
+| stability_amplify | at least 60 deg | 99.6 | tt | 99.6 to 103.0 | extracted OTA and bias | met |
 | startup | at most 1 % | 1.3e-5 | fast_hot | 0 to 1.3e-5 | extracted bias | met |
-| model_agreement | at most 3 mV | 0.21 | fast_hot | 0.015 to 0.21 | Python model against extracted OTA and bias, other blocks schematic | met |
+| model_agreement | at most 3 mV | 0.21 | fast_hot | 0.034 to 0.21 | Python model against extracted OTA and bias, other blocks schematic | met |
 | ota_gain (own row) | at least 66 dB | 70.2 | fast_hot | 70.2 to 74.3 | model bench, .dc sweep of the extracted OTA | met |
 | sequencer_bench | at most 0 errors | 0 | | | RTL in Icarus | met |
-| sequencer_checks | at least 100 | 3319 | | | RTL in Icarus | met |
+| sequencer_checks | at least 100 | 3757 | | | RTL in Icarus | met |
 | sequencer_reset | at most 0 unknown outputs | 0 | | | RTL and gate netlist in Icarus | met |
 | flow_drc, flow_antenna | at most 0 | 0, 0 | | | routed by the stock OpenROAD flow | met |
-| setup slack, slow and fast | at least 0 ns | 38.89, 39.55 | | | routed, OpenSTA with RC from the flow, 5 % derate | met |
-| hold slack, slow and fast | at least 0 ns | 0.291, 0.122 | | | routed, OpenSTA with RC from the flow, 5 % derate | met |
+| setup slack, slow and fast | at least 0 ns | 38.87, 39.55 | | | routed, OpenSTA with RC from the flow, 5 % derate | met |
+| hold slack, slow and fast | at least 0 ns | 0.291, 0.123 | | | routed, OpenSTA with RC from the flow, 5 % derate | met |
 
 The function error at tt rose from 0.084% on the schematic (first cut) to 0.173% with the drawn
 OTA. Most of the rise came from the coupling of the inverting input's gate track to the output in
 the first drawing (0.62 fF), which held 0.31% at tt; with the track moved beside the non-inverting
-input (0.26 fF) the figure came down to 0.173% (clean-clone CI run of 89fbd45; 0.172% in the run
-above).
+input (0.26 fF) the figure came down to 0.173% (clean-clone CI run of 89fbd45). The auto-zero
+dummy of 0.35 um that came with the programmable gain takes most of the injection out of the held
+output, and the figure is 0.029% at tt in the run above (Design failures, Auto-zero injection at
+gain 16).
 
 The sequencer counts its 16 cycles from the first clock edge that samples bias_ok high, the two
 synchroniser edges included, so ready rises 0.899 us after the release at every corner. The wake
 figure is the later of ready and the moment every bias current and the avdd total stay within 1%
-of their final values. At every corner the avdd total sets it, 13 to 21 ns after ready, when the
+of their final values. At every corner the avdd total sets it, 13 to 22 ns after ready, when the
 stage leaves auto-zero and the row is selected.
 
-The noise figure of 321.3 uV rms at slow_hot in that run is the power sum of its terms by phase
-(reset sample 258.7 uV, its kT/C 80.8 uV, held sample 171.7 uV, its kT/C 18.5 uV). The noise bench
-also splits it by source, from ngspice's per-device shares of every .noise run, and the sources
-add up to the same total:
+The noise figure of 322.6 uV rms at slow_hot in that run, at gain 4, is the power sum of its terms
+by phase (reset sample 259.7 uV, its kT/C 80.7 uV, held sample 172.6 uV, its kT/C 18.5 uV). The
+noise bench also splits it by source, from ngspice's per-device shares of every .noise run, and
+the sources add up to the same total:
 
 | Source | uV rms |
 |---|---|
-| column: follower, select, line and sink, with the bias's vbn line (275.6 uV alone) | 283.4 |
-| OTA devices (96.0 uV in the reset sample, 72.5 uV in the held sample) | 120.3 |
-| kT/C of the reset sample, kT(Cs + Cf + Cp)/Cs^2 with Cs 1107 fF, Cf 277 fF and Cp 71 fF | 80.8 |
-| reference, the 2 kohm into vref | 25.5 |
-| switches other than the one that opens at each sample | 22.7 |
-| bias through the OTA's four lines | 21.2 |
+| column: follower, select, line and sink, with the bias's vbn line (276.5 uV alone) | 284.2 |
+| OTA devices (95.3 uV in the reset sample, 73.2 uV in the held sample) | 120.2 |
+| kT/C of the reset sample, kT(Cs + Cf + Cp)/Cs^2 with Cs 1115 fF, Cf 279 fF and Cp 79 fF | 80.7 |
+| switches other than the one that opens at each sample, the feedback sections' 21.8 uV among them | 31.4 |
+| reference, the 2 kohm into vref | 25.6 |
+| bias through the OTA's four lines | 19.8 |
 | kT/C of the hold sample, divided by the gain | 18.5 |
-| capacitor series resistance and the next stage | 2.2 |
+| capacitor series resistance and the next stage | 1.5 |
 
 The noise of the bias line vbn, which the sink turns into column current, is most of the figure:
-the column term is 78% of the noise power at slow_hot, and the vbn line alone 74%. A signoff sim run of the noise bench outside CI, at the fast
-corner's models at 125 C with avdd and vdd_pix at 3.0 V (commit 9e7156f, 2026-12-26, OTA and bias
-extracted), gives 350.9 uV rms, above the slow_hot figure and at the 350 uV of the noise_stretch
-row; its column term is 307.5 uV, of which the vbn line is 299.2 uV.
+the column term is 78% of the noise power at slow_hot, and the vbn line alone 73%. A signoff sim
+run of the noise bench outside CI, at the fast corner's models at 125 C with avdd and vdd_pix at
+3.0 V (commit 9e7156f, 2026-12-26, OTA and bias extracted, before the programmable gain), gave
+350.9 uV rms, at the 350 uV of the noise_stretch row; its column term was 307.5 uV, of which the
+vbn line was 299.2 uV. It was not run again for this design.
 
-Each row now flushes the pixel before its soft reset. The reset device's drain is a pin of its own,
+Each row flushes the pixel before its soft reset. The reset device's drain is a pin of its own,
 vrd, which the benches pull to about 1 V through 1 kohm for the first 4 of the 10 cycles of rst and
 return to vdd_pix for the rest, so the floating diffusion starts every row from the same level.
 hold rises at cycle 1, inside that hard reset, and falls at the end of amplify, so the held output
 is valid from cycle 40 to cycle 1 of the next row. The inl bench reads one more dark row after its
-full-scale row: that row's output lies 0.0100 mV (tt), 0.0041 mV (slow_hot), 0.0040 mV (slow_cold)
-and 0.00006 mV (fast_hot) from the dark row after it, against 0.66 to 3.8 mV on 2c7e79a (Design
+full-scale row: that row's output lies 0.0117 mV (tt), 0.0036 mV (slow_hot), 0.0085 mV (slow_cold)
+and 0.0016 mV (fast_hot) from the dark row after it, against 0.66 to 3.8 mV on 2c7e79a (Design
 failures).
 
 The select driver's output stage runs on vdd_pix, so a 50 mV step on avdd 300 ns into amplify
-moves the held output 0.203 mV at tt and 0.237 mV at slow_hot (supply_step bench, run above),
-against 6.1 and 8.0 mV on 2c7e79a. vdd_pix must then stay below avdd plus 0.3 V; every corner runs
-the two supplies equal, and a vdd_pix above avdd was not simulated. The same step on vdd_pix moves
-the output 87.2 mV at tt and 83.2 mV at slow_hot, a sensitivity of -1.74 and -1.66, through the
-follower's gate-drain overlap onto the floating diffusion and the select gate. The stretch row
-pixel_supply_step asks for 20 mV and is missed after three smaller followers, each of which raised
-the column noise past 350 uV (Design failures, Pixel supply coupled through the follower). It
-stands in signoff/pending with its best figure. vdd_pix noise between the samples of 73.7 uV rms
-(tt) adds a tenth of the temporal noise's rms at the output; the datasheet gives it at both
-corners.
+moves the held output 0.391 mV at tt and 0.411 mV at slow_hot (supply_step bench, run above),
+against 6.1 and 8.0 mV on 2c7e79a. Most of what is left comes through the on series switches of
+the feedback sections, whose gates sit at avdd (Design failures, Avdd step through the series
+switches). vdd_pix must stay below avdd plus 0.3 V; every corner runs the two supplies equal, and a
+vdd_pix above avdd was not simulated. The same step on vdd_pix moves the output 87.1 mV at tt and
+83.3 mV at slow_hot, a sensitivity of -1.74 and -1.67, through the follower's gate-drain overlap
+onto the floating diffusion and the select gate. The stretch row pixel_supply_step asks for 20 mV
+and is missed after three smaller followers, each of which raised the column noise past 350 uV
+(Design failures, Pixel supply coupled through the follower). It stands in signoff/pending with
+its best figure. The datasheet gives the vdd_pix noise between the samples that adds a tenth of
+the temporal noise's rms at the output.
 
 The planted faults are each caught in that run: the swapped input-pair gates of the drawn OTA by
 LVS (signoff/ota.toml), the start-up enable on the wrong phase by the startup row
@@ -137,11 +144,11 @@ reloads three instead of two by the sequencer bench (both signoff/crucds.toml).
 
 Figures outside the specification's rows. The OTA's least small-signal gain over the output swing
 is 54.3 dB at fast_hot and 61.4 dB at slow_hot (model bench, extracted OTA), short of the plan's
-66 dB target, while over the whole 1.6 V swing its gain is 70.2 dB or more (ota_gain row). In the CI run
-above, the bench photodiode charge of 4.1 fC gives column steps of 0.34 V (fast_hot) to 0.41 V
-(slow_cold) in the cycle bench; the settle and INL benches trim the charge to the step they need.
-The active current is 123.4 uA at tt and 182.1 uA at fast_hot (cycle bench); the datasheet gives it
-at every corner.
+66 dB target, while over the whole 1.6 V swing its gain is 70.2 dB or more (ota_gain row). In the
+CI run above, the bench photodiode charge of 4.1 fC gives column steps of 0.35 V (fast_hot) to
+0.41 V (slow_cold) in the cycle bench; the settle and INL benches trim the charge to the step they
+need. The active current is 123.5 uA at tt and 182.1 uA at fast_hot (cycle bench); the datasheet
+gives it at every corner.
 
 ## Programmable gain
 
@@ -175,9 +182,41 @@ at every gain.
 
 Figures at each gain, from the CI run above (OTA and bias extracted, the rest schematic):
 
-@GAIN_TABLE@
+| Figure | Corner | Gain 4 | Gain 8 | Gain 16 | Row at gains 8 and 16 |
+|---|---|---|---|---|---|
+| settling, % of the step 800 ns after tx | tt | 8.9e-5 | 8.7e-4 | 0.0092 | settling_gain8, settling_gain16, at most 0.1 |
+| | slow_hot | 0.0042 | 0.0142 | 0.0665 | |
+| | slow_cold | 3.7e-5 | 0.0012 | 0.0183 | |
+| | fast_hot | 0.0049 | 0.0107 | 0.0251 | |
+| function, % of 1.6 V | tt | 0.029 | 0.073 | 0.162 | function_gain8, function_gain16, at most 1 |
+| column step of the cycle bench, V | tt | 0.395 | 0.196 | 0.092 | |
+| active current, uA | tt | 123.5 | 123.7 | 124.6 | active_current_gain16, at most 160 |
+| offset sigma at the output, 30 samples, mV | tt | 3.00 | | 2.53 | offset_gain16, at most 6 |
+| offset sigma at the column, mV | tt | 0.750 | | 0.158 | |
+| noise per CDS sample at the column, uV rms | slow_hot | 322.6 | | 302.3 | printed |
+| auto-zero phase margin, hold closed for gain 16, degrees | fast_hot | 66.3 | | 79.0 | stability_autozero_gain16, at least 60 |
+| amplify phase margin, degrees | tt | 99.6 | | 91.6 | stability_amplify_gain16, at least 60 |
 
-@GAIN_TEXT@
+Every row at gains 8 and 16 is met. Gain 16 settles slowest, at slow_hot, with a third of its
+limit to spare. The phase margins at gain 16 are 79.0 to 85.9 degrees in auto-zero and 91.3 to 93.0
+degrees in amplify over the corners. The offset at the column falls with the gain because the OTA's
+offset appears once at the output whatever the gain, and the mean output offset at gain 16 is
+4.45 mV (1.06 mV at gain 4). At gain 16 the noise per sample at the column is 302.3 uV rms against
+322.6 uV at gain 4: the held sample's term falls from 172.6 to 132.4 uV, while the reset sample's
+259.7 uV stays and the column's 274.0 uV still dominates.
+
+The two section shifters count in the power-down current. With the code back at gain 4 in
+power-down, each has a 6 um pull-down NMOS, a 1 um output NMOS, a 2 um output PMOS and a 0.3/3 um
+latch PMOS off across avdd, 14 um of NMOS and 4.6 um of PMOS for the pair. The boost's switch and
+transmission gate have no voltage across them there, and the boost leg is off behind its switch
+with vbp clamped to avdd. The pd bench's figure at fast_hot went from 12.65 nA (clean-clone CI run
+of 542f785) to 16.28 nA in the run above, against the 300 nA of the powerdown_current row.
+
+In power-down the OTA clamp pulls the summing node and the output, and through the on switches
+both plates of sections B and C, to vss, so their four off ties (0.5 um NMOS each) leak from vref to
+vss. At about 0.2 nA/um off current at fast_hot that is near 0.4 nA, an estimate that no bench
+measures. It is drawn from the reference and not from avdd, so the powerdown_current row does not
+count it.
 
 ## Model
 
@@ -192,17 +231,18 @@ difference of the two held outputs as agree_mv.
 
 `make model` runs that bench at the four corners and `model/report.py`, which prints the model's
 figures for the records too long for CI, and writes them to build/model/figures.csv. The run below
-was made with `make model` at commit 62ec023 on 2026-12-26.
+was made with `make model` (through `make datasheet`) on the circuits of e3a6dc0 on 2026-12-26.
+The model runs at gain 4, the specification's gain.
 
 | Model figure | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|
-| agreement with the transistors (mV) | 0.064 | 0.015 | 0.080 | 0.21 |
+| agreement with the transistors (mV) | 0.034 | 0.069 | 0.081 | 0.21 |
 | OTA gain over the 1.6 V swing (dB) | 74.0 | 71.2 | 74.3 | 70.2 |
 | least small-signal OTA gain over the swing (dB) | 69.3 | 61.4 | 70.5 | 54.3 |
-| INL over 64 steps (% of full scale) | 0.034 | 0.027 | 0.022 | 0.060 |
+| INL over 64 steps (% of full scale) | 0.033 | 0.026 | 0.021 | 0.058 |
 | noise per sample (uV rms) | 255 | 307 | 201 | 334 |
 | column term | 219 | 270 | 168 | 293 |
-| auto-zero term | 78 | 88 | 66 | 96 |
+| auto-zero term | 79 | 88 | 66 | 96 |
 | amplify term | 73 | 82 | 61 | 88 |
 | kT/C of the reset sample | 74 | 81 | 62 | 90 |
 | kT/C of the hold sample | 15 | 17 | 13 | 19 |
@@ -212,9 +252,9 @@ The model's INL is taken over 64 column steps from 0 to 0.4 V. Its noise terms a
 estimate, built apart from the noise bench, and its column term (the sink and the bias line vbn
 that feeds it, with the follower) is the largest, as the noise bench's column term is (the
 auto-zero term takes in the column's share of the summing node since Design failures, Model). At
-slow_hot the model gives 307 uV against the noise bench's 321.3 uV in the CI run above, its column
-term 270 uV against 283.4 uV and its two OTA terms 88 and 82 uV against 96.0 and 72.5 uV. The
-model has no reference or switch noise, which the bench puts at 25.5 and 22.7 uV. The model's
+slow_hot the model gives 307 uV against the noise bench's 322.6 uV in the CI run above, its column
+term 270 uV against 284.2 uV and its two OTA terms 88 and 82 uV against 95.3 and 73.2 uV. The
+model has no reference or switch noise, which the bench puts at 25.6 and 31.4 uV. The model's
 wake-up time is the ready flag's, which the wake bench gives as 0.899 us. The model carries no
 mismatch, so its offset is the OTA's systematic offset alone.
 
@@ -278,10 +318,13 @@ circuits of 1a7fa33, which later commits leave unchanged, gave the same figures 
 | column offset | extracted OTA and bias | 300 | -0.49 | 0.78 |
 | pixel share | extracted bias, schematic pixel | 30 | 0.47 | 0.016 |
 
-The 300-sample run of the column offset was made again on the clone of the CI run above (542f785,
-2026-12-26, `signoff sim signoff/crucds.toml offset --corner tt --samples 300`), after the flushed
-reset and the select driver on vdd_pix: mean -0.53 mV, sigma 0.78 mV. The datasheet's histogram
-is that run's. The 30-sample run and the pixel share were not run again outside CI.
+The 300-sample run of the column offset was made again on the circuits of the CI run above
+(e3a6dc0, 2026-12-26, `signoff sim signoff/crucds.toml offset --corner tt --samples 300`), which
+runs gain 16 too: at gain 4 the mean is 0.19 mV and the sigma 0.73 mV at the column (2.94 mV at the
+output), and at gain 16 the output sigma is 2.31 mV (mean 4.36 mV), against the 6 mV of
+offset_gain16. The datasheet's histogram is that run's gain-4 samples. An earlier run on 542f785,
+before the programmable gain, gave a mean of -0.53 mV and a sigma of 0.78 mV. The pixel share was
+not run again outside CI.
 
 The 30-sample CI figure of the offset row is in the results table above, and the datasheet has the
 histogram of the 300 samples. An earlier 300-sample run of the pixel share on the schematic gave a
@@ -293,7 +336,8 @@ column offset row.
 
 Each block's shortest bench was run once, outside CI, at the six crossings of the supply and
 temperature ranges that no corner holds, and with the passives against the transistors. The runs,
-their figures and dates are in doc/crossings.rst.
+their figures and dates are in doc/crossings.rst. They were made before the programmable gain and were not run
+again on its circuits.
 
 ## Using it
 
