@@ -159,20 +159,21 @@ the summing node through a 0.3 um series NMOS and the OTA output through a trans
 off section is cut at both plates, and two ties hold both plates at vref, so it neither loads the
 OTA nor draws charge from vref, and its series switch has no voltage across it.
 
-| gain_1 gain_0 | Gain | Cf | Sections in | beta (Cp about 84 fF) | Column step for a 1.6 V output | OTA tail |
+| gain_1 gain_0 | Gain | Cf | Sections in | beta at slow_hot | Column step for a 1.6 V output | OTA tail |
 |---|---|---|---|---|---|---|
-| 0 0 | 4 | 250 fF | A, B, C | 0.18 | 0.4 V | 40 uA |
+| 0 0 | 4 | 250 fF | A, B, C | 0.19 | 0.4 V | 40 uA |
 | 0 1 | 8 | 125 fF | A, B | 0.10 | 0.2 V | 40 uA |
-| 1 0, 1 1 | 16 | 62.5 fF | A | 0.05 | 0.1 V | 60 uA |
+| 1 0, 1 1 | 16 | 62.5 fF | A | 0.055 | 0.1 V | 60 uA |
 
 The gain pins gain_1 and gain_0 are vddl inputs. The sequencer takes the code on every clock edge
 while it holds the stage in reset and keeps it until the next pd, which returns it to gain 4. A
 change of the pins inside a frame therefore takes effect at the next wake-up. The pins have no
 synchroniser, so they must be steady around the edge that ends the wake-up wait. A bias_ok dip
 after ready returns the stage to reset, and the code is taken again then. Two more up-shifters
-with complements drive the sections at avdd.
+with complements drive the sections at avdd. beta is Cf/(Cs + Cf + Cp) from the noise bench's
+Cs of 1115 fF, Cf of 279 fF (70 fF at gain 16) and Cp of 79 fF at slow_hot in the CI run above.
 
-At gain 16 beta is near 0.052, and the loop settled with a 121 ns time constant at slow_hot, too
+At gain 16 beta is near 0.055, and the loop settled with a 121 ns time constant at slow_hot, too
 slow for 0.1% at 800 ns. The OTA therefore has a tail boost of 4 more vbp units (20 uA) behind a
 PMOS switch, which lvlshift turns on at gain 16 once the sequencer has released the stage. It is
 held off through the wake-up, where the stage sits in auto-zero with hold open and the boosted
@@ -207,9 +208,9 @@ offset appears once at the output whatever the gain, and the mean output offset 
 
 The two section shifters count in the power-down current. With the code back at gain 4 in
 power-down, each has a 6 um pull-down NMOS, a 1 um output NMOS, a 2 um output PMOS and a 0.3/3 um
-latch PMOS off across avdd, 14 um of NMOS and 4.6 um of PMOS for the pair. The boost's switch and
-transmission gate have no voltage across them there, and the boost leg is off behind its switch
-with vbp clamped to avdd. The pd bench's figure at fast_hot went from 12.65 nA (clean-clone CI run
+latch PMOS off across avdd, 14 um of NMOS and 4.6 um of PMOS for the pair. The boost leg and its
+switch are both off there, in series, with vbp clamped to avdd, and the boost gate's transmission
+gate has avdd on both sides. The pd bench's figure at fast_hot went from 12.65 nA (clean-clone CI run
 of 542f785) to 16.28 nA in the run above, against the 300 nA of the powerdown_current row.
 
 In power-down the OTA clamp pulls the summing node and the output, and through the on switches
