@@ -35,9 +35,8 @@ xupsecc section_c section_c_hv section_c_hv_b avdd vddl vss lvlshift_up
 * Through the wake-up the stage sits in auto-zero with hold open, the lightest load, where the
 * boosted OTA has 49 degrees of phase margin at fast_hot. A row closes hold at cycle 1.
 * boost_b is avdd while section B is in, and follows reset_hv through a transmission gate while it
-* is out, so no node of the gate is ever left floating. A NOR or NAND here had its stack node
-* floating through every wake-up at gain 4, and with it the column benches stopped on clock edges
-* with "timestep too small".
+* is out, so no node of the gate floats. A NOR or NAND here would leave its stack node floating
+* through every wake-up at gain 4.
 xbup boost_b section_b_hv_b avdd avdd sg13_hv_pmos w=1u l=0.4u
 xbpass_n boost_b section_b_hv_b reset_hv vss sg13_hv_nmos w=1u l=0.45u
 xbpass_p boost_b section_b_hv reset_hv avdd sg13_hv_pmos w=2u l=0.4u
