@@ -13,18 +13,43 @@ export TMPDIR ?= /tmp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all seq layout typ corners mc core model record plots datasheet wake test pytest signoff seq_tb seq_reset seq_flow pending clean
+.PHONY: all seq counter logic layout typ corners mc core model record plots datasheet wake test pytest signoff \
+  seq_tb seq_reset seq_flow counter_tb counter_reset counter_flow pending clean
 
-all: seq layout
+all: seq counter logic layout
 
-# sequencer gates for the transistor benches
-seq: build/seq/sequencer.sp
+# gate netlist of module $(1) in build/$(2), as Verilog and as Yosys JSON
+define synthesis
+mkdir -p build/$(2)
+cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/$(2)/typ.lib
+TOP=$(1) BUILD=build/$(2) yosys -q -l build/$(2)/synth.log -c flow/synth.tcl
+endef
 
-build/seq/sequencer.sp: rtl/sequencer.sv flow/synth.ys flow/gates_to_spice.py
-	mkdir -p build/seq
-	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/seq/typ.lib
-	yosys -q -l build/seq/synth.log -s flow/synth.ys
-	$(PYTHON) flow/gates_to_spice.py build/seq/sequencer.json $(STDCELL)/spice/sg13g2_stdcell.spice sequencer $@
+# the sequencer's and the counter's gates for their reset tests
+seq: build/seq/sequencer_gates.v
+counter: build/counter/counter_gates.v
+
+build/seq/sequencer_gates.v: rtl/sequencer.sv flow/synth.tcl
+	$(call synthesis,sequencer,seq)
+
+build/counter/counter_gates.v: rtl/counter.sv flow/synth.tcl
+	$(call synthesis,counter,counter)
+
+# The transistor benches run the column's logic, the sequencer and the counter synthesised together,
+# as a gate netlist in Icarus through d_cosim. The kit's standard-cell SPICE of the sequencer alone
+# took more than half of every column bench's run time. Icarus's sorry lines on the kit's cells go
+# to a log.
+LOGIC_SOURCES = rtl/sequencer.sv rtl/counter.sv rtl/column_logic.sv
+
+logic: build/logic/column_logic.sp
+
+build/logic/column_logic.sp: export SOURCES = $(LOGIC_SOURCES)
+build/logic/column_logic.sp: $(LOGIC_SOURCES) flow/synth.tcl flow/cosim_timescale.v flow/cosim_spice.py
+	$(call synthesis,column_logic,logic)
+	iverilog -g2012 -s column_logic -o build/logic/column_logic_gates.vvp flow/cosim_timescale.v \
+	  build/logic/column_logic_gates.v $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v \
+	  2> build/logic/cosim.log || { cat build/logic/cosim.log >&2; exit 1; }
+	$(PYTHON) flow/cosim_spice.py build/logic/column_logic.json column_logic build/logic/column_logic_gates.vvp $@
 
 # drawn OTA and bias, and their pictures in doc/
 layout: build/layout/ota.gds build/layout/bias.gds
@@ -36,28 +61,48 @@ build/layout/ota.gds build/layout/bias.gds &: layout/core.py
 # signoff runs the logic benches once for each corner, side by side, so each run has its own folder
 LOGIC_RUN = build/$@/$(or $(SIGNOFF_CORNER),base)
 
+# self-checking RTL bench of module $(1)
+define logic_bench
+mkdir -p $(LOGIC_RUN)
+iverilog -g2012 -Wall -o $(LOGIC_RUN)/$@.vvp rtl/$(1).sv tb/$@.sv
+vvp -n $(LOGIC_RUN)/$@.vvp
+endef
+
+# reset of module $(1) from unknown state, RTL and the gates from build/$(2) in one run. Icarus's
+# sorry lines on the kit's cells go to a log.
+define reset_test
+mkdir -p $(LOGIC_RUN)
+sed 's/^module $(1)(/module $(1)_gates(/' build/$(2)/$(1)_gates.v > $(LOGIC_RUN)/$(1)_gates.v
+grep -q '^module $(1)_gates(' $(LOGIC_RUN)/$(1)_gates.v
+iverilog -g2012 -o $(LOGIC_RUN)/$@.vvp rtl/$(1).sv $(LOGIC_RUN)/$(1)_gates.v \
+  $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v tb/$@.sv \
+  2> $(LOGIC_RUN)/iverilog.log || { cat $(LOGIC_RUN)/iverilog.log >&2; exit 1; }
+vvp -n $(LOGIC_RUN)/$@.vvp > $(LOGIC_RUN)/run.log; status=$$?; cat $(LOGIC_RUN)/run.log; \
+  test $$status -eq 0 && grep -q '^unknown_outputs = [0-9][0-9]*$$' $(LOGIC_RUN)/run.log
+endef
+
 seq_tb:
-	mkdir -p $(LOGIC_RUN)
-	iverilog -g2012 -Wall -o $(LOGIC_RUN)/seq_tb.vvp rtl/sequencer.sv tb/seq_tb.sv
-	vvp -n $(LOGIC_RUN)/seq_tb.vvp
+	$(call logic_bench,sequencer)
 
-# reset from unknown state, RTL and gates in one run; iverilog's sorry lines on the kit's cells go to a log
 seq_reset: seq
-	mkdir -p $(LOGIC_RUN)
-	sed 's/^module sequencer(/module sequencer_gates(/' build/seq/sequencer_gates.v > $(LOGIC_RUN)/sequencer_gates.v
-	grep -q '^module sequencer_gates(' $(LOGIC_RUN)/sequencer_gates.v
-	iverilog -g2012 -o $(LOGIC_RUN)/seq_reset.vvp rtl/sequencer.sv $(LOGIC_RUN)/sequencer_gates.v \
-	  $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v tb/seq_reset.sv \
-	  2> $(LOGIC_RUN)/iverilog.log || { cat $(LOGIC_RUN)/iverilog.log >&2; exit 1; }
-	vvp -n $(LOGIC_RUN)/seq_reset.vvp > $(LOGIC_RUN)/run.log; status=$$?; cat $(LOGIC_RUN)/run.log; \
-	  test $$status -eq 0 && grep -q '^unknown_outputs = [0-9][0-9]*$$' $(LOGIC_RUN)/run.log
+	$(call reset_test,sequencer,seq)
 
-# sequencer through the stock OpenROAD flow, with routing, antenna and slack figures
+counter_tb:
+	$(call logic_bench,counter)
+
+counter_reset: counter
+	$(call reset_test,counter,counter)
+
+# stock OpenROAD flow to a routed design, with routing, antenna and slack figures, from
+# flow/NAME_config.mk and flow/NAME.sdc
 seq_flow:
-	$(PYTHON) flow/seq_flow.py
+	$(PYTHON) flow/logic_flow.py seq
+
+counter_flow:
+	$(PYTHON) flow/logic_flow.py counter
 
 # one CDS cycle at typical
-typ: seq layout
+typ: logic layout
 	signoff sim $(CONFIG) cycle --corner tt | tee build/typ.txt
 
 # CPU tally of signoff/crucds.toml, in seconds of one thread for each run (from a run folder's first
@@ -88,21 +133,21 @@ typ: seq layout
 #   signoff/bias.toml (131 s) and signoff/ota.toml (70 s), and make test took 1652 s
 #
 # every bench at every corner, and the mismatch run
-corners: seq layout
-	for bench in cycle settle wake pd inl supply_step stability startup; do \
+corners: logic layout
+	for bench in cycle settle wake pd inl supply_step convert comparator stability startup; do \
 	  signoff sim $(CONFIG) $$bench || exit 1; done
 
-mc: seq layout
+mc: logic layout
 	signoff sim $(CONFIG) offset --corner tt --samples 30 --out build/mc/offset30
 	signoff sim $(CONFIG) offset --corner tt --samples 300 --out build/mc/offset300
 	signoff sim benches/hand.toml pixel_offset --corner tt --samples 30 --out build/mc/pixel_offset
 
 # time to ready at any process, supply and temperature
-wake: seq layout
+wake: logic layout
 	signoff sim $(CONFIG) wake --corner $(WAKE_CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 
 # drawn core: extraction, our own rule figures, settle and noise beside the schematic's
-core: seq layout
+core: logic layout
 	signoff extract signoff/ota.toml ota bias
 	$(PYTHON) layout/rules.py build/layout/ota.gds build/layout/bias.gds
 	signoff sim $(CONFIG) settle noise --out build/core/extracted
@@ -142,7 +187,7 @@ pytest:
 # ended, so bias and ota run beside crucds instead of after it.
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: seq layout
+signoff: seq counter logic layout
 	@mkdir -p build/logs
 	@start=$$(date +%s); \
 	for config in $(CONFIGS); do \
@@ -165,7 +210,7 @@ pending:
 
 # each stage prints its wall time
 test:
-	@start=$$(date +%s); $(MAKE) --no-print-directory seq layout || exit 1; echo "== build: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory seq counter logic layout || exit 1; echo "== build: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest || exit 1; echo "== pytest: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff || exit 1; echo "== signoff: $$(( $$(date +%s) - start )) s"
 	@$(MAKE) --no-print-directory pending

@@ -1,7 +1,7 @@
 * crucds cycle: two frames, each woken from power-down, one CDS row at the column step of a 1.6 V output
 .include ../spice/cds.sp
 .include ../spice/column.sp
-.include ../build/seq/sequencer.sp
+.include ../build/logic/column_logic.sp
 .include column_line.sp
 .include photodiode.sp
 .include harness.sp
@@ -27,6 +27,17 @@ vflush flush 0 pulse(0 1 {row} 2n 2n {4*tc} {frame} 2)
 vaz az_src 0 pulse(0 {vdd} {row} 2n 2n {20*tc} {frame} 2)
 vtx tx_src 0 pulse(0 {vdd} {row+22*tc} 2n 2n {2*tc} {frame} 2)
 vhold hold_src 0 pulse(0 {vdd} {row+tc} 2n 2n {39*tc} {frame} 2)
+
+* comparator running: caz 16-19, the ramp's pedestal of 16 LSB at cycle 41 and from cycle 42 its
+* rise of one LSB in 2.5 ns, which power-down cuts short
+.param lsb={1.6/960} ramp_rise={1024*2.5n} ped1={row+41*tc} ped2={frame+row+41*tc}
+vcaz caz_src 0 pulse(0 {vdd} {row+16*tc} 2n 2n {3*tc} {frame} 2)
+vcnt cnt_src 0 0
+vconv conv_src 0 0
+vramp ramp_src 0 pwl(0 0.7 {ped1} 0.7 {ped1+1n} {0.7-16*lsb} {ped1+tc} {0.7-16*lsb}
++ {ped1+tc+ramp_rise} {0.7+(1024-16)*lsb} {ped1+tc+ramp_rise+50n} 0.7
++ {ped2} 0.7 {ped2+1n} {0.7-16*lsb} {ped2+tc} {0.7-16*lsb}
++ {ped2+tc+ramp_rise} {0.7+(1024-16)*lsb} {ped2+tc+ramp_rise+50n} 0.7)
 
 .control
 set num_threads=1

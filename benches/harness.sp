@@ -1,7 +1,7 @@
 * column bench fixture: supplies, source impedances, column line, photodiode and loads
 * The deck that includes it drives the ideal nodes clk_drv, pd_src, rst_src, tx_src, sel_src,
-* az_src, hold_src, flush, avdd_step, pix_step and q. The clock runs only while the column is
-* awake, as a counted pulse train.
+* az_src, hold_src, caz_src, ramp_src, cnt_src, conv_src, flush, avdd_step, pix_step and q. The
+* clock runs only while the column is awake, as a counted pulse train.
 
 * supplies ramp in 0.5 us with pd high, each through its own sense source
 * The deck starts with uic from every node at 0 V, because a DC operating point of the whole
@@ -41,6 +41,14 @@ rtx tx_src tx 1k
 rsel sel_src sel 1k
 raz az_src az 1k
 rhold hold_src hold 1k
+rcaz caz_src caz 1k
+
+* converter ramp, 1 kohm into 2 pF of line, as vref, and the counter's clock and window at vddl,
+* 100 ohm
+rramp ramp_src ramp 1k
+cramp ramp 0 2p
+rcnt cnt_src cnt_clk 100
+rconv conv_src conv 100
 
 * reset drain, 1 kohm
 * It follows the pixel supply, its ramp at power-up included, and is pulled to vrd_flush while the
@@ -54,7 +62,8 @@ vvref vref_src 0 0.7
 rvref vref_src vref 2k
 cvref vref 0 10p
 
-xdut avdd vdd_pix vrd vddl 0 clk pd gain_0 gain_1 rst tx sel az hold vref pd_node pix_col col vout ready column
+xdut avdd vdd_pix vrd vddl 0 clk pd gain_0 gain_1 rst tx sel az hold vref pd_node pix_col col vout ready
++ caz ramp cnt_clk conv code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_valid column
 
 * column line, the other rows' followers parked at a dark level
 xline pix_col col rows 0 column_line
@@ -65,3 +74,15 @@ xdiode pd_node 0 tx q photodiode
 xnext 0 vout 0 0 sg13_hv_nmos w=4u l=1u
 cnext vout 0 50f
 cready ready 0 10f
+* the readout's inputs on the code
+ccode0 code_0 0 5f
+ccode1 code_1 0 5f
+ccode2 code_2 0 5f
+ccode3 code_3 0 5f
+ccode4 code_4 0 5f
+ccode5 code_5 0 5f
+ccode6 code_6 0 5f
+ccode7 code_7 0 5f
+ccode8 code_8 0 5f
+ccode9 code_9 0 5f
+cvalid code_valid 0 5f

@@ -45,16 +45,26 @@ vrows rows 0 1.0
 xbias avdd 0 pd_hv pd_hv_b vbp vcp vcn vbn bias_ok bias
 xshift avdd avdd vddl 0 pd cds_reset row_en az hold sel section_b section_c pd_hv pd_hv_b az_int az_int_b
 + hold_int hold_int_b sel_int section_b_hv section_b_hv_b section_c_hv section_c_hv_b boost_b bias_ok bias_ok_lv
-+ lvlshift
++ caz caz_int caz_int_b lvlshift
 xsink col vbn 0 col_sink
 xcds col vref vout az_int az_int_b hold_int hold_int_b section_b_hv section_b_hv_b section_c_hv section_c_hv_b
 + boost_b pd_hv avdd 0 vbp vcp vcn vbn cds
+* comparator idle on the held output, its ramp at rest
+* caz is high until the wake-up ends, as cds_reset holds it in the column, so its gates start at
+* their reset level.
+vcaz caz 0 pwl(0 0 0.5u {vdd} {wake} {vdd} {wake+2n} 0)
+xcmp vout ramp caz_int caz_int_b cmp pd_hv pd_hv_b avdd vddl 0 vbp vcp vcn vbn comparator
+vramp ramp_src 0 0.7
+rramp ramp_src ramp 1k
+cramp ramp 0 2p
+ccmp cmp 0 5f
 * bias routing, the same estimates as in the column
 cwvbn vbn 0 40f
 cwvcn vcn 0 30f
 cwvbp vbp 0 30f
 cwvcp vcp 0 30f
 cwpd pd_hv 0 30f
+cwcaz caz_int 0 10f
 xnext 0 vout 0 0 sg13_hv_nmos w=4u l=1u
 cnext vout 0 50f
 

@@ -1,7 +1,7 @@
 * crucds settle: one frame with the 1.6 V output step at the harness gain, amplify held 4 us after two calibration rows
 .include ../spice/cds.sp
 .include ../spice/column.sp
-.include ../build/seq/sequencer.sp
+.include ../build/logic/column_logic.sp
 .include column_line.sp
 .include photodiode.sp
 .include harness.sp
@@ -16,6 +16,11 @@ vclk clk_drv 0 pulse(0 {vddl} {wake+20n} 1n 1n 24n 50n 40)
 vpd pd_src 0 pwl(0 {vddl} {wake} {vddl} {wake+2n} 0)
 vavdd_step avdd_step 0 0
 vpix_step pix_step 0 0
+* converter idle: caz low, ramp at rest, no counter clock
+vcaz caz_src 0 0
+vramp ramp_src 0 0.7
+vcnt cnt_src 0 0
+vconv conv_src 0 0
 
 * two calibration rows of 56 cycles trim the charge for the column step of a 1.6 V output step
 vs1r s1r 0 pwl(0 0 {cal1+19.5*tc} 0 {cal1+19.5*tc+1n} 1 {cal1+19.9*tc} 1 {cal1+19.9*tc+1n} 0)

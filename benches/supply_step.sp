@@ -1,7 +1,7 @@
 * crucds supply step: three dark rows, the second with a 50 mV step on avdd and the third on vdd_pix
 .include ../spice/cds.sp
 .include ../spice/column.sp
-.include ../build/seq/sequencer.sp
+.include ../build/logic/column_logic.sp
 .include column_line.sp
 .include photodiode.sp
 .include harness.sp
@@ -18,6 +18,11 @@ vavdd_step avdd_step 0 pwl(0 0 {avdd_row+28*tc} 0 {avdd_row+28*tc+2n} {step} {av
 + {avdd_row+53*tc+2n} 0)
 vpix_step pix_step 0 pwl(0 0 {pix_row+28*tc} 0 {pix_row+28*tc+2n} {step} {pix_row+53*tc} {step}
 + {pix_row+53*tc+2n} 0)
+* converter idle: caz low, ramp at rest, no counter clock
+vcaz caz_src 0 0
+vramp ramp_src 0 0.7
+vcnt cnt_src 0 0
+vconv conv_src 0 0
 vq q 0 0
 
 * row phases in cycles: sel 0-52, rst 0-10, flush 0-4, az 0-20, tx 22-24, hold 1-40

@@ -598,7 +598,9 @@ def run_netlists(record):
     else:
         text = (f"It simulates {cell_list(extracted)} as extracted from the drawn layout and "
                 f"{cell_list(schematic)} from the schematic")
-    return text + (", with the sequencer's gates as the kit's standard-cell SPICE." if gates else ".")
+    if gates:
+        return text + ", with the sequencer's gates as the kit's standard-cell SPICE."
+    return text + ", with the gate netlists of the sequencer and the counter in Icarus through ngspice's d_cosim."
 
 
 def bench_netlists(record, design):
@@ -728,7 +730,18 @@ def pin_table(design):
         "vout": ("out", "analog", "held output, vref plus the gain times the column step",
                  f"{volts(design.vref)} to {volts(top)} V"),
         "ready": ("out", "vddl", "macro ready, raised by the sequencer once the bias has started", ""),
+        "caz": ("in", "avdd", "comparator auto-zero phase, forced on while the sequencer holds the stage in reset "
+                "(Converter)", ""),
+        "ramp": ("in", "analog", "converter ramp, from the chip's ramp generator through its own line (Converter)",
+                 f"{volts(design.vref)} V at rest"),
+        "cnt_clk": ("in", "vddl", "counter clock, 400 MHz, may stop outside the conversion window (Converter)", ""),
+        "conv": ("in", "vddl", "conversion window, launched half a clock period before a rising cnt_clk edge "
+                 "(Converter)", ""),
+        "code_valid": ("out", "vddl", "high once a window has ended and its code is held, cleared by pd and while "
+                       "the sequencer holds the stage in reset", ""),
     }
+    pins.update({f"code_{bit}": ("out", "vddl", f"converter code, bit {bit}, held from the end of a window to the end "
+                                 "of the next", "") for bit in range(10)})
     if set(pins) != set(design.ports) or len(design.ports) != len(set(design.ports)):
         extra = sorted(set(design.ports) ^ set(pins))
         raise RecordError(f"the pins of column and the pin table differ: {', '.join(extra)}")

@@ -1,34 +1,5 @@
-# ORFS configuration of the sequencer, read by flow/seq_flow.py
-SEQ_FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
-KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+# ORFS configuration of the sequencer, read by flow/logic_flow.py
+include $(dir $(DESIGN_CONFIG))logic_config.mk
 
 export DESIGN_NAME = sequencer
-export PLATFORM = ihp-sg13g2
-
-export VERILOG_FILES = $(abspath $(SEQ_FLOW_DIR)/../rtl/sequencer.sv)
-export SDC_FILE = $(SEQ_FLOW_DIR)/seq.sdc
-export SYNTH_HDL_FRONTEND = slang
-
-# the kit's Liberty, as in the gate netlist of the transistor benches
-export TYP_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
-export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
-export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
-export CORNERS = slow fast
-# hold repaired with 0.1 ns to spare over the flow's own estimate
-export HOLD_SLACK_MARGIN = 0.1
-
-# The power ring needs a core of 100 um or more, 20 um inside the die.
-export DIE_AREA = 0 0 145 145
-export CORE_AREA = 20 20 125 125
-export PLACE_DENSITY = 0.65
-
-# Liberty's fanout limit of 8 binds the clock tree too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-
-# tracks on the cells' grid, which cuts the routing time
-export MAKE_TRACKS = $(SEQ_FLOW_DIR)/seq_tracks.tcl
-export FASTROUTE_TCL = $(SEQ_FLOW_DIR)/seq_fastroute.tcl
-
-# fill without decap cells
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export VERILOG_FILES = $(abspath $(LOGIC_FLOW_DIR)/../rtl/sequencer.sv)

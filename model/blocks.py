@@ -62,7 +62,7 @@ def phase(name, rise, fall):
 
 
 SHIFT_IDLE = """xshift avdd avdd vddl 0 pd 0 0 0 0 0 vddl vddl pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int
-+ section_b section_b_b section_c section_c_b boost_b bias_ok bias_ok_lv lvlshift
++ section_b section_b_b section_c section_c_b boost_b bias_ok bias_ok_lv 0 caz_int caz_int_b lvlshift
 """
 
 # OTA copies on the lines for the sweeps
@@ -278,7 +278,7 @@ def switching_deck(header, netlist, cds):
 rhold hold_src hold 1k
 vsel sel 0 0
 xshift avdd avdd vddl 0 pd 0 0 az hold sel vddl vddl pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int
-+ section_b section_b_b section_c section_c_b boost_b bias_ok bias_ok_lv lvlshift
++ section_b section_b_b section_c section_c_b boost_b bias_ok bias_ok_lv 0 caz_int caz_int_b lvlshift
 cok bias_ok_lv 0 5f
 {BIAS}
 {stage(phases['reference'], COLUMN_DARK)}
@@ -340,7 +340,7 @@ def cycle_deck(header, netlist, cds):
 {RAMPED}
 {phase("az", phases["az_rise"], phases["az_fall"])}{phase("hold", phases["hold_rise"], phases["hold_fall"])}vsel sel 0 0
 xshift avdd avdd vddl 0 pd 0 0 az hold sel vddl vddl pd_hv pd_hv_b az_int az_int_b hold_int hold_int_b sel_int
-+ section_b section_b_b section_c section_c_b boost_b bias_ok bias_ok_lv lvlshift
++ section_b section_b_b section_c section_c_b boost_b bias_ok bias_ok_lv 0 caz_int caz_int_b lvlshift
 {BIAS}
 {stage(VREF, f"pwl(0 {COLUMN_DARK} {transfer:.4g} {COLUMN_DARK} {transfer + EDGE:.4g} {COLUMN_DARK - COLUMN_STEP:g})")}
 .control

@@ -1,14 +1,22 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at the corner, fitted parameters, and the model's held output against the transistors'."""
+"""Model bench: block runs at the corner, fitted parameters, held output against the transistors', code density."""
+import contextlib
+import io
 import math
 import os
+import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 import blocks
+import comparator as comparator_bench
+import comparator_noise
+import converter
 import figures
 import fit
 import held
@@ -16,7 +24,8 @@ import noise_bench
 import parameters
 from held import ModelError
 from records import RecordError, load
-from spicerun import cut_instance, environment, run
+from rows import half
+from spicerun import FIGURE, cut_instance, environment, run
 from stability_bench import nodesets
 
 READERS = ("i_vbn", "i_vcn", "i_vbp", "i_vcp")
@@ -81,6 +90,60 @@ def transistor_cycle(header, netlist, folder):
     return fit.at(record, "vout", phases["hold_fall"] + HELD_READ), step
 
 
+def comparator_deck(header, netlist):
+    """The comparator's leaf deck on the bench's header and netlist, which replace its own includes."""
+    title, _, body = (ROOT / "benches" / "comparator.sp").read_text().partition("\n")
+    kept = [line for line in body.splitlines() if not re.match(r"\s*\.include\b", line, re.I)]
+    return "\n".join([title, f".include {header}", f".include {netlist}", *kept]) + "\n"
+
+
+def comparator_noise_figures():
+    """Figures that the comparator's noise bench prints, run here in the same folder."""
+    text = io.StringIO()
+    with contextlib.redirect_stdout(text):
+        comparator_noise.main()
+    return {match.group(1): float(match.group(2))
+            for match in map(FIGURE.match, text.getvalue().splitlines()) if match}
+
+
+def comparator_runs(header, netlist, folder):
+    """Levels and trip errors of the comparator, its delay at the ramp slope and its noise at vout, in SI units.
+
+    The leaf deck gives each lane's level and output edge, and the delay is the lanes' mean, so the
+    model reproduces every lane's edge.
+    """
+    run(comparator_deck(header, netlist), folder, "comparator")
+    record = load(folder / "comparator.txt", comparator_bench.COLUMNS)
+    _, caz_fall, conv_rise, conv_fall = comparator_bench.window(record)
+    threshold = half(record["conv"])
+    lanes = [comparator_bench.lane(record, index, caz_fall, conv_rise, conv_fall, threshold)
+             for index in range(comparator_bench.LANES)]
+    levels = np.array([lane["level"] for lane in lanes])
+    delay = float(np.mean([lane["delay"] for lane in lanes]))
+    errors = converter.trip_errors(levels, [lane["edge"] for lane in lanes], conv_rise, delay)
+
+    noise = comparator_noise_figures().get("noise_mv")
+    if noise is None:
+        raise ModelError("the comparator's noise run printed no noise_mv")
+    return levels, errors, delay, 1e-3 * noise
+
+
+def converter_figures(p, levels, errors, delay, noise):
+    """Prints the comparator figures that the model uses, the codes of a dark and a full row, and the code density."""
+    levels = [1e-3 * printed(f"cmp_level_{index}_mv", 1e3 * level) for index, level in enumerate(levels)]
+    errors = [1e-6 * printed(f"cmp_trip_error_{index}_uv", 1e6 * error) for index, error in enumerate(errors)]
+    comparator = converter.Comparator(levels, errors, 1e-9 * printed("cmp_delay_ns", 1e9 * delay),
+                                      1e-6 * printed("cmp_noise_uv", 1e6 * noise))
+    vout = 1e-6 * printed("vout_az_noise_uv", 1e6 * converter.autozero_noise(p))
+    sigma = 1e-6 * printed("trip_noise_uv", 1e6 * converter.trip_noise(comparator.noise, vout))
+    printed("code_dark", converter.row_code(p, comparator, 0.0))
+    printed("code_full", converter.row_code(p, comparator, figures.FULL_STEP))
+    density = converter.code_density(p, comparator, sigma)
+    printed("code_inl_lsb", density["inl_lsb"])
+    printed("code_dnl_lsb", density["dnl_lsb"])
+    printed("missing_codes", density["missing"])
+
+
 def main():
     header, netlist, folder = environment()
     temperature = os.environ.get("SIGNOFF_TEMP", "")
@@ -117,6 +180,9 @@ def main():
     printed("vout_model_v", model)
     printed("vout_tran_v", transistors)
     printed("agree_mv", 1e3 * abs(model - transistors))
+
+    # converter on the comparator's own runs
+    converter_figures(p, *comparator_runs(header, netlist, Path(folder)))
 
 
 if __name__ == "__main__":

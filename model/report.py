@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""make model: INL, noise and wake-up of the Python model at every corner, from the model bench's logs."""
+"""make model: INL, noise, wake-up and code density of the Python model at every corner, from the model bench's logs."""
 import csv
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -8,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
+import converter
 import figures
 import held
 import parameters
@@ -18,6 +21,10 @@ LIMITS = ROOT / "signoff" / "crucds.limits.toml"
 HEADER = ("figure", "corner", "value", "unit")
 STEPS_HEADER = ("corner", "step_v", "deviation_pct")
 TERMS = ("column", "autozero", "amplify", "ktc_reset", "ktc_hold")
+CONVERTER = {"code_inl_lsb": "LSB", "code_dnl_lsb": "LSB", "missing_codes": "codes", "code_dark": "code",
+             "code_full": "code", "cmp_delay_ns": "ns", "cmp_noise_uv": "uV rms", "vout_az_noise_uv": "uV rms",
+             "trip_noise_uv": "uV rms"}
+TRIP_CURVE = {re.compile(r"cmp_level_\d+_mv"): "mV", re.compile(r"cmp_trip_error_\d+_uv"): "uV"}
 
 
 def corners(limits):
@@ -36,8 +43,13 @@ def corners(limits):
 
 def model_figures(printed):
     """(figure, value, unit) of the model at one corner, from the figures its bench printed, and its INL steps."""
-    if "agree_mv" not in printed:
-        raise ModelError("the bench printed no agree_mv")
+    missing = [name for name in ("agree_mv", *CONVERTER) if name not in printed]
+    if missing:
+        raise ModelError(f"the bench printed no {', '.join(missing)}")
+    bad = [name for name in CONVERTER if not math.isfinite(printed[name])]
+    if bad:
+        raise ModelError(f"converter figures that are not finite: {', '.join(bad)}")
+    converter.from_figures(printed)
     p = parameters.from_figures(printed)
     terms = figures.noise_terms(p)
     steps, deviations = figures.inl_steps(p)
@@ -46,6 +58,9 @@ def model_figures(printed):
             ("noise_uv", 1e6 * held.total_noise(terms), "uV rms")]
     rows += [(f"noise_{name}_uv", 1e6 * terms[name], "uV rms") for name in TERMS]
     rows.append(("wake_us", 1e6 * figures.wake(p), "us"))
+    rows += [(name, printed[name], unit) for name, unit in CONVERTER.items()]
+    rows += [(name, value, unit) for name, value in printed.items()
+             for pattern, unit in TRIP_CURVE.items() if pattern.fullmatch(name)]
     taken = {name for name, _, _ in rows}
     rows += [(name, printed[name], unit) for name, unit in parameters.UNITS.items()
              if name in printed and name not in taken]
@@ -66,7 +81,8 @@ def main(argv):
         steps += [(corner, step, deviation) for step, deviation in corner_steps]
 
     print(f"== Python model, parameters from the block runs in {runs}")
-    shown = ("agree_mv", "inl_pct", "noise_uv", *(f"noise_{name}_uv" for name in TERMS), "wake_us", "ota_gain_db")
+    shown = ("agree_mv", "inl_pct", "noise_uv", *(f"noise_{name}_uv" for name in TERMS), "wake_us", "ota_gain_db",
+             "code_inl_lsb", "code_dnl_lsb", "missing_codes")
     for figure, corner, value, unit in rows:
         if figure in shown:
             print(f"model {corner}: {figure} = {value:.4g} {unit}")

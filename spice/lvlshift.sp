@@ -20,7 +20,7 @@ xo2n out out_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 .subckt lvlshift avdd vdd_pix vddl vss pd cds_reset row_en az hold sel section_b section_c pd_hv pd_hv_b
 + az_int az_int_b hold_int hold_int_b sel_int section_b_hv section_b_hv_b section_c_hv section_c_hv_b
-+ boost_b bias_ok bias_ok_lv
++ boost_b bias_ok bias_ok_lv caz caz_int caz_int_b
 
 * up-shifters
 xuppd pd pd_hv pd_hv_b avdd vddl vss lvlshift_up
@@ -52,9 +52,19 @@ xazn2 az_nor reset_hv vss vss sg13_hv_nmos w=0.5u l=0.45u
 * absorb most of the S_az channel charge. The rising edge stays fast.
 xazdp az_int az_nor avdd avdd sg13_hv_pmos w=2u l=0.4u
 xazdn az_int az_nor vss vss sg13_hv_nmos w=0.3u l=12u $ sets the 10 to 20 ns fall into the switch gates
-caz az_int vss 20f $ estimated wire load to the switch and its dummy
+cwire_az az_int vss 20f $ estimated wire load to the switch and its dummy
 xazbp az_int_b az_int avdd avdd sg13_hv_pmos w=0.6u l=2u $ slow complement, so the dummy opens as S_az closes
 xazbn az_int_b az_int vss vss sg13_hv_nmos w=0.3u l=2u
+
+* comparator auto-zero forced while cds_reset is high: caz_int = or(caz, reset_hv)
+xczp1 caz_mid caz avdd avdd sg13_hv_pmos w=2u l=0.4u $ series pair of the NOR, twice the width
+xczp2 caz_nor reset_hv caz_mid avdd sg13_hv_pmos w=2u l=0.4u
+xczn1 caz_nor caz vss vss sg13_hv_nmos w=0.5u l=0.45u
+xczn2 caz_nor reset_hv vss vss sg13_hv_nmos w=0.5u l=0.45u
+xcz1p caz_int caz_nor avdd avdd sg13_hv_pmos w=2u l=0.4u
+xcz1n caz_int caz_nor vss vss sg13_hv_nmos w=1u l=0.45u
+xcz2p caz_int_b caz_int avdd avdd sg13_hv_pmos w=2u l=0.4u
+xcz2n caz_int_b caz_int vss vss sg13_hv_nmos w=1u l=0.45u
 
 * hold drivers
 xh1p hold_x hold avdd avdd sg13_hv_pmos w=1u l=0.4u

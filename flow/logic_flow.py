@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Sequencer through the stock OpenROAD flow to a routed design, then timing at the slow and fast corners."""
+"""A logic block through the stock OpenROAD flow to a routed design, then timing at the slow and fast corners.
+
+The argument NAME picks flow/NAME_config.mk and flow/NAME.sdc, and the run goes to build/NAME_flow.
+"""
 import json
 import os
 import re
@@ -12,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 THREADS = 1
 SLACK_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$")
 TIME_UNIT_LINE = re.compile(r"^\s*time\s+(\S+)\s*$")
+DESIGN_LINE = re.compile(r"^export\s+DESIGN_NAME\s*=\s*(\S+)\s*$")
 
 
 class ReportError(Exception):
@@ -23,6 +27,14 @@ def read_text(path):
     if not path.is_file():
         raise ReportError(f"{path}: no such report")
     return path.read_text()
+
+
+def design_name(path):
+    """Module name that an ORFS configuration sets in its one DESIGN_NAME line."""
+    names = [match.group(1) for match in map(DESIGN_LINE.match, read_text(path).splitlines()) if match]
+    if len(names) != 1 or not re.fullmatch(r"[A-Za-z_]\w*", names[0]):
+        raise ReportError(f"{path}: DESIGN_NAME lines {names!r}, expected one module name")
+    return names[0]
 
 
 def route_figures(path):
@@ -78,44 +90,58 @@ def worst_slack(path, corner, check):
     return min(slacks)
 
 
-def run(command, log, env, cwd):
+def run(command, log, env, cwd, tag):
     with open(log, "w") as stream:
         status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=env, cwd=cwd).returncode
     if status != 0:
         tail = Path(log).read_text().splitlines()[-30:]
         print("\n".join(tail), file=sys.stderr)
-        raise SystemExit(f"seq_flow: {command[0]} stopped with status {status}, log in {log}")
+        raise SystemExit(f"{tag}: {command[0]} stopped with status {status}, log in {log}")
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or not re.fullmatch(r"\w+", arguments[0]):
+        raise SystemExit("usage: logic_flow.py NAME, for flow/NAME_config.mk and flow/NAME.sdc")
+    block = arguments[0]
+    tag = f"{block}_flow"
+    config = ROOT / "flow" / f"{block}_config.mk"
+    sdc = ROOT / "flow" / f"{block}.sdc"
+    for path in (config, sdc):
+        if not path.is_file():
+            raise SystemExit(f"{tag}: {path} does not exist")
+    try:
+        design = design_name(config)
+    except ReportError as error:
+        raise SystemExit(f"{tag}: {error}") from None
     for name in ("FLOW_HOME", "PDK_ROOT"):
         if not os.environ.get(name):
-            raise SystemExit(f"seq_flow: {name} is not set")
+            raise SystemExit(f"{tag}: {name} is not set")
     flow_home = Path(os.environ["FLOW_HOME"])
     platform = flow_home / "platforms" / "ihp-sg13g2"
     kit_lib = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 
     # Parallel corners of one sign-off run each get their own folder.
-    work = ROOT / "build" / "seq_flow" / os.environ.get("SIGNOFF_CORNER", "base")
+    work = ROOT / "build" / tag / os.environ.get("SIGNOFF_CORNER", "base")
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    results = work / "results/ihp-sg13g2/sequencer/base"
-    logs = work / "logs/ihp-sg13g2/sequencer/base"
+    results = work / "results/ihp-sg13g2" / design / "base"
+    logs = work / "logs/ihp-sg13g2" / design / "base"
     timing = work / "timing"
     timing.mkdir()
 
     env = dict(os.environ)
     for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
         env.pop(name, None)
-    run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow/seq_config.mk'}",
-         f"WORK_HOME={work}", f"NUM_CORES={THREADS}", "route"], work / "flow.log", env, work)
+    run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={config}",
+         f"WORK_HOME={work}", f"NUM_CORES={THREADS}", "route"], work / "flow.log", env, work, tag)
 
-    env.update(SEQ_RESULTS=str(results), SEQ_REPORTS=str(timing), SEQ_SDC=str(ROOT / "flow/seq.sdc"),
+    env.update(STA_DESIGN=design, STA_RESULTS=str(results), STA_REPORTS=str(timing), STA_SDC=str(sdc),
                SLOW_LIB=str(kit_lib / "sg13g2_stdcell_slow_1p08V_125C.lib"),
                FAST_LIB=str(kit_lib / "sg13g2_stdcell_fast_1p32V_m40C.lib"),
                RCX_RULES=str(platform / "rcx_patterns.rules"))
-    run(["openroad", "-exit", "-no_init", "-threads", "1", str(ROOT / "flow/seq_sta.tcl")],
-        work / "sta.log", env, work)
+    run(["openroad", "-exit", "-no_init", "-threads", "1", str(ROOT / "flow/sta.tcl")],
+        work / "sta.log", env, work, tag)
 
     figures, failed = {}, []
     try:
@@ -140,7 +166,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
     for message in failed:
-        print(f"seq_flow: {message}", file=sys.stderr)
+        print(f"{tag}: {message}", file=sys.stderr)
     return 1 if failed else 0
 
 
