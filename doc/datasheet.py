@@ -1371,6 +1371,91 @@ def section_results(context):
     return lines
 
 
+CONVERTER_LSB = 1.6 / 960
+CONVERTER_PERIOD_NS = 2.5
+CONVERTER_PEDESTAL = 16
+CONVERTER_SYNC = 2
+CONVERTER_ROW = (
+    ("0 to 40", "hold is high from cycle 1, and the stage auto-zeroes until az falls at cycle 20, as in an analog row"),
+    ("16 to 19", "caz is high. The comparator resets its inputs and stores its offset, with vout at its auto-zero "
+                 "level and the ramp at rest. caz falls 50 ns before az"),
+    ("22 to 40", "tx moves the charge and the stage amplifies. hold falls at cycle 40 and vout holds the row"),
+    ("41", "the ramp steps down by the pedestal"),
+    ("42 to 93.2", "conv is high. The ramp rises one LSB a count for 1024 counts, and the counter counts cnt_clk "
+                   "until the synchronised comparator output rises"),
+    ("93.2", "conv falls. On the next cnt_clk edge the code register takes the count and code_valid rises, and "
+             "both hold until the next window ends"),
+    ("100", "the next row's sel rises. hold rises at its cycle 1"),
+)
+
+
+def section_converter(context):
+    record, design = context.record, context.design
+    corners = design.corner_names()
+    figure = lambda bench, corner, name: float(record.figure(bench, corner, name))
+    noise_corner = row_corners(spec_row(design, "comparator_noise"), design)[0]
+    lines = [
+        "## Converter",
+        "",
+        "A 10-bit single-slope converter digitises the held output. The comparator takes vout and the ramp through "
+        "input capacitors of 250 fF each. While caz is high both gates are reset to one level and the first stage's "
+        "offset is stored on the capacitors into the second stage, so the comparator compares the move of the ramp "
+        "since caz with the move of vout since caz. Its output, at vddl, rises when the ramp passes vout. The "
+        "counter counts cnt_clk while conv is high, until the comparator's edge has passed two synchroniser flops, "
+        "and stops at 1023. When conv falls its count goes to code[9:0] and code_valid rises. pd clears both, and "
+        "so does the sequencer while it holds the stage in reset. The ramp comes from the chip's ramp generator "
+        "through its own line, cnt_clk runs at 400 MHz and conv is launched half a clock period before a rising "
+        "cnt_clk edge.",
+        "",
+        "A converter row takes 100 cycles of clk (5 us), because the window does not fit before cycle 80.",
+        "",
+        "| Cycles | What happens |",
+        "|---|---|",
+    ] + [f"| {cycles} | {text}. |" for cycles, text in CONVERTER_ROW] + [
+        "",
+        f"With LSB = 1.6 V / 960 ({fmt(1e3 * CONVERTER_LSB)} mV at vout, a quarter of that at the column at gain 4), "
+        f"T = {fmt(CONVERTER_PERIOD_NS)} ns and t_d the comparator's delay, the code is",
+        "",
+        f"code = (v_held - v_az) / LSB + {CONVERTER_PEDESTAL} + t_d / T + {CONVERTER_SYNC}, rounded up to the next "
+        "clock edge and limited to 0 to 1023,",
+        "",
+        "where v_az is vout in auto-zero. The OTA's offset and the comparator's own cancel, and the auto-zero charge "
+        f"of the stage stays in the code, as it does in vout. A 1.6 V step reads about 984, which leaves some 40 "
+        "codes for gain error, and 1023 means over range. A dark row holds its output a few millivolts under its "
+        "auto-zero level, and the pedestal a cycle before conv lets the comparator settle low before the count "
+        "starts.",
+        "",
+        f"Figures of the {context.label}. The comparator bench runs ten comparators on one converter row, at the dark "
+        "level and at nine held levels up to 1.6 V, without cnt_clk; the trip linearity is the ramp level at each "
+        "output edge against the held vout, both less their levels at caz. The conversion bench wakes the whole "
+        "column and counts a short window with the 400 MHz clock. INL and DNL come from the model's code density at "
+        "each corner, with the comparator's trip levels, delay and noise from the model bench's own transistor runs.",
+        "",
+        "| Corner | Delay (ns) | Trip linearity (mV) | Kickback before the edge (mV) | Current (uA) | Dark code | "
+        "1.6 V code | Conversion code, read / predicted | INL (LSB) | DNL (LSB) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        lines.append(
+            f"| {corner} | {fmt(figure('comparator', corner, 'delay_ns'))} | "
+            f"{fmt(figure('comparator', corner, 'trip_inl_mv'))} | {fmt(figure('comparator', corner, 'kickback_mv'))} | "
+            f"{fmt(figure('comparator', corner, 'current_ua'))} | {fmt(figure('comparator', corner, 'code_0'))} | "
+            f"{fmt(figure('comparator', corner, 'code_9'))} | {fmt(figure('convert', corner, 'code'))} / "
+            f"{fmt(figure('convert', corner, 'code_predicted'))} | {fmt(figure('model', corner, 'code_inl_lsb'))} | "
+            f"{fmt(figure('model', corner, 'code_dnl_lsb'))} |")
+    after = [figure("comparator", corner, "kickback_after_mv") for corner in corners]
+    lines += [
+        "",
+        f"The comparator's noise, referred to vout with its own auto-zero sample counted, is "
+        f"{fmt(figure('comparator_noise', noise_corner, 'noise_mv'))} mV rms at {noise_corner}, against the "
+        f"{fmt(1e3 * 0.3 * CONVERTER_LSB)} mV of 0.3 LSB. After its edge the comparator moves vout by "
+        f"{fmt(min(after))} to {fmt(max(after))} mV until the ramp returns, so vout is no longer the row's value "
+        "once the code is taken.",
+        "",
+    ]
+    return lines
+
+
 def section_supply(context):
     record, design = context.record, context.design
     active_row, sleep_row = spec_row(design, "active_current"), spec_row(design, "powerdown_current")
@@ -1630,7 +1715,7 @@ def section_limits(context):
 
 
 SECTIONS = (section_design, section_pins, section_conditions, section_timing, section_wake, section_gain,
-            section_results, section_gain_results, section_supply, section_noise, section_rejection, section_offset,
+            section_results, section_gain_results, section_converter, section_supply, section_noise, section_rejection, section_offset,
             section_pitch, section_core, section_limits)
 
 

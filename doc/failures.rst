@@ -527,3 +527,42 @@ Stability bench without a drawn capacitor array
    Listing sc_array among the stability bench's cells made signoff/ota.toml fail, because a cell
    without a layout there is only met on the schematic. The stability bench takes the array's
    schematic from spice/, as it takes the parent cds, until the array is drawn.
+
+Single-slope converter
+----------------------
+
+Comparator high as the window opens
+   With the pedestal at conv's rise, the comparator bench's dark lane read a code of 10 to 12
+   where the counter's rule gives 21 to 23 (signoff sim of the comparator bench at the four
+   corners, 2026-12-26). A dark row holds its output 1.9 to 2.4 mV under its auto-zero level, the
+   charge of S_hold, so the comparator sat high until the pedestal and fell 20 to 28 ns after it.
+   The counter holds its count while the synchronised comparator is high, so it lost those edges.
+   A push-pull third stage made the fall faster but cost 1.3 ns of delay and 1.5 uA, and was taken
+   out again. The ramp now steps down by the pedestal at cycle 41, a cycle before conv rises, and
+   the dark lane reads 22 at tt.
+
+Standard-cell counter in the conversion bench
+   With the counter's 81 cells as the kit's standard-cell SPICE, the first 1.5 us of the
+   conversion bench took 125 s at tt against 40 s with neither the counter nor the comparator, and
+   43 s with the comparator alone (ngspice on the deck that signoff wrote, 2026-12-26). The cells
+   sit still until the window, so their time goes into the evaluation of their transistors at
+   every step. The whole bench took 311 s at tt.
+
+Comparator in every column bench
+   With the comparator in the column, the column benches took 12 to 15% longer, side by side on
+   the same load: 258 against 296 s for the pd bench at fast_hot and 300 against 335 s for the
+   cycle bench at tt and gain 16 (signoff sim on e7c36fe and on the converter's first cut,
+   2026-12-26). The time steps grew by 1.5 and 3.5%, so the rest is the cost of each step. With
+   the conversion bench at about 300 s a corner, the estimate of CI passed its 30 minutes.
+   The sequencer's 39 cells took more than half of every column bench: the same cycle run took 434 s
+   with them as standard-cell SPICE and 180 s with the gate netlist in Icarus through d_cosim, and
+   read 0.176 against 0.181% for function_gain16 and 133.47 against 133.48 uA for the active
+   current (ngspice on the deck that signoff wrote, 2026-12-26). As the plan allows, the benches
+   now run the column's logic in d_cosim.
+
+Two Icarus simulations in one run
+   With the sequencer and the counter each in its own d_cosim instance, the conversion bench gave
+   no code: ngspice warned "mismatched XSPICE/co-simulator input counts: 5/0" for the counter,
+   whose instance found no ports (signoff sim, 2026-12-26). ngspice holds one Icarus simulation a
+   process, so the second instance ran nothing. The two modules are now synthesised together as
+   column_logic, one instance inside the column, with the counter's pins on the column.

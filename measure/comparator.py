@@ -42,37 +42,41 @@ def window(record):
 
 
 def lane(record, index, t_caz, t_conv, t_stop, threshold):
-    """One lane's levels, output crossings and delay."""
+    """One lane's levels, output crossings and delay.
+
+    A lane whose output never rises inside the window, though the ramp passes its vout there, has
+    no trip level. Its delay is then the time from the pass to the window's end, which its real
+    delay exceeds. An output that rises before the pass has a negative delay, and its trip lies off
+    the line by as much.
+    """
     time = record["time"]
     vout, ramp, cmp = record[f"vout_{index}"], record[f"ramp_{index}"], record[f"cmp_{index}"]
     rises = crossings(time, cmp, threshold, rising=True)
     falls = crossings(time, cmp, threshold, rising=False)
     inside = rises[(rises > t_conv) & (rises < t_stop)]
-    if len(inside) == 0:
-        raise RecordError(f"lane {index}: cmp never rises inside the window")
-    edge = float(inside[0])
+    edge = float(inside[0]) if len(inside) else None
 
     az, ramp_az = at(time, vout, t_caz), at(time, ramp, t_caz)
     level = at(time, vout, t_conv - HELD_READ) - az
-    trip = at(time, ramp, edge) - ramp_az
 
     # the ramp above its auto-zero level passes vout above its own
     after = time >= t_conv
     difference = (ramp[after] - ramp_az) - (vout[after] - az)
     passes = crossings(time[after], difference, 0.0, rising=True)
-    passes = passes[passes < edge]
+    passes = passes[passes < t_stop]
     if len(passes) == 0:
-        raise RecordError(f"lane {index}: the ramp never passes vout before the output edge")
+        raise RecordError(f"lane {index}: the ramp never passes vout inside the window")
 
-    before = (time >= t_conv) & (time <= edge)
-    later = (time >= edge) & (time <= t_stop)
+    end = t_stop if edge is None else edge
+    before = (time >= t_conv) & (time <= end)
+    later = (time >= end) & (time <= t_stop)
     return {
         "level": level,
-        "trip": trip,
+        "trip": None if edge is None else at(time, ramp, edge) - ramp_az,
         "edge": edge,
-        "delay": edge - float(passes[0]),
+        "delay": end - float(passes[0]),
         "kickback": float(np.max(np.abs(vout[before] - at(time, vout, t_conv)))),
-        "kickback_after": float(np.max(np.abs(vout[later] - at(time, vout, edge)))),
+        "kickback_after": None if edge is None else float(np.max(np.abs(vout[later] - at(time, vout, edge)))),
         "code": converter_codes.count(rises, falls, bool(cmp[0] > threshold), t_conv, t_stop),
     }
 
@@ -98,17 +102,23 @@ def figures(record):
 
     levels = [item["level"] for item in lanes]
     trips = [item["trip"] for item in lanes]
-    result = {
-        "trip_inl_mv": 1e3 * endpoint_deviation(levels, trips),
+    missing = sum(trip is None for trip in trips)
+    # without every trip level there is no trip linearity, and its row is left without a figure
+    result = {} if missing else {"trip_inl_mv": 1e3 * endpoint_deviation(levels, trips)}
+    result |= {
+        "lanes_without_edge": missing,
         "delay_ns": 1e9 * max(item["delay"] for item in lanes),
         "kickback_mv": 1e3 * max(item["kickback"] for item in lanes),
-        "kickback_after_mv": 1e3 * max(item["kickback_after"] for item in lanes),
         # the comparator that draws most, which is the one that trips first
         "current_ua": 1e6 * max(mean(time, record[f"idd_{index}"], row_start, row_stop) for index in range(LANES)),
     }
+    after = [item["kickback_after"] for item in lanes if item["kickback_after"] is not None]
+    if after:
+        result["kickback_after_mv"] = 1e3 * max(after)
     for index, item in enumerate(lanes):
         result[f"level_{index}_mv"] = 1e3 * item["level"]
-        result[f"trip_{index}_mv"] = 1e3 * (item["trip"] - trips[DARK])
+        if not missing:
+            result[f"trip_{index}_mv"] = 1e3 * (item["trip"] - trips[DARK])
     for index, item in enumerate(lanes):
         result[f"code_{index}"] = item["code"]
     return result

@@ -118,6 +118,9 @@ def comparator_runs(header, netlist, folder):
     threshold = half(record["conv"])
     lanes = [comparator_bench.lane(record, index, caz_fall, conv_rise, conv_fall, threshold)
              for index in range(comparator_bench.LANES)]
+    stuck = [index for index, lane in enumerate(lanes) if lane["edge"] is None]
+    if stuck:
+        raise ModelError(f"the comparator never rises in the window of lanes {stuck}, so it has no trip level there")
     levels = np.array([lane["level"] for lane in lanes])
     delay = float(np.mean([lane["delay"] for lane in lanes]))
     errors = converter.trip_errors(levels, [lane["edge"] for lane in lanes], conv_rise, delay)

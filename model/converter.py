@@ -37,10 +37,12 @@ TRANSFER_REACH = 0.006
 # ramp
 
 def ramp(time, conv_rise=CONV_RISE, conv_fall=CONV_FALL, rest=RAMP_REST):
-    """Ramp voltage: rest outside the window, and from conv's rise a pedestal down, then one LSB a count."""
+    """Ramp voltage: rest outside the window, a pedestal down from a cycle before conv's rise, then one LSB a count."""
     time = np.asarray(time, float)
+    pedestal = rest - PEDESTAL * LSB
+    early = (time >= conv_rise - CYCLE) & (time < conv_rise)
     inside = (time >= conv_rise) & (time < conv_fall)
-    return np.where(inside, rest - PEDESTAL * LSB + LSB * (time - conv_rise) / PERIOD, rest)
+    return np.where(inside, pedestal + LSB * (time - conv_rise) / PERIOD, np.where(early, pedestal, rest))
 
 
 def crossing_time(trip, conv_rise=CONV_RISE):

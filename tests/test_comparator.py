@@ -123,23 +123,38 @@ def test_levels_trips_and_codes():
     assert result["code_9"] == 982
 
 
-def test_a_lane_without_an_edge_fails():
+@pytest.mark.parametrize("stuck", [5, 8])
+def test_a_lane_without_an_edge_has_no_trip_linearity_and_counts_late(stuck):
+    # the delay is at least the time from the pass to the window's end, and no trip is printed
     record = bench()
-    record["cmp_5"][:] = 0.0
-    with pytest.raises(RecordError):
-        comparator.figures(record)
+    record[f"cmp_{stuck}"][:] = 0.0
+    result = comparator.figures(record)
+    assert "trip_inl_mv" not in result and f"trip_{stuck}_mv" not in result
+    assert result["lanes_without_edge"] == 1
+    assert result["delay_ns"] == pytest.approx(1e9 * (T_STOP - passes(LEVELS[stuck])), abs=0.01)
 
 
-def test_a_falling_output_fails():
+def test_a_falling_output_is_no_edge():
+    # an output that falls where it should rise, and was high from the start, gives that lane no edge
     record = bench()
     record["cmp_3"] = VDDL - record["cmp_3"]
-    with pytest.raises(RecordError):
-        comparator.figures(record)
+    result = comparator.figures(record)
+    assert "trip_inl_mv" not in result
+    assert result["lanes_without_edge"] == 1
+    assert result["delay_ns"] == pytest.approx(1e9 * (T_STOP - passes(LEVELS[3])), abs=0.01)
 
 
-def test_an_edge_before_the_ramp_passes_fails():
+def test_a_lane_whose_ramp_never_passes_fails():
+    # a held level above the ramp's reach leaves nothing to measure
     with pytest.raises(RecordError):
-        comparator.figures(bench(delays={4: -5e-9}))
+        comparator.figures(bench(levels=LEVELS[:9] + [1.75]))
+
+
+def test_an_edge_before_the_ramp_passes_is_a_trip_off_the_line():
+    # 15 ns early against the other lanes is 10 mV at 0.6667 mV/ns
+    result = comparator.figures(bench(delays={4: -5e-9}))
+    assert result["delay_ns"] == pytest.approx(10, abs=0.01)
+    assert result["trip_inl_mv"] == pytest.approx(10.0, rel=0.01)
 
 
 def test_a_missing_column_fails():

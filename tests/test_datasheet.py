@@ -28,7 +28,8 @@ def design(tmp_path):
         shutil.copy(ROOT / name, tree / name)
     (tree / "signoff").mkdir()
     shutil.copy(CASES / "datasheet_limits.toml", tree / "signoff" / "crucds.limits.toml")
-    config = (CASES / "datasheet_config.toml").read_text() + (CASES / "gain_config.toml").read_text()
+    config = "".join((CASES / name).read_text() for name in ("datasheet_config.toml", "gain_config.toml",
+                                                             "converter_config.toml"))
     (tree / "signoff" / "crucds.toml").write_text(config)
     return datasheet.Design(datasheet.Sources(tree))
 
@@ -67,6 +68,7 @@ def test_results_table_rows(record_folder, model, design):
         "| function_gain16 (own row) | at most 1 % of 1.6 V | not run | 0.64 (tt gain=16) | not run | met |",
         "| offset_gain16 (own row) | at most 6 mV | not run | 4.4 (tt gain=16, sigma of 30 samples) | not run | met |",
         "| active_current_gain16 (own row) | at most 160 uA | not run | 124.5 (tt gain=16) | not run | met |",
+        "| comparator_noise (own row) | at most 0.5 mV rms | not run | 0.366 (slow_hot) | not run | met |",
     ]
     assert lines[2:] == expected
 
@@ -703,6 +705,17 @@ def test_render_holds_the_gain_sections(record_folder, model, design):
                              "## Results at each gain"]
     assert "A place such as tt gain=16 is the corner with the bench's gain parameter set" in text
     assert "a gain of 4, 8 or 16, set by two pins" in text
+
+
+def test_converter_section_takes_each_corner_s_figures(record_folder, model, design):
+    text = datasheet.render(Record(record_folder), model, design, "", plots=False)
+    lines = text.splitlines()
+    start = lines.index("## Converter")
+    rows = [line for line in lines[start:] if line.startswith("| tt |") or line.startswith("| fast_hot |")]
+    assert rows[0] == "| tt | 10.92 | 0.024 | 0.045 | 10.09 | 22 | 984 | 56 / 56 | 0.35 | 0.055 |"
+    assert rows[1] == "| fast_hot | 8.94 | 0.009 | 0.032 | 14.52 | 21 | 981 | 55 / 56 | 0.59 | 0.058 |"
+    assert "0.366 mV rms at slow_hot" in text
+    assert "by 1.59 to 2.05 mV until the ramp returns" in text
 
 
 def test_holding_rows_names_the_rows_or_none(design):

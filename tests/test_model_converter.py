@@ -61,7 +61,10 @@ def flops(edge, window=1024):
 
 def test_ramp_steps_down_by_the_pedestal_then_rises_one_lsb_a_count():
     rise, fall = converter.CONV_RISE, converter.CONV_FALL
-    assert converter.ramp(rise - 1e-9) == pytest.approx(0.7)
+    # the pedestal comes a 50 ns cycle before conv's rise
+    assert converter.ramp(rise - 51e-9) == pytest.approx(0.7)
+    assert converter.ramp(rise - 49e-9) == pytest.approx(0.7 - 16 * LSB)
+    assert converter.ramp(rise - 1e-9) == pytest.approx(0.7 - 16 * LSB)
     assert converter.ramp(rise) == pytest.approx(0.7 - 16 * LSB)
     assert converter.ramp(rise + 100 * PERIOD) == pytest.approx(0.7 + 84 * LSB)
     slope = (converter.ramp(rise + 1e-6) - converter.ramp(rise)) / 1e-6

@@ -6,7 +6,9 @@ drives a 1080-row column line biased by a 15 uA sink. A switched-capacitor stage
 double sampling) and leaves it on a 1 pF hold capacitor, from 0.7 V up to 2.3 V. A constant-gm bias
 feeds the amplifier and the sink, powers down to leakage between frames and restarts on every
 frame. A small sequencer on the 1.2 V standard cells keeps the stage in reset until the bias has
-started, takes the gain code, then flags ready. The specification's rows are all held at gain 4.
+started, takes the gain code, then flags ready. A 10-bit single-slope converter, a comparator on
+the held output and a 400 MHz counter, digitises each row. The specification's rows are all held
+at gain 4 with the converter idle.
 
 ```
  bench: photodiode charge, rst, vrd, tx, sel, az, hold, vref (0.7 V), clk (20 MHz), pd, gain_1 gain_0
@@ -25,13 +27,22 @@ started, takes the gain code, then flags ready. The specification's rows are all
                            sel gating, switch drivers, the OTA's tail boost, bias_ok down to vddl
                                                                  ^               v
                                        sequencer (SystemVerilog, sg13g2_stdcell) --> ready
+                                                                 | cds_reset
+ ramp (bench), caz ----> comparator (vout against ramp) --cmp--> counter (SystemVerilog, cnt_clk,
+                                                                   conv) --> code[9:0], code_valid
 ```
 
 Every block is a hand-written SPICE subcircuit in `spice/` on the kit's sg13_hv MOS, cap_cmim and
-rppd. The column line and the photodiode are bench models in `benches/`. The sequencer is
-`rtl/sequencer.sv`, synthesised by Yosys and run in the transistor benches as the kit's
-standard-cell SPICE. The OTA and the bias are drawn by `layout/core.py` with the kit's PCells, and
-every bench simulates their extracted netlists.
+rppd. The column line and the photodiode are bench models in `benches/`. The sequencer
+(`rtl/sequencer.sv`) and the counter (`rtl/counter.sv`) are synthesised by Yosys on the kit's
+standard cells and go through the stock OpenROAD flow one by one. In the transistor benches the
+two run together as one gate netlist (`rtl/column_logic.sv`) in Icarus through ngspice's d_cosim,
+because the kit's standard-cell SPICE of the sequencer alone took more than half of every column
+bench's run time (Design failures, Single-slope converter). The bridges into the logic switch at
+vddl/2 with a 1 ps delay on every input, and its outputs are vddl sources with 100 ps edges, so
+the level shifters see ideal edges rather than a cell's drive, and the logic draws no vddl current.
+The OTA and the bias are drawn by `layout/core.py` with the kit's PCells, and every bench
+simulates their extracted netlists.
 
 ## Results
 
@@ -371,8 +382,11 @@ samples of `make mc` run at gain 16 as well).
 
 `make seq_tb`, `make seq_reset` and `make seq_flow` run the sequencer's self-checking bench, its
 reset test from unknown state (RTL and gate netlist side by side) and the stock OpenROAD flow to a
-routed design, timed at the slow and fast Liberty corners. The flow writes under build/seq_flow
-only.
+routed design, timed at the slow and fast Liberty corners. `make counter_tb`, `make counter_reset`
+and `make counter_flow` do the same for the counter, the flow at 400 MHz. One script,
+`flow/logic_flow.py`, runs the flow for either from flow/NAME_config.mk and flow/NAME.sdc, and
+writes under build/NAME_flow only. `make logic` builds the gate netlist of both and its d_cosim
+subcircuit for the transistor benches.
 
 The datasheet is built in three steps. `make record` copies the figures of a sign-off run (by
 default build/signoff/crucds, after `make test`) into doc/record: its values, every figure each run
@@ -389,13 +403,13 @@ commit.
 
 | Folder | Contents |
 |---|---|
-| spice | one block a file: pixel, col_sink, bias, ota, sc_array, lvlshift, the parent cds and the top column |
+| spice | one block a file: pixel, col_sink, bias, ota, sc_array, lvlshift, comparator, the parent cds and the top column |
 | benches | ngspice decks, the bench fixture, the bench-side photodiode and column line, and the hand-run configuration of crossings and extra benches (hand.toml) |
-| rtl, tb | the sequencer, its self-checking testbench and its reset test |
-| flow | synthesis of the sequencer, the gate netlist writer, and the stock OpenROAD flow script with its configuration and constraints |
+| rtl, tb | the sequencer and the counter, each with its self-checking testbench and its reset test, and column_logic, the two together for the transistor benches |
+| flow | synthesis, the writer of the d_cosim subcircuit, and the stock OpenROAD flow script with the configuration and constraints of each block |
 | layout | the drawing of the OTA and the bias, its picture writer and our own rule measurement |
 | measure | Python figures of the benches, each with pytest cases in tests/ |
-| model | the Python model of the held output, its command bench and its report |
+| model | the Python model of the held output and of the converter, its command bench and its report |
 | signoff | the sign-off configurations (crucds, ota, bias), the locked limits and the pending list |
 | tests | pytest cases, their inputs in tests/cases, and the planted faults in tests/faults |
 | doc | datasheet and its generators (record, plots), the record of the last sign-off run, design review, design failures, crossings, plots and pictures of the drawn cells |
