@@ -106,31 +106,39 @@ typ: logic layout
 	signoff sim $(CONFIG) cycle --corner tt | tee build/typ.txt
 
 # CPU tally of signoff/crucds.toml, in seconds of one thread for each run (from a run folder's first
-# file to its last), in the clean-clone CI run of e3a6dc0 on 2026-12-26 on the 8 cores of this
-# machine, which the other two configurations shared for their first 131 s:
+# file to its last, symlinks left out), in the clean-clone CI run of e0bdc82 on 2026-12-26 on the 8
+# cores of this machine, which the other two configurations shared for their first 122 s. The
+# column's logic runs in d_cosim; with the sequencer's cells as SPICE the tally was 10,582 s.
 #
-#   bench        tt   slow_hot  slow_cold  fast_hot   in all  rows
-#   settle       264  248       265        262        2641    settling, and at each corner again at
-#                207  201       197        190                gain 8 (settling_gain8) and
-#                206  201       200        199                gain 16 (settling_gain16)
-#   cycle        381  354       376        374        2088    function_typ, function, active_current,
-#                                                             and 296 s at tt gain 8 (function_gain8),
-#                                                             305 s at tt gain 16 (function_gain16,
-#                                                             active_current_gain16)
-#   inl          399  389       401        393        1582    inl, lag
-#   wake         298  285       314        305        1509    wake, wake_stretch, and 307 s for
-#                                                             wake_fast_cold at fast_hot, -40 C
-#   pd           304  263       295        324        1186    powerdown_current
-#   offset       60 samples at tt, 11 to 12 s each    710     offset, offset_gain16 (30 at each gain)
-#   supply_step  179  172       -          -          350     supply_step, pixel_supply_step
-#   model        43   43        50         42         178     model_agreement, ota_gain
-#   startup      32   31        31         29         122     startup
-#   stability    29   28        30         33         119     stability rows at gains 4 and 16
-#   noise        -    54        -          -          54      noise, noise_stretch, gain 16 printed
-#   seq_flow     41 (no corner)                       41      flow and slack rows
-#   seq_tb, seq_reset: under 1 s each (no corner)
-#   in all 10,582 s of CPU; crucds ended 1642 s after the start of make signoff, beside
-#   signoff/bias.toml (131 s) and signoff/ota.toml (70 s), and make test took 1652 s
+#   bench             tt   slow_hot  slow_cold  fast_hot   in all  rows
+#   settle            101  96        102        103        879     settling, and at each corner again at
+#                     59   59        61         58                 gain 8 (settling_gain8) and
+#                     63   58        60         58                 gain 16 (settling_gain16)
+#   cycle             122  120       125        122        638     function_typ, function, active_current,
+#                                                                  and 73 s at tt gain 8 (function_gain8),
+#                                                                  76 s at tt gain 16 (function_gain16,
+#                                                                  active_current_gain16)
+#   inl               141  138       144        142        565     inl, lag
+#   offset            60 samples at tt, 12 to 15 s each    825     offset, offset_gain16 (30 at each gain)
+#   model             79   76        85         79         319     model_agreement, ota_gain, code_inl,
+#                                                                  code_dnl
+#   wake              39   38        38         34         186     wake, wake_stretch, and 37 s for
+#                                                                  wake_fast_cold at fast_hot, -40 C
+#   convert           40   37        40         37         154     conversion_code
+#   comparator        35   34        38         36         144     comparator_delay, trip_linearity,
+#                                                                  comparator_current, comparator_kickback
+#   pd                32   32        33         30         127     powerdown_current
+#   startup           31   30        33         30         123     startup
+#   stability         25   25        24         25         98      stability rows at gains 4 and 16
+#   supply_step       49   48        -          -          97      supply_step, pixel_supply_step
+#   counter_flow      47 (no corner)                       47      counter_drc to counter_hold_fast
+#   seq_flow          40 (no corner)                       40      flow and slack rows
+#   noise             -    36        -          -          36      noise, noise_stretch, gain 16 printed
+#   comparator_noise  -    5         -          -          5       comparator_noise
+#   seq_tb, seq_reset, counter_tb, counter_reset: 1 s or less each (no corner)
+#   in all 4,283 s of CPU; crucds ended 736 s after the start of make signoff, 173 s of it in the
+#   four faults after the rows, beside signoff/bias.toml (122 s) and signoff/ota.toml (69 s), and
+#   make test took 748 s
 #
 # every bench at every corner, and the mismatch run
 corners: logic layout

@@ -335,3 +335,54 @@ its schematic), SIGNOFF PASS on crucds, ota and bias.
      - clean-clone CI run of e3a6dc0: make test took 1652 s, and
        signoff/crucds.toml ended 1642 s after the start of make signoff, with 10,582 s of CPU in
        its runs; the Makefile's tally gives each bench at each corner
+
+
+Review of the converter
+-----------------------
+
+E1, E3 and E4 of the same review belong to the single-slope converter, and each was checked
+against the landed comparator, counter and benches. The figures under "Covered by" come from the
+clean-clone CI run of e0bdc82 on 2026-12-26 (OTA and bias extracted, every other block from its
+schematic, the column's logic in d_cosim).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 14 26 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Gain 4 at the 0.4 V step. With an LSB of 1.5625 mV the ramp ended 1.575 V above its
+       stored level, under the 1.6 V output step before the comparator delay and the
+       synchroniser were added, so full scale read 1023.
+     - blocks the converter's full scale
+     - LSB of 1.6 V over 960 codes (1.667 mV), so 1.6 V reads near 984 and some 40 codes are
+       left for gain error. The code equation carries the pedestal, the delay and the two
+       synchroniser edges.
+     - comparator bench, top lane 1.6 V over its auto-zero level: code 984 or 985 at every
+       corner. This is the leaf with vout from a source through the stage's output impedance, not
+       the whole column at the 0.4 V column step. The model bench's full-scale row reads 981 to
+       984 over the corners
+   * - E3
+     - Every row in converter mode. The 2.56 us window from cycle 42 ran past the next row's
+       edges at cycle 80, and a pd inside a window left a partial code.
+     - degrades the upper codes, leaves a stale code after wake
+     - Converter rows of 100 cycles, so the window ends at cycle 93.2 inside its own row. pd and
+       cds_reset clear the count, the code and code_valid.
+     - counter bench (counter_bench 0 errors in 341,561 checks, with pd and cds_reset inside
+       windows), counter reset test (counter_reset 0 unknown outputs), and the conversion bench's
+       row of 100 cycles (conversion_code 0 at every corner)
+   * - E4
+     - The 9-step run at fast_hot. The held output alone has 0.081% INL (0.83 LSB), and the
+       codes and their end points add up to 0.5 LSB of quantisation each, so a perfect
+       comparator could read 1.3 to 1.8 LSB.
+     - false fail or false pass
+     - The transistor row judges the comparator's trip level in mV against the held output,
+       within 0.5 LSB, on a leaf bench without cnt_clk. INL and DNL in codes come from the
+       model's code density.
+     - comparator bench (trip_linearity at most 0.020 mV, at slow_cold, against 0.83 mV) and model
+       bench (code_inl at most 0.59 LSB and code_dnl at most 0.057 LSB, at fast_hot, no missing
+       code)

@@ -546,7 +546,8 @@ Standard-cell counter in the conversion bench
    conversion bench took 125 s at tt against 40 s with neither the counter nor the comparator, and
    43 s with the comparator alone (ngspice on the deck that signoff wrote, 2026-12-26). The cells
    sit still until the window, so their time goes into the evaluation of their transistors at
-   every step. The whole bench took 311 s at tt.
+   every step. The whole bench, with the sequencer's cells as SPICE too and a window of 192
+   counts, took 311 s at tt.
 
 Comparator in every column bench
    With the comparator in the column, the column benches took 12 to 15% longer, side by side on
@@ -566,3 +567,12 @@ Two Icarus simulations in one run
    whose instance found no ports (signoff sim, 2026-12-26). ngspice holds one Icarus simulation a
    process, so the second instance ran nothing. The two modules are now synthesised together as
    column_logic, one instance inside the column, with the counter's pins on the column.
+
+Auto-zero fault stopped the comparator bench
+   The planted fault of the comparator, its vout-side reset switch left open, made the comparator
+   bench stop with "lane 0: cmp never rises inside the window", and signoff failed the fault item,
+   because a fault counts as caught only when its row goes from a passing figure to a failing one
+   (clean-clone CI run of fbb8239, 2026-12-26). A lane whose output never rises inside the window,
+   though the ramp passes its vout there, now counts its delay to the window's end, which its real
+   delay exceeds, and the bench prints no trip linearity without every lane's trip. The patched
+   copy then read 2521 ns on comparator_delay at tt (signoff sim, 2026-12-26).

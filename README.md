@@ -47,40 +47,40 @@ simulates their extracted netlists.
 ## Results
 
 Figures are from `signoff run` as `make test` ran it in `.ci/run` on a clean clone of commit
-e3a6dc0 on 2026-12-26 (27 min 35 s in all; the three configurations ran side by side, and
-signoff/crucds.toml ended 1642 s after their start), at the corners of the specification (tt,
+e0bdc82 on 2026-12-26 (make test 748 s; the three configurations ran side by side, and
+signoff/crucds.toml ended 736 s after their start), at the corners of the specification (tt,
 slow_hot, slow_cold, fast_hot). In every column bench the OTA and the bias are their extracted
-netlists (capacitance only) and the other blocks their schematics; the stability rows run on the
-extracted OTA and bias with the capacitor array's schematic, and the startup row on the extracted
-bias alone. The verdict
-of that run is SIGNOFF PASS for all three configurations: signoff/crucds.toml (every row below),
-signoff/ota.toml and signoff/bias.toml (DRC, LVS, their row and their planted fault).
-signoff/pending holds one row, pixel_supply_step, a stretch row of our own that is missed (below).
-The rows at gains 8 and 16 are in the next section. The datasheet, doc/datasheet.md, gives the same
-figures with the model's beside them. Its schematic column is empty, since `make core`'s schematic
-run was not made for this design.
+netlists (capacitance only), the other blocks their schematics and the column's logic its gate
+netlist in d_cosim; the stability rows run on the extracted OTA and bias with the capacitor
+array's schematic, and the startup row on the extracted bias alone. The verdict of that run is
+SIGNOFF PASS for all three configurations: signoff/crucds.toml (every row below and in the next
+two sections), signoff/ota.toml and signoff/bias.toml (DRC, LVS, their row and their planted
+fault). signoff/pending holds one row, pixel_supply_step, a stretch row of our own that is missed
+(below). The rows at gains 8 and 16 and the converter's rows are in the next two sections. The
+datasheet, doc/datasheet.md, gives the same figures with the model's beside them. Its schematic
+column is empty, since `make core`'s schematic run was not made for this design.
 
 | Row | Limit | Worst figure | Where | Over the corners | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typ | at most 1 % of 1.6 V | 0.029 | tt | | extracted OTA and bias, other blocks schematic | met |
-| function | at most 1 % of 1.6 V | 0.107 | fast_hot | 0.028 to 0.107 | extracted OTA and bias, other blocks schematic | met |
-| settling | at most 0.1 % of the step | 0.0049 | fast_hot | 3.7e-5 to 0.0049 | extracted OTA and bias, other blocks schematic | met |
-| wake | at most 2 us | 0.921 | slow_hot | 0.916 to 0.921 | extracted OTA and bias, other blocks schematic | met |
-| wake_stretch | at most 1 us | 0.921 | slow_hot | 0.916 to 0.921 | extracted OTA and bias, other blocks schematic | met (stretch) |
+| function_typ | at most 1 % of 1.6 V | 0.027 | tt | | extracted OTA and bias, other blocks schematic | met |
+| function | at most 1 % of 1.6 V | 0.110 | fast_hot | 0.027 to 0.110 | extracted OTA and bias, other blocks schematic | met |
+| settling | at most 0.1 % of the step | 0.0049 | fast_hot | 2.2e-5 to 0.0049 | extracted OTA and bias, other blocks schematic | met |
+| wake | at most 2 us | 0.922 | slow_hot | 0.915 to 0.922 | extracted OTA and bias, other blocks schematic | met |
+| wake_stretch | at most 1 us | 0.922 | slow_hot | 0.915 to 0.922 | extracted OTA and bias, other blocks schematic | met (stretch) |
 | wake_fast_cold (own row) | at most 2 us | 0.912 | ff MOS, -40 C, 3.6 V | | extracted OTA and bias, other blocks schematic | met |
-| powerdown_current | at most 300 nA | 16.28 | fast_hot | 0.10 to 16.28 | extracted OTA and bias, other blocks schematic | met |
-| active_current | at most 160 uA | 123.5 | tt | | extracted OTA and bias, other blocks schematic | met |
+| powerdown_current | at most 300 nA | 19.02 | fast_hot | 0.10 to 19.02 | extracted OTA and bias, other blocks schematic | met |
+| active_current | at most 160 uA | 132.3 | tt | | extracted OTA and bias, other blocks schematic, comparator running | met |
 | noise | at most 500 uV rms | 322.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met |
 | noise_stretch | at most 350 uV rms | 322.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met (stretch) |
-| offset | at most 1.5 mV | 0.75 | tt, sigma of 30 samples | | extracted OTA and bias, other blocks schematic | met |
-| inl | at most 0.2 % of full scale | 0.070 | fast_hot | 0.032 to 0.070 | extracted OTA and bias, other blocks schematic | met |
-| lag (own row) | at most 0.16 mV | 0.0117 | tt | 0.0016 to 0.0117 | extracted OTA and bias, other blocks schematic | met |
-| supply_step (own row) | at most 1 mV | 0.411 | slow_hot | 0.391 to 0.411 | extracted OTA and bias, other blocks schematic | met |
-| pixel_supply_step (own row) | at most 20 mV | 87.1 | tt | | extracted OTA and bias, other blocks schematic | missed (stretch), pending |
+| offset | at most 1.5 mV | 0.88 | tt, sigma of 30 samples | | extracted OTA and bias, other blocks schematic | met |
+| inl | at most 0.2 % of full scale | 0.071 | fast_hot | 0.032 to 0.071 | extracted OTA and bias, other blocks schematic | met |
+| lag (own row) | at most 0.16 mV | 0.0032 | slow_hot | 2.7e-5 to 0.0032 | extracted OTA and bias, other blocks schematic | met |
+| supply_step (own row) | at most 1 mV | 0.414 | slow_hot | 0.392 to 0.414 | extracted OTA and bias, other blocks schematic | met |
+| pixel_supply_step (own row) | at most 20 mV | 87.0 | tt | | extracted OTA and bias, other blocks schematic | missed (stretch), pending |
 | stability_autozero | at least 60 deg | 66.3 | fast_hot | 66.3 to 72.7 | extracted OTA and bias | met |
 | stability_amplify | at least 60 deg | 99.6 | tt | 99.6 to 103.0 | extracted OTA and bias | met |
 | startup | at most 1 % | 1.3e-5 | fast_hot | 0 to 1.3e-5 | extracted bias | met |
-| model_agreement | at most 3 mV | 0.21 | fast_hot | 0.034 to 0.21 | Python model against extracted OTA and bias, other blocks schematic | met |
+| model_agreement | at most 3 mV | 0.21 | fast_hot | 0.038 to 0.21 | Python model against extracted OTA and bias, other blocks schematic | met |
 | ota_gain (own row) | at least 66 dB | 70.2 | fast_hot | 70.2 to 74.3 | model bench, .dc sweep of the extracted OTA | met |
 | sequencer_bench | at most 0 errors | 0 | | | RTL in Icarus | met |
 | sequencer_checks | at least 100 | 3757 | | | RTL in Icarus | met |
@@ -88,19 +88,24 @@ run was not made for this design.
 | flow_drc, flow_antenna | at most 0 | 0, 0 | | | routed by the stock OpenROAD flow | met |
 | setup slack, slow and fast | at least 0 ns | 38.87, 39.55 | | | routed, OpenSTA with RC from the flow, 5 % derate | met |
 | hold slack, slow and fast | at least 0 ns | 0.291, 0.123 | | | routed, OpenSTA with RC from the flow, 5 % derate | met |
+| counter_bench, counter_checks (own rows) | at most 0 errors, at least 100,000 checks | 0, 341,561 | | | RTL in Icarus | met |
+| counter_reset (own row) | at most 0 unknown outputs | 0 | | | RTL and gate netlist in Icarus | met |
+| counter_drc, counter_antenna (own rows) | at most 0 | 0, 0 | | | routed by the stock OpenROAD flow at 400 MHz | met |
+| counter setup slack, slow and fast (own rows) | at least 0 ns | 0.495, 0.948 | | | routed, OpenSTA with RC from the flow, 5 % derate | met |
+| counter hold slack, slow and fast (own rows) | at least 0 ns | 0.292, 0.123 | | | routed, OpenSTA with RC from the flow, 5 % derate | met |
 
 The function error at tt rose from 0.084% on the schematic (first cut) to 0.173% with the drawn
 OTA. Most of the rise came from the coupling of the inverting input's gate track to the output in
 the first drawing (0.62 fF), which held 0.31% at tt; with the track moved beside the non-inverting
 input (0.26 fF) the figure came down to 0.173% (clean-clone CI run of 89fbd45). The auto-zero
 dummy of 0.35 um that came with the programmable gain takes most of the injection out of the held
-output, and the figure is 0.029% at tt in the run above (Design failures, Auto-zero injection at
+output, and the figure is 0.027% at tt in the run above (Design failures, Auto-zero injection at
 gain 16).
 
 The sequencer counts its 16 cycles from the first clock edge that samples bias_ok high, the two
 synchroniser edges included, so ready rises 0.899 us after the release at every corner. The wake
 figure is the later of ready and the moment every bias current and the avdd total stay within 1%
-of their final values. At every corner the avdd total sets it, 13 to 22 ns after ready, when the
+of their final values. At every corner the avdd total sets it, 16 to 22 ns after ready, when the
 stage leaves auto-zero and the row is selected.
 
 The noise figure of 322.6 uV rms at slow_hot in that run, at gain 4, is the power sum of its terms
@@ -131,17 +136,17 @@ vrd, which the benches pull to about 1 V through 1 kohm for the first 4 of the 1
 return to vdd_pix for the rest, so the floating diffusion starts every row from the same level.
 hold rises at cycle 1, inside that hard reset, and falls at the end of amplify, so the held output
 is valid from cycle 40 to cycle 1 of the next row. The inl bench reads one more dark row after its
-full-scale row: that row's output lies 0.0117 mV (tt), 0.0036 mV (slow_hot), 0.0085 mV (slow_cold)
-and 0.0016 mV (fast_hot) from the dark row after it, against 0.66 to 3.8 mV on 2c7e79a (Design
+full-scale row: that row's output lies 0.0023 mV (tt), 0.0032 mV (slow_hot), 0.0016 mV (slow_cold)
+and 2.7e-5 mV (fast_hot) from the dark row after it, against 0.66 to 3.8 mV on 2c7e79a (Design
 failures).
 
 The select driver's output stage runs on vdd_pix, so a 50 mV step on avdd 300 ns into amplify
-moves the held output 0.391 mV at tt and 0.411 mV at slow_hot (supply_step bench, run above),
+moves the held output 0.392 mV at tt and 0.414 mV at slow_hot (supply_step bench, run above),
 against 6.1 and 8.0 mV on 2c7e79a. Most of what is left comes through the on series switches of
 the feedback sections, whose gates sit at avdd (Design failures, Avdd step through the series
 switches). vdd_pix must stay below avdd plus 0.3 V; every corner runs the two supplies equal, and a
-vdd_pix above avdd was not simulated. The same step on vdd_pix moves the output 87.1 mV at tt and
-83.3 mV at slow_hot, a sensitivity of -1.74 and -1.67, through the follower's gate-drain overlap
+vdd_pix above avdd was not simulated. The same step on vdd_pix moves the output 87.0 mV at tt and
+83.2 mV at slow_hot, a sensitivity of -1.74 and -1.66, through the follower's gate-drain overlap
 onto the floating diffusion and the select gate. The stretch row pixel_supply_step asks for 20 mV
 and is missed after three smaller followers, each of which raised the column noise past 350 uV
 (Design failures, Pixel supply coupled through the follower). It stands in signoff/pending with
@@ -150,16 +155,23 @@ the temporal noise's rms at the output.
 
 The planted faults are each caught in that run: the swapped input-pair gates of the drawn OTA by
 LVS (signoff/ota.toml), the start-up enable on the wrong phase by the startup row
-(signoff/bias.toml), the NMOS cascodes at minimum length by the ota_gain row, and a wait that
-reloads three instead of two by the sequencer bench (both signoff/crucds.toml).
+(signoff/bias.toml), and in signoff/crucds.toml the NMOS cascodes at minimum length by the
+ota_gain row, a wait that reloads three instead of two by the sequencer bench, the comparator's
+vout-side reset switch left open by the comparator_delay row, and a counter that stops on the
+synchroniser's first flop by the counter bench. With the reset switch open the comparator sits high
+through the low lanes' windows and never rises there, so the comparator bench counts such a lane's
+delay to the window's end (2521 ns at tt in a signoff sim of the patched copy, 2026-12-26) and
+prints no trip linearity. Before that change the bench stopped on the missing edge, and signoff,
+which takes a fault as caught only when its row goes from a figure that passes to one that fails,
+failed the fault item (clean-clone CI run of fbb8239).
 
 Figures outside the specification's rows. The OTA's least small-signal gain over the output swing
 is 54.3 dB at fast_hot and 61.4 dB at slow_hot (model bench, extracted OTA), short of the plan's
 66 dB target, while over the whole 1.6 V swing its gain is 70.2 dB or more (ota_gain row). In the
-CI run above, the bench photodiode charge of 4.1 fC gives column steps of 0.35 V (fast_hot) to
-0.41 V (slow_cold) in the cycle bench; the settle and INL benches trim the charge to the step they
-need. The active current is 123.5 uA at tt and 182.1 uA at fast_hot (cycle bench); the datasheet
-gives it at every corner.
+CI run above, the bench photodiode charge of 4.1 fC gives column steps of 0.34 V (fast_hot) to
+0.40 V (slow_cold) in the cycle bench; the settle and INL benches trim the charge to the step they
+need. The active current is 132.3 uA at tt and 194.8 uA at fast_hot (cycle bench, comparator
+running); the datasheet gives it at every corner.
 
 ## Programmable gain
 
@@ -196,39 +208,136 @@ Figures at each gain, from the CI run above (OTA and bias extracted, the rest sc
 
 | Figure | Corner | Gain 4 | Gain 8 | Gain 16 | Row at gains 8 and 16 |
 |---|---|---|---|---|---|
-| settling, % of the step 800 ns after tx | tt | 8.9e-5 | 8.7e-4 | 0.0092 | settling_gain8, settling_gain16, at most 0.1 |
-| | slow_hot | 0.0042 | 0.0142 | 0.0665 | |
-| | slow_cold | 3.7e-5 | 0.0012 | 0.0183 | |
-| | fast_hot | 0.0049 | 0.0107 | 0.0251 | |
-| function, % of 1.6 V | tt | 0.029 | 0.073 | 0.162 | function_gain8, function_gain16, at most 1 |
-| column step of the cycle bench, V | tt | 0.395 | 0.196 | 0.092 | |
-| active current, uA | tt | 123.5 | 123.7 | 124.6 | active_current_gain16, at most 160 |
-| offset sigma at the output, 30 samples, mV | tt | 3.00 | | 2.53 | offset_gain16, at most 6 |
-| offset sigma at the column, mV | tt | 0.750 | | 0.158 | |
+| settling, % of the step 800 ns after tx | tt | 1.3e-4 | 9.6e-4 | 0.0108 | settling_gain8, settling_gain16, at most 0.1 |
+| | slow_hot | 0.0041 | 0.0151 | 0.0752 | |
+| | slow_cold | 2.2e-5 | 0.0016 | 0.0210 | |
+| | fast_hot | 0.0049 | 0.0109 | 0.0261 | |
+| function, % of 1.6 V | tt | 0.027 | 0.075 | 0.180 | function_gain8, function_gain16, at most 1 |
+| column step of the cycle bench, V | tt | 0.396 | 0.194 | 0.096 | |
+| active current, uA | tt | 132.3 | 132.6 | 133.5 | active_current_gain16, at most 160 |
+| offset sigma at the output, 30 samples, mV | tt | 3.52 | | 2.68 | offset_gain16, at most 6 |
+| offset sigma at the column, mV | tt | 0.880 | | 0.167 | |
 | noise per CDS sample at the column, uV rms | slow_hot | 322.6 | | 302.3 | printed |
 | auto-zero phase margin, hold closed for gain 16, degrees | fast_hot | 66.3 | | 79.0 | stability_autozero_gain16, at least 60 |
 | amplify phase margin, degrees | tt | 99.6 | | 91.6 | stability_amplify_gain16, at least 60 |
 
-Every row at gains 8 and 16 is met. Gain 16 settles slowest, at slow_hot, with a third of its
-limit to spare. The phase margins at gain 16 are 79.0 to 85.9 degrees in auto-zero and 91.3 to 93.0
-degrees in amplify over the corners. The offset at the column falls with the gain because the OTA's
-offset appears once at the output whatever the gain, and the mean output offset at gain 16 is
-4.45 mV (1.06 mV at gain 4). At gain 16 the noise per sample at the column is 302.3 uV rms against
-322.6 uV at gain 4: the held sample's term falls from 172.6 to 132.4 uV, while the reset sample's
-259.7 uV stays and the column's 274.0 uV still dominates.
+Every row at gains 8 and 16 is met. Gain 16 settles slowest, at slow_hot, with a quarter of its
+limit to spare. With the comparator on vout and the logic in d_cosim it went from 0.0665%
+(clean-clone CI run of e3a6dc0) to 0.0752%; the two changes were not run apart. The phase margins at gain 16 are 79.0 to 85.9 degrees in auto-zero and 91.3
+to 93.0 degrees in amplify over the corners. The offset at the column falls with the gain because
+the OTA's offset appears once at the output whatever the gain. The 30-sample sigma at gain 4 moved
+from 0.750 mV (e3a6dc0) to 0.880 mV: every device of the comparator takes its own mismatch draws,
+so the samples' draws for the OTA changed, and a sigma of 30 samples carries about 13% of
+standard error. The 300-sample run in Mismatch below is the better figure. At gain 16 the noise
+per sample at the column is 302.3 uV rms against 322.6 uV at gain 4: the held sample's term falls
+from 172.6 to 132.4 uV, while the reset sample's 259.7 uV stays and the column's 274.0 uV still
+dominates.
 
 The two section shifters count in the power-down current. With the code back at gain 4 in
 power-down, each has a 6 um pull-down NMOS, a 1 um output NMOS, a 2 um output PMOS and a 0.3/3 um
 latch PMOS off across avdd, 14 um of NMOS and 4.6 um of PMOS for the pair. The boost leg and its
 switch are both off there, in series, with vbp clamped to avdd, and the boost gate's transmission
 gate has avdd on both sides. The pd bench's figure at fast_hot went from 12.65 nA (clean-clone CI run
-of 542f785) to 16.28 nA in the run above, against the 300 nA of the powerdown_current row.
+of 542f785) to 16.28 nA with the section shifters (e3a6dc0) and to 19.02 nA in the run above, with
+the comparator and its caz gate, against the 300 nA of the powerdown_current row.
 
 In power-down the OTA clamp pulls the summing node and the output, and through the on switches
 both plates of sections B and C, to vss, so their four off ties (0.5 um NMOS each) leak from vref to
 vss. At about 0.2 nA/um off current at fast_hot that is near 0.4 nA, an estimate that no bench
 measures. It is drawn from the reference and not from avdd, so the powerdown_current row does not
 count it.
+
+## Converter
+
+A 10-bit single-slope converter digitises the held output of every row. The comparator
+(`spice/comparator.sp`, 10.1 uA at tt) takes vout and the ramp through four 62.5 fF cap_cmim
+units a side. While caz is high it resets both gates of an NMOS pair to a replica level near 1.5 V
+and stores the pair's offset on 62.5 fF capacitors into a second stage, whose reset switches open
+5 to 9 ns after the input switches and so take back their charge too. The gates then move with vout
+and the ramp by up to 1.7 V, which the NMOS pair takes at avdd 3.0 V without an attenuator. A
+PMOS third stage drives two hv inverters on vddl. Two devices with both ends on the opposite drain
+take back the drain's kick through the pair's overlap. Without them the held vout moved 0.49 mV
+before the edge at tt (signoff sim of the comparator bench, 2026-12-26). The counter (`rtl/counter.sv`) counts cnt_clk while conv is high, until the
+comparator's edge has passed two synchroniser flops, and stops at 1023. When conv falls the count
+goes to code[9:0] and code_valid rises. pd clears both, and so does cds_reset, whose release waits
+two cnt_clk edges.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| ramp | in | analog | the ramp generator's line (the bench's 1 kohm and 2 pF), 0.7 V at rest |
+| caz | in | avdd | comparator auto-zero, forced while the sequencer holds the stage in reset |
+| cnt_clk | in | vddl | counter clock, 400 MHz |
+| conv | in | vddl | conversion window, launched half a clock period before a rising cnt_clk edge |
+| code[9:0] (code_9 to code_0) | out | vddl | the code, held from the end of one window to the end of the next |
+| code_valid | out | vddl | high once a window has ended, cleared by pd and by cds_reset |
+
+In converter mode a row takes 100 cycles of clk (5 us), because the 2.56 us window does not fit
+before the next row's edges at cycle 80. 1080 rows then take 5.4 ms.
+
+| Cycle | What happens |
+|---|---|
+| 1 to 40 | hold is high, the stage auto-zeroes until cycle 20 and amplifies from tx at 22 |
+| 16 to 19 | caz is high: the comparator stores vout at its auto-zero level against the ramp at rest; caz falls 50 ns before az |
+| 40 | hold falls, vout holds the row |
+| 41 | the ramp steps down by the pedestal of 16 LSB |
+| 42 to 93.2 | conv is high, the ramp rises 1.667 mV a count (0.667 V/us) for 1024 counts |
+| 93.2 | conv falls; the next cnt_clk edge loads code and raises code_valid |
+
+With LSB = 1.6 V / 960 = 1.667 mV at vout, T = 2.5 ns and t_d the comparator's delay,
+
+```
+code = (v_held - v_az) / LSB + 16 + t_d / T + 2
+```
+
+rounded up to the next clock edge and limited to 0 to 1023, where v_az is vout in auto-zero. The
+OTA's offset and the comparator's own cancel, and the stage's auto-zero charge stays in the code
+as it does in vout. A 1.6 V step reads 984 or 985 and the dark level 21 to 23 over the corners
+(comparator bench, CI run above), which leaves about 40 codes for gain error. The pedestal comes a
+cycle before conv because a dark row holds its output about 2 mV under its auto-zero level, where
+the comparator sits high until the pedestal (Design failures, Single-slope converter).
+
+The rows are on the shortest benches that show them. The comparator bench runs ten comparators on
+one converter row without cnt_clk, at the dark level and nine held levels up to 1.6 V, each behind
+the S_hold transmission gate and 3 kohm for the closed loop onto C_hold, with the real bias. It
+gives the delay, the trip linearity (the ramp level at each output edge, less the dark one's,
+against the held vout less its auto-zero level, from the end-point line), the kickback before the
+edge, the current, and the codes that measure/converter_codes.py takes from the edge times. The
+comparator's noise comes from .noise of the leaf at the trip, dark and full scale, with its own
+auto-zero sample added in power. The conversion bench (`benches/convert.sp`) wakes the whole
+column, converts one row near code 56 in a window of 96 counts with the 400 MHz clock, and reads
+the code against the count that the comparator's edge and the clock's edges predict. The counter
+runs in d_cosim there, as the whole column's logic does in every column bench, with the bridge
+delays given above. The bench took 40 s at tt in the CI run above. A first cut with the
+sequencer's and the counter's cells as SPICE and a window twice as long took 311 s (Design
+failures, Standard-cell counter in the conversion bench). INL and DNL come
+from the model's code density at every corner, with the comparator's trip levels, delay and noise
+taken from the model bench's own transistor runs.
+
+Figures of the CI run above (OTA and bias extracted, the rest schematic):
+
+| Figure | tt | slow_hot | slow_cold | fast_hot | Row |
+|---|---|---|---|---|---|
+| delay at the ramp slope, ns | 10.92 | 13.29 | 12.62 | 8.94 | comparator_delay, at most 20 |
+| trip linearity, mV | 0.019 | 0.018 | 0.020 | 0.0093 | trip_linearity, at most 0.83 |
+| kickback before the edge, mV | 0.047 | 0.038 | 0.046 | 0.033 | comparator_kickback, at most 0.167 |
+| current, uA | 10.07 | 11.05 | 7.53 | 14.50 | comparator_current at tt, at most 15 |
+| noise at vout, mV rms | | 0.366 | | | comparator_noise at slow_hot, at most 0.5 |
+| dark and 1.6 V codes | 22, 984 | 23, 985 | 23, 985 | 21, 984 | |
+| conversion code, read and predicted | 56, 56 | 57, 57 | 56, 56 | 47, 47 | conversion_code, within 1 |
+| code INL, LSB | 0.35 | 0.28 | 0.24 | 0.59 | code_inl, at most 1 |
+| code DNL, LSB | 0.056 | 0.050 | 0.042 | 0.057 | code_dnl, at most 0.5; no missing code |
+
+The noise at slow_hot is 0.318 mV from the comparison and 0.180 mV from the auto-zero sample. The
+model adds the 0.126 mV of vout's noise that the comparator samples at caz, its own estimate. The
+INL comes almost all from the held output's own INL: with an ideal comparator the model gives 0.32
+LSB at tt and 0.56 LSB at fast_hot. After its edge the comparator moves vout by 1.6 to 2.1 mV
+through the pair's off device until the ramp returns, so vout no longer holds the row once the
+code is taken. The active current at tt with the comparator running in the cycle bench is 132.3 uA
+(123.5 uA before), against the 160 uA of active_current.
+
+The comparator is idle in the other column benches: caz stays low after the wake-up, the ramp
+rests at 0.7 V and cnt_clk is held low. The noise bench and the model's block runs leave the
+comparator out; by estimate it loads vout with about 15 fF through its input capacitors.
 
 ## Model
 
@@ -241,14 +350,24 @@ OTA and the column, and a switching run of the stage for the charge of S_az and 
 bias start-up. The bench then runs one transistor CDS cycle on the 1.6 V step and prints the
 difference of the two held outputs as agree_mv.
 
+The converter's part, `model/converter.py`, is written the same way: the ramp, the comparator's
+trip level (a trip error that depends on the level, interpolated between the ten lanes of the
+comparator deck that the model bench runs itself, and a constant delay, their mean), the counter's
+rule, and the noise on the trip. That noise is the comparator's own, from its noise bench run by
+the model bench, and the noise of vout that it samples at caz, which the model estimates from the
+OTA's fitted noise through the auto-zero loop and C_hold's kT/C. The code density sweeps the column
+step evenly, 1024 hits a code from 8 LSB under 0 V to 8 LSB over 1.6 V of held output, draws the
+noise for each hit with a fixed seed, and gives the DNL, the end-point INL and the missing codes
+over the codes of 0 to 1.6 V. code_inl and code_dnl are rows of our own at every corner.
+
 `make model` runs that bench at the four corners and `model/report.py`, which prints the model's
 figures for the records too long for CI, and writes them to build/model/figures.csv. The run below
-was made with `make model` (through `make datasheet`) on the circuits of e3a6dc0 on 2026-12-26.
-The model runs at gain 4, the specification's gain.
+was made with `make model` on the circuits of e0bdc82 on 2026-12-26. The model runs at gain 4, the
+specification's gain.
 
 | Model figure | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|
-| agreement with the transistors (mV) | 0.034 | 0.069 | 0.081 | 0.21 |
+| agreement with the transistors (mV) | 0.038 | 0.061 | 0.079 | 0.21 |
 | OTA gain over the 1.6 V swing (dB) | 74.0 | 71.2 | 74.3 | 70.2 |
 | least small-signal OTA gain over the swing (dB) | 69.3 | 61.4 | 70.5 | 54.3 |
 | INL over 64 steps (% of full scale) | 0.033 | 0.026 | 0.021 | 0.058 |
@@ -259,6 +378,10 @@ The model runs at gain 4, the specification's gain.
 | kT/C of the reset sample | 74 | 81 | 62 | 90 |
 | kT/C of the hold sample | 15 | 17 | 13 | 19 |
 | ready after the release (us) | 0.900 | 0.900 | 0.900 | 0.900 |
+| code INL, code density (LSB) | 0.35 | 0.28 | 0.24 | 0.59 |
+| code DNL, code density (LSB) | 0.056 | 0.050 | 0.042 | 0.057 |
+| missing codes | 0 | 0 | 0 | 0 |
+| codes of a dark row and of the 1.6 V step | 23, 983 | 24, 984 | 24, 984 | 21, 981 |
 
 The model's INL is taken over 64 column steps from 0 to 0.4 V. Its noise terms are its own
 estimate, built apart from the noise bench, and its column term (the sink and the bias line vbn
@@ -307,9 +430,9 @@ the design before the programmable gain, and `make core` was not run again on it
 | Row | Corner | Schematic | Extracted OTA and bias |
 |---|---|---|---|
 | settling (% of the step) | tt | 1.7e-5 | 1.1e-5 |
-| settling | slow_hot | 0.0037 | 0.0041 |
-| settling | slow_cold | 1.3e-4 | 1.1e-4 |
-| settling | fast_hot | 0.0048 | 0.0047 |
+| settling | at most 0.1 % of the step | 0.0049 | fast_hot | 2.2e-5 to 0.0049 | extracted OTA and bias, other blocks schematic | met |
+| settling | at most 0.1 % of the step | 0.0049 | fast_hot | 2.2e-5 to 0.0049 | extracted OTA and bias, other blocks schematic | met |
+| settling | at most 0.1 % of the step | 0.0049 | fast_hot | 2.2e-5 to 0.0049 | extracted OTA and bias, other blocks schematic | met |
 | noise (uV rms) | slow_hot | 334.7 | 321.3 |
 
 ## Mismatch
@@ -331,12 +454,13 @@ circuits of 1a7fa33, which later commits leave unchanged, gave the same figures 
 | pixel share | extracted bias, schematic pixel | 30 | 0.47 | 0.016 |
 
 The 300-sample run of the column offset was made again on the circuits of the CI run above
-(e3a6dc0, 2026-12-26, `signoff sim signoff/crucds.toml offset --corner tt --samples 300`), which
-runs gain 16 too: at gain 4 the mean is 0.19 mV and the sigma 0.73 mV at the column (2.94 mV at the
-output), and at gain 16 the output sigma is 2.31 mV (mean 4.36 mV), against the 6 mV of
-offset_gain16. The datasheet's histogram is that run's gain-4 samples. An earlier run on 542f785,
-before the programmable gain, gave a mean of -0.53 mV and a sigma of 0.78 mV. The pixel share was
-not run again outside CI.
+(e0bdc82, 2026-12-26, `signoff sim signoff/crucds.toml offset --corner tt --samples 300`), which
+runs gain 16 too: at gain 4 the mean is 0.26 mV and the sigma 0.75 mV at the column (2.99 mV at the
+output), and at gain 16 the output sigma is 2.38 mV (mean 4.51 mV), against the 6 mV of
+offset_gain16. The datasheet's histogram is that run's gain-4 samples. The same run on e3a6dc0,
+before the converter, gave 0.73 mV at the column and 2.31 mV at gain 16, and one on 542f785, before
+the programmable gain, a mean of -0.53 mV and a sigma of 0.78 mV. The pixel share was not run again
+outside CI.
 
 The 30-sample CI figure of the offset row is in the results table above, and the datasheet has the
 histogram of the 300 samples. An earlier 300-sample run of the pixel share on the schematic gave a
@@ -348,8 +472,8 @@ column offset row.
 
 Each block's shortest bench was run once, outside CI, at the six crossings of the supply and
 temperature ranges that no corner holds, and with the passives against the transistors. The runs,
-their figures and dates are in doc/crossings.rst. They were made before the programmable gain and were not run
-again on its circuits.
+their figures and dates are in doc/crossings.rst. They were made before the programmable gain and the
+converter and were not run again on their circuits.
 
 ## Using it
 
