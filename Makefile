@@ -136,6 +136,10 @@ typ: logic layout
 #   noise             -    36        -          -          36      noise, noise_stretch, gain 16 printed
 #   comparator_noise  -    5         -          -          5       comparator_noise
 #   seq_tb, seq_reset, counter_tb, counter_reset: 1 s or less each (no corner)
+#   The comparator bench is the leaf alone, its nine levels and the dark one driven from the bench
+#   through S_hold and the stage's closed-loop resistance onto C_hold, because a whole-column run of
+#   converter rows at every corner would cost more than CI allows; the whole column shows the
+#   converter on the convert bench (conversion_code), with the counter in d_cosim.
 #   in all 4,283 s of CPU; crucds ended 736 s after the start of make signoff, 173 s of it in the
 #   four faults after the rows, beside signoff/bias.toml (122 s) and signoff/ota.toml (69 s), and
 #   make test took 748 s
