@@ -151,9 +151,8 @@ def code(edge, conv_rise=CONV_RISE, conv_fall=CONV_FALL):
     """Counter's code for the comparator's edge: max(0, min(m + 1, 1023, edges in the window)).
 
     The two synchroniser flops let the count run on to edge m + 1. An edge that never comes is
-    plus infinity. The rule takes cmp low as the window opens. A held level that the comparator
-    finds under the ramp's rest level leaves cmp high into the window, and the real counter then
-    loses the edges before cmp falls. The rule does not model that loss.
+    plus infinity. The rule takes cmp low as the window opens, which the pedestal a cycle ahead of
+    conv gives for any trip level above the pedestal's.
     """
     edge = np.asarray(edge, float)
     if np.any(np.isnan(edge)):
