@@ -344,6 +344,9 @@ class Design:
         # what the measurement scripts take
         self.output_span = python_constant(rows, "OUTPUT_SPAN")
         self.settle_time = python_constant(sources.text("measure/settle.py"), "SETTLE_TIME")
+        converter = sources.text("model/converter.py")
+        self.count_period = python_constant(converter, "PERIOD")
+        self.pedestal = python_constant(converter, "PEDESTAL")
         self.wake_tolerance = python_constant(sources.text("measure/wake.py"), "TOLERANCE")
         power_down = sources.text("measure/pd.py")
         self.pd_window = python_constant(power_down, "WINDOW")
@@ -1371,9 +1374,8 @@ def section_results(context):
     return lines
 
 
-CONVERTER_LSB = 1.6 / 960
-CONVERTER_PERIOD_NS = 2.5
-CONVERTER_PEDESTAL = 16
+# codes over the 1.6 V output span, and the count's synchroniser edges
+CONVERTER_CODES = 960
 CONVERTER_SYNC = 2
 CONVERTER_ROW = (
     ("0 to 40", "hold is high from cycle 1, and the stage auto-zeroes until az falls at cycle 20, as in an analog row"),
@@ -1394,6 +1396,7 @@ def section_converter(context):
     corners = design.corner_names()
     figure = lambda bench, corner, name: float(record.figure(bench, corner, name))
     noise_corner = row_corners(spec_row(design, "comparator_noise"), design)[0]
+    lsb = design.output_span / CONVERTER_CODES
     lines = [
         "## Converter",
         "",
@@ -1413,10 +1416,10 @@ def section_converter(context):
         "|---|---|",
     ] + [f"| {cycles} | {text}. |" for cycles, text in CONVERTER_ROW] + [
         "",
-        f"With LSB = 1.6 V / 960 ({fmt(1e3 * CONVERTER_LSB)} mV at vout, a quarter of that at the column at gain 4), "
-        f"T = {fmt(CONVERTER_PERIOD_NS)} ns and t_d the comparator's delay, the code is",
+        f"With LSB = {volts(design.output_span)} V / {CONVERTER_CODES} ({fmt(1e3 * lsb)} mV at vout, a quarter of that "
+        f"at the column at gain 4), T = {fmt(1e9 * design.count_period)} ns and t_d the comparator's delay, the code is",
         "",
-        f"code = (v_held - v_az) / LSB + {CONVERTER_PEDESTAL} + t_d / T + {CONVERTER_SYNC}, rounded up to the next "
+        f"code = (v_held - v_az) / LSB + {fmt(design.pedestal)} + t_d / T + {CONVERTER_SYNC}, rounded up to the next "
         "clock edge and limited to 0 to 1023,",
         "",
         "where v_az is vout in auto-zero. The OTA's offset and the comparator's own cancel, and the auto-zero charge "
@@ -1448,7 +1451,7 @@ def section_converter(context):
         "",
         f"The comparator's noise, referred to vout with its own auto-zero sample counted, is "
         f"{fmt(figure('comparator_noise', noise_corner, 'noise_mv'))} mV rms at {noise_corner}, against the "
-        f"{fmt(1e3 * 0.3 * CONVERTER_LSB)} mV of 0.3 LSB. After its edge the comparator moves vout by "
+        f"{fmt(1e3 * 0.3 * lsb)} mV of 0.3 LSB. After its edge the comparator moves vout by "
         f"{fmt(min(after))} to {fmt(max(after))} mV until the ramp returns, so vout is no longer the row's value "
         "once the code is taken.",
         "",

@@ -15,6 +15,7 @@ import sys
 from pathlib import Path
 
 import noise
+from noise_bench import check_newton_start, printed_levels
 from stability_bench import nodesets
 from records import RecordError, emit
 from spicerun import environment, run
@@ -180,19 +181,8 @@ def seeds(path, shift=0.0):
 
     The nodes that follow the input level are moved up by shift.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such operating point")
-    record = {}
-    for line in path.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if not equals or name.strip() in SOURCE_NODES:
-            continue
-        try:
-            record[name.strip()] = [float(value) + (shift if name.strip() in FOLLOWING else 0.0)]
-        except ValueError:
-            raise RecordError(f"{path}: {line.strip()!r} is not a number") from None
-    return nodesets(record)
+    return nodesets({name: [value + (shift if name in FOLLOWING else 0.0)]
+                     for name, value in printed_levels(path).items() if name not in SOURCE_NODES})
 
 
 def check_levels(printed, expected, name):
@@ -207,11 +197,7 @@ def check_levels(printed, expected, name):
 
 def check_direct_start(log):
     """The operating point must come from Newton's method, since a transient one leaves the gates where they were."""
-    log = Path(log)
-    if not log.is_file():
-        raise RecordError(f"{log}: no such log")
-    if "Transient op started" in log.read_text():
-        raise RecordError(f"{log.name}: the operating point came from a transient")
+    check_newton_start(log, "the comparator")
 
 
 def shares(path):
@@ -257,9 +243,10 @@ def figures(compared, sampled, switches):
     return result
 
 
-def main():
-    header, netlist, folder = environment()
+def noise_figures(header, netlist, folder):
+    """Every figure of the noise runs in folder, in the order the bench prints them."""
     folder = Path(folder)
+    result = {}
     printed = run(reference_deck(header, netlist), folder, "reference")
     if "vb_v" not in printed:
         raise RecordError("the reference run printed no vb_v")
@@ -284,7 +271,7 @@ def main():
         gains[level_name] = values
         frequency, total, by_block = shares(folder / f"{name}.raw")
         compared[level_name] = comparison_power(frequency, total, by_block, values["gain"])
-        emit(f"gain_{level_name}", values["gain"])
+        result[f"gain_{level_name}"] = values["gain"]
         previous = (level_name, level)
 
     # auto-zero sample, with the dark level's coupling, since auto-zero sits at the dark level
@@ -293,8 +280,12 @@ def main():
     check_direct_start(folder / "sample.log")
     frequency, total, by_block = shares(folder / "sample.raw")
     sampled, switches = sample_power(frequency, total, by_block, gains["dark"]["gain"])
-    emit("coupling", coupling)
-    for name, value in figures(compared, sampled, switches).items():
+    result["coupling"] = coupling
+    return result | figures(compared, sampled, switches)
+
+
+def main():
+    for name, value in noise_figures(*environment()).items():
         emit(name, value)
 
 

@@ -13,6 +13,9 @@ CLOCK_SKEW = 50e-12
 # a logic level must lie within this fraction of vddl from its rail
 LEVEL_MARGIN = 0.2
 READ_AFTER = 10e-9
+# the bench's row must put the held output this far over its auto-zero level, in V
+HELD_STEP = (0.02, 0.3)
+HELD_READ = 1e-9
 COLUMNS = ("conv", "cnt_clk", "cmp", "vddl", "code_valid") + tuple(f"code_{bit}" for bit in range(BITS))
 
 
@@ -24,6 +27,16 @@ def clock_on_grid(clock_rises, window_start, window_stop, period=converter_codes
     if len(inside) != len(expected) or np.max(np.abs(inside - expected)) > CLOCK_SKEW:
         raise RecordError(f"{len(inside)} clock edges in the window, not the {len(expected)} a period of "
                           f"{1e9 * period:g} ns half a period after conv's rise gives")
+
+
+def held_step(record, window_start):
+    """Held output just before the window less its level at caz's last fall, in V."""
+    time = record["time"]
+    falls = crossings(time, record["caz"], 0.5 * float(np.max(record["caz"])), rising=False)
+    falls = falls[falls < window_start]
+    if len(falls) == 0:
+        raise RecordError("caz never falls before the window")
+    return at(time, record["vout"], window_start - HELD_READ) - at(time, record["vout"], falls[-1])
 
 
 def logic_level(value, vddl):
@@ -77,8 +90,20 @@ def figures(record):
 
 
 def main(argv):
-    record = load(run_dir(argv) / "convert.txt", COLUMNS)
-    for name, value in figures(record).items():
+    record = load(run_dir(argv) / "convert.txt", COLUMNS + ("vout", "caz"))
+    result = figures(record)
+    # The bench's row puts the comparator's edge inside the window. Without it the counter reads
+    # the whole window, the count predicted from no edge, and the code would agree for a dead
+    # comparator. A row that transfers no charge would leave only the lowest codes to count.
+    if "cmp_edge_ns" not in result:
+        raise RecordError("the comparator never rises inside the window, where the bench's row puts its edge")
+    step = held_step(record, float(crossings(record["time"], record["conv"], 0.5 * float(np.max(record["vddl"])),
+                                             rising=True)[0]))
+    if not HELD_STEP[0] <= step <= HELD_STEP[1]:
+        raise RecordError(f"the held output lies {1e3 * step:.3g} mV over its auto-zero level, outside "
+                          f"{1e3 * HELD_STEP[0]:g} to {1e3 * HELD_STEP[1]:g} mV")
+    result["held_mv"] = 1e3 * step
+    for name, value in result.items():
         emit(name, value)
 
 

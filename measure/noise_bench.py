@@ -292,21 +292,35 @@ def run_name(configuration, gain, quiet=None):
     return name if gain == REFERENCE_GAIN else f"{name}_gain{gain}"
 
 
-def operating_point(path):
-    """.nodeset lines for every circuit node of an operating point that ngspice printed as name = value."""
+def printed_levels(path):
+    """{node: volts} of an operating point that ngspice printed as name = value."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such operating point")
-    record = {}
+    levels = {}
     for line in path.read_text().splitlines():
         name, equals, value = line.partition(" = ")
         if not equals:
             continue
         try:
-            record[name.strip()] = [float(value)]
+            levels[name.strip()] = float(value)
         except ValueError:
             raise RecordError(f"{path}: {line.strip()!r} is not a number") from None
-    return nodesets(record)
+    return levels
+
+
+def operating_point(path):
+    """.nodeset lines for every circuit node of an operating point that ngspice printed as name = value."""
+    return nodesets({name: [value] for name, value in printed_levels(path).items()})
+
+
+def check_newton_start(log, what):
+    """The operating point in a log must come from Newton's method, not from a transient."""
+    log = Path(log)
+    if not log.is_file():
+        raise RecordError(f"{log}: no such log")
+    if "Transient op started" in log.read_text():
+        raise RecordError(f"{log.name}: the operating point of {what} came from a transient")
 
 
 def check_quiet_start(log):
@@ -316,11 +330,7 @@ def check_quiet_start(log):
     one falls back to a transient, the 1 F of every quiet line is left uncharged and the spectra
     belong to another circuit, although dc_out_v looks right.
     """
-    log = Path(log)
-    if not log.is_file():
-        raise RecordError(f"{log}: no such log")
-    if "Transient op started" in log.read_text():
-        raise RecordError(f"{log.name}: the operating point of a quiet copy came from a transient")
+    check_newton_start(log, "a quiet copy")
 
 
 def spectra(header, netlist, folder, configuration, gain, weights, quiet=None, seeds=None):

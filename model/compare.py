@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 """Model bench: block runs at the corner, fitted parameters, held output against the transistors', code density."""
-import contextlib
-import io
 import math
 import os
 import re
@@ -25,7 +23,7 @@ import parameters
 from held import ModelError
 from records import RecordError, load
 from rows import half
-from spicerun import FIGURE, cut_instance, environment, run
+from spicerun import cut_instance, environment, run
 from stability_bench import nodesets
 
 READERS = ("i_vbn", "i_vcn", "i_vbp", "i_vcp")
@@ -97,15 +95,6 @@ def comparator_deck(header, netlist):
     return "\n".join([title, f".include {header}", f".include {netlist}", *kept]) + "\n"
 
 
-def comparator_noise_figures():
-    """Figures that the comparator's noise bench prints, run here in the same folder."""
-    text = io.StringIO()
-    with contextlib.redirect_stdout(text):
-        comparator_noise.main()
-    return {match.group(1): float(match.group(2))
-            for match in map(FIGURE.match, text.getvalue().splitlines()) if match}
-
-
 def comparator_runs(header, netlist, folder):
     """Levels and trip errors of the comparator, its delay at the ramp slope and its noise at vout, in SI units.
 
@@ -125,7 +114,7 @@ def comparator_runs(header, netlist, folder):
     delay = float(np.mean([lane["delay"] for lane in lanes]))
     errors = converter.trip_errors(levels, [lane["edge"] for lane in lanes], conv_rise, delay)
 
-    noise = comparator_noise_figures().get("noise_mv")
+    noise = comparator_noise.noise_figures(header, netlist, folder).get("noise_mv")
     if noise is None:
         raise ModelError("the comparator's noise run printed no noise_mv")
     return levels, errors, delay, 1e-3 * noise

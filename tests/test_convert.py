@@ -15,7 +15,7 @@ def edge(time, when, width=100e-12):
     return np.clip((time - when) / width + 0.5, 0, 1)
 
 
-def conversion(cmp_edge, code, counts=COUNTS, valid=True, cmp_fall=None):
+def conversion(cmp_edge, code, counts=COUNTS, valid=True, cmp_fall=None, held=0.05):
     """A window of `counts` clock periods on a free-running clock whose rising edges fall half a
     period after conv's edges, a comparator edge at cmp_edge after conv's rise, and the code pins
     showing `code` after the window."""
@@ -29,7 +29,9 @@ def conversion(cmp_edge, code, counts=COUNTS, valid=True, cmp_fall=None):
         cmp = cmp - VDDL * edge(time, CONV_RISE + cmp_fall)
     loaded = edge(time, stop + 0.5 * PERIOD + 200e-12)
     record = {"time": time, "conv": conv, "cnt_clk": clock, "cmp": cmp, "vddl": np.full_like(time, VDDL),
-              "code_valid": VDDL * loaded if valid else np.zeros_like(time)}
+              "code_valid": VDDL * loaded if valid else np.zeros_like(time),
+              # caz from 20 to 50 ns, and the row's held step from 80 ns
+              "caz": 3.3 * (edge(time, 20e-9) - edge(time, 50e-9)), "vout": 0.7 + held * edge(time, 80e-9, 2e-9)}
     for bit in range(10):
         record[f"code_{bit}"] = VDDL * loaded * ((code >> bit) & 1)
     return record
@@ -127,3 +129,26 @@ def test_clock_off_its_grid_fails():
     record["cnt_clk"] = VDDL * (((record["time"] - CONV_RISE) % PERIOD) < 0.5 * PERIOD)
     with pytest.raises(RecordError):
         convert.figures(record)
+
+
+def test_bench_without_a_comparator_edge_fails(tmp_path, capsys):
+    # the code agrees with the whole window's count, but the bench's row must trip the comparator
+    write(tmp_path / "convert.txt", conversion(None, COUNTS))
+    with pytest.raises(RecordError):
+        convert.main(["convert", str(tmp_path)])
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("held", [0.0, 0.01, 0.5])
+def test_bench_without_the_row_s_charge_fails(tmp_path, held):
+    write(tmp_path / "convert.txt", conversion(57.4 * PERIOD, 59, held=held))
+    with pytest.raises(RecordError):
+        convert.main(["convert", str(tmp_path)])
+
+
+def test_bench_prints_the_held_step(tmp_path, capsys):
+    # 63 mV over the auto-zero level, printed in mV, not in volts nor doubled
+    write(tmp_path / "convert.txt", conversion(57.4 * PERIOD, 59, held=0.063))
+    convert.main(["convert", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["held_mv"]) == pytest.approx(63.0, abs=0.01)

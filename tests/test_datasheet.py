@@ -16,7 +16,7 @@ from records import RecordError  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 SOURCES = ("spice/column.sp", "spice/pixel.sp", "spice/sc_array.sp", "spice/ota.sp", "benches/cycle.sp",
            "benches/harness.sp", "benches/column_line.sp", "benches/pd.sp", "rtl/sequencer.sv", "measure/rows.py",
-           "measure/settle.py", "measure/pd.py", "measure/wake.py")
+           "measure/settle.py", "measure/pd.py", "measure/wake.py", "model/converter.py")
 LABEL = "CI run of commit 0123456, 2026-12-24, .ci/run on a clean clone"
 
 

@@ -305,7 +305,10 @@ edge, the current, and the codes that measure/converter_codes.py takes from the 
 comparator's noise comes from .noise of the leaf at the trip, dark and full scale, with its own
 auto-zero sample added in power. The conversion bench (`benches/convert.sp`) wakes the whole
 column, converts one row near code 56 in a window of 96 counts with the 400 MHz clock, and reads
-the code against the count that the comparator's edge and the clock's edges predict. The counter
+the code against the count that the comparator's edge and the clock's edges predict. It fails
+when the comparator never rises inside the window, whose count would then agree with a dead
+comparator, and when the held output lies outside 20 to 300 mV over its auto-zero level (54.2 mV
+at tt, measure/convert.py on the conversion runs of the clean-clone CI run of c8f53f3). The counter
 runs in d_cosim there, as the whole column's logic does in every column bench, with the bridge
 delays given above. The bench took 40 s at tt in the CI run above. A first cut with the
 sequencer's and the counter's cells as SPICE and a window twice as long took 311 s (Design
