@@ -106,43 +106,43 @@ typ: logic layout
 	signoff sim $(CONFIG) cycle --corner tt | tee build/typ.txt
 
 # CPU tally of signoff/crucds.toml, in seconds of one thread for each run (from a run folder's first
-# file to its last, symlinks left out), in the clean-clone CI run of e0bdc82 on 2026-12-26 on the 8
-# cores of this machine, which the other two configurations shared for their first 122 s. The
+# file to its last, symlinks left out), in the clean-clone CI run of 5cb2a21 on 2026-12-26 on the 8
+# cores of this machine, which the other two configurations shared for their first 155 s. The
 # column's logic runs in d_cosim; with the sequencer's cells as SPICE the tally was 10,582 s.
 #
 #   bench             tt   slow_hot  slow_cold  fast_hot   in all  rows
-#   settle            101  96        102        103        879     settling, and at each corner again at
-#                     59   59        61         58                 gain 8 (settling_gain8) and
-#                     63   58        60         58                 gain 16 (settling_gain16)
-#   cycle             122  120       125        122        638     function_typ, function, active_current,
-#                                                                  and 73 s at tt gain 8 (function_gain8),
-#                                                                  76 s at tt gain 16 (function_gain16,
+#   settle            134  124       137        131        1002    settling, and at each corner again at
+#                     57   55        59         56                 gain 8 (settling_gain8) and
+#                     61   63        66         61                 gain 16 (settling_gain16)
+#   cycle             154  149       153        149        774     function_typ, function, active_current,
+#                                                                  and 86 s at tt gain 8 (function_gain8),
+#                                                                  83 s at tt gain 16 (function_gain16,
 #                                                                  active_current_gain16)
-#   inl               141  138       144        142        565     inl, lag
-#   offset            60 samples at tt, 12 to 15 s each    825     offset, offset_gain16 (30 at each gain)
-#   model             79   76        85         79         319     model_agreement, ota_gain, code_inl,
+#   offset            60 samples at tt, 13 to 17 s each    934     offset, offset_gain16 (30 at each gain)
+#   inl               158  146       150        154        608     inl, lag
+#   model             88   86        94         80         348     model_agreement, ota_gain, code_inl,
 #                                                                  code_dnl
-#   wake              39   38        38         34         186     wake, wake_stretch, and 37 s for
+#   wake              45   43        46         41         211     wake, wake_stretch, and 36 s for
 #                                                                  wake_fast_cold at fast_hot, -40 C
-#   convert           40   37        40         37         154     conversion_code
-#   comparator        35   34        38         36         144     comparator_delay, trip_linearity,
+#   convert           41   39        43         40         163     conversion_code
+#   pd                39   36        44         34         151     powerdown_current
+#   comparator        39   33        41         37         149     comparator_delay, trip_linearity,
 #                                                                  comparator_current, comparator_kickback
-#   pd                32   32        33         30         127     powerdown_current
-#   startup           31   30        33         30         123     startup
-#   stability         25   25        24         25         98      stability rows at gains 4 and 16
-#   supply_step       49   48        -          -          97      supply_step, pixel_supply_step
-#   counter_flow      47 (no corner)                       47      counter_drc to counter_hold_fast
-#   seq_flow          40 (no corner)                       40      flow and slack rows
-#   noise             -    36        -          -          36      noise, noise_stretch, gain 16 printed
-#   comparator_noise  -    5         -          -          5       comparator_noise
+#   startup           32   35        35         30         133     startup
+#   stability         25   27        25         23         100     stability rows at gains 4 and 16
+#   supply_step       50   47        -          -          97      supply_step, pixel_supply_step
+#   counter_flow      48 (no corner)                       48      counter_drc to counter_hold_fast
+#   noise             -    41        -          -          41      noise, noise_stretch, gain 16 printed
+#   seq_flow          38 (no corner)                       38      flow and slack rows
+#   comparator_noise  -    4         -          -          4       comparator_noise
 #   seq_tb, seq_reset, counter_tb, counter_reset: 1 s or less each (no corner)
 #   The comparator bench is the leaf alone, its nine levels and the dark one driven from the bench
 #   through S_hold and the stage's closed-loop resistance onto C_hold, because a whole-column run of
 #   converter rows at every corner would cost more than CI allows; the whole column shows the
 #   converter on the convert bench (conversion_code), with the counter in d_cosim.
-#   in all 4,283 s of CPU; crucds ended 736 s after the start of make signoff, 173 s of it in the
-#   four faults after the rows, beside signoff/bias.toml (122 s) and signoff/ota.toml (69 s), and
-#   make test took 748 s
+#   in all 4,804 s of CPU; crucds ended 818 s after the start of make signoff, 187 s of it in the
+#   four faults after the rows, beside signoff/bias.toml (155 s) and signoff/ota.toml (88 s), and
+#   make test took 837 s
 #
 # every bench at every corner, and the mismatch run
 corners: logic layout
