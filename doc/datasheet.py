@@ -348,6 +348,9 @@ class Design:
         self.count_period = python_constant(converter, "PERIOD")
         self.pedestal = python_constant(converter, "PEDESTAL")
         self.wake_tolerance = python_constant(sources.text("measure/wake.py"), "TOLERANCE")
+        noise = sources.text("measure/noise_bench.py")
+        fd_reset, fd_signal = python_constant(noise, "FD_RESET"), python_constant(noise, "FD_SIGNAL")
+        self.fd_drops = (fd_reset, fd_reset + fd_signal * python_constant(noise, "REFERENCE_GAIN") / self.gain)
         power_down = sources.text("measure/pd.py")
         self.pd_window = python_constant(power_down, "WINDOW")
         self.pd_settled = python_constant(power_down, "SETTLED")
@@ -521,18 +524,26 @@ def row_corners(row, design):
     return row.get("corners", design.corner_names())
 
 
+# Rows that their bench passes with a node held away from the level that the circuit gives it, and the
+# level at which they miss. The noise bench holds fd below its soft-reset level (Noise).
+MISSED_AT_OWN_LEVEL = {"noise_stretch": "the floating diffusion's soft-reset level"}
+
+
 def status_text(row, status):
     if status is None:
         raise RecordError(f"row {row['name']} has no status in the record")
     if status["pending"]:
         return f"open: {status['pending']}"
     met = status["status"] == "pass"
+    where = ""
+    if met and row["name"] in MISSED_AT_OWN_LEVEL:
+        met, where = False, f" at {MISSED_AT_OWN_LEVEL[row['name']]}"
     if status["stretch"] == "true" or row.get("stretch"):
-        return "met (stretch)" if met else "missed (stretch, gates nothing)"
+        return "met (stretch)" if met else f"missed{where} (stretch, gates nothing)"
     if met:
         return "met"
-    if status["status"] == "fail":
-        return "missed"
+    if status["status"] == "fail" or where:
+        return f"missed{where}"
     return f"not measured: {status['text']}"
 
 
@@ -1278,7 +1289,8 @@ def section_gain_results(context):
         f"measured again with the sections out. Both are referred to the column per CDS sample. "
         f"{holding_rows(design, 'noise', [noise_name('vn_in_uv', BENCH_GAIN, design)], f'gain-{high} total')} "
         f"The total is {fmt(noise[BENCH_GAIN][-1])} uV rms at gain {high} against "
-        f"{fmt(noise[design.gain][-1])} uV rms at gain {low}.",
+        f"{fmt(noise[design.gain][-1])} uV rms at gain {low}, both with the floating diffusion held below its "
+        "soft-reset level (Noise).",
         "",
         f"| Sample | Gain {low} (uV rms) | Gain {high} (uV rms) |",
         "|---|---|---|",
@@ -1492,6 +1504,7 @@ def section_noise(context):
     capacitance = {name: fmt(record.figure("noise", corner, f"{name}_ff")) for name in ("cs", "cf", "cp")}
     texts = {name: text for name, text, _ in NOISE_SOURCES}
     name, share, part = dominant_noise(record, corner)
+    fd_reset, fd_amplify = design.fd_drops
     dominance = (f"At {corner} the {texts[name].split(':')[0]} gives {fmt(100 * share)}% of the noise power")
     if part:
         dominance += f", and {texts[part[0]].removeprefix('of which ')} makes {fmt(100 * part[1])}% of that"
@@ -1502,7 +1515,9 @@ def section_noise(context):
         "bench integrates the .noise spectra of the auto-zero and amplify configurations through the CDS transfer "
         f"function and adds the kT/C of both samples. It is referred to the column line, per CDS sample, at {corner}. "
         f"The summing-node capacitances from the same run are Cs {capacitance['cs']} fF, Cf {capacitance['cf']} fF "
-        f"and Cp {capacitance['cp']} fF.",
+        f"and Cp {capacitance['cp']} fF. The bench holds the floating diffusion at vdd - {fmt(fd_reset)} V in "
+        f"auto-zero and vdd - {fmt(fd_amplify)} V in amplify, below the level that the soft reset leaves, and the "
+        "estimate is higher at that level, so the figures of this section are low.",
         "",
         "The bench splits each spectrum by the device that makes it and groups the devices by source. The first "
         f"table gives the sources, {split_phrase(record.figure('noise', corner, 'vn_split_error_pct'))}, and the "
@@ -1599,7 +1614,8 @@ def section_rejection(context):
         "couples vdd_pix onto the floating diffusion, and the follower passes it to the column. The vdd_pix sensitivity is the output's move over the step. vdd_pix must therefore be quiet "
         f"between the samples: noise on it of at most {fmt(least)} uV rms ({least_corner}) adds a tenth of the "
         f"temporal noise's rms at the output ({fmt(ROW_NOISE_SHARE)} x {fmt(design.gain)} x {fmt(noise_uv)} uV "
-        f"at {noise_corner}, over the sensitivity).",
+        f"at {noise_corner}, over the sensitivity). The noise bench's figure is low (Noise), so this allowance is "
+        "low too.",
         "",
         "The select driver's output stage runs from vdd_pix and its input from avdd, so vdd_pix must not exceed "
         "avdd by more than 0.3 V. The corners run both supplies equal; a vdd_pix above avdd was not simulated.",

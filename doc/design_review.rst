@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and got only the
 specification and the plan. Each finding below is a failing case worked by hand through the plan,
 its fix, and the bench or test that now covers it. A second reading of the plan added case S1.
-Cases V1 to V7 come from a review of the first cut on transistors, in a second table below.
+Cases V1 to V7 come from a review of the first cut on transistors, and V8 from a later reading
+of its noise bench, in a second table below.
 "Covered by" names the bench or test that exercises the case. Each bench named there ran in the
 clean-clone CI run of 542f785 on 2026-12-26, the run that the README's results come from; a
 figure in a row names the run that made it. A row of these two tables missed in that run would
@@ -229,6 +230,12 @@ run.
        share is 44.3 uV against 81.3 uV for the node, and the estimate goes from 312.6 to
        323.6 uV rms.
      - noise bench; tests/test_noise.py with a known Cp, which a weight of 1 fails
+   * - V8
+     - The noise bench holds fd at vdd - 1.1 V, below its soft-reset level, where an estimate
+       exceeds the 350 uV stretch row.
+     - false pass (stretch row)
+     - noise_stretch documented as missed, pending.
+     - none, bench unchanged
 
 Review of the image lag and the supply steps
 --------------------------------------------

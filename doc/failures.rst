@@ -427,6 +427,24 @@ Held sample taken at the OTA output
 
    The bench's remaining 2.2 uV are the MIM capacitors' series resistance and the next stage.
 
+Noise bench below the soft-reset level
+   The noise bench drives the floating diffusion from a source at vdd - 1.1 V in its auto-zero
+   configuration and vdd - 1.6 V in its amplify configuration at gain 4. With the row timing of
+   the column benches (vrd pulled to about 1 V for cycles 0 to 4, rst high to cycle 10, read at
+   cycle 20), the soft reset leaves the floating diffusion near vdd - 0.6 V at slow_hot and the
+   column near 1.36 V at the reset sample, so the bench holds the column about 0.5 V low. The
+   column term, most of it the bias's vbn line through the sink, rises with the column's level. A
+   .noise estimate of the same stage at slow_hot and gain 4 (extracted OTA and bias, the pixel's
+   follower, the line and the sink, the two samples 1 us apart and the kT/C of both, referred to
+   the column; a scratch run, not committed and not run again) gave about 328 uV rms with the
+   floating diffusion at vdd - 1.1 V, close to the bench's 322.6 uV in the CI run of e0bdc82, and
+   about 365 uV rms at vdd - 0.6 V. The noise row's 500 uV holds with margin, but the 350 uV
+   stretch row is missed at the pixel's own level, and the datasheet and README had called it met.
+   The model's column copy holds the floating diffusion at vdd - 1.1 V too. The fix is in the
+   documents and the datasheet's generator alone: noise_stretch is given as missed at the
+   soft-reset level and stands in signoff/pending with the bench's figure, and the noise figure
+   is given with the level it was taken at. The bench and the model are unchanged.
+
 Model
 -----
 

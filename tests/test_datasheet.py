@@ -16,7 +16,7 @@ from records import RecordError  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 SOURCES = ("spice/column.sp", "spice/pixel.sp", "spice/sc_array.sp", "spice/ota.sp", "benches/cycle.sp",
            "benches/harness.sp", "benches/column_line.sp", "benches/pd.sp", "rtl/sequencer.sv", "measure/rows.py",
-           "measure/settle.py", "measure/pd.py", "measure/wake.py", "model/converter.py")
+           "measure/settle.py", "measure/pd.py", "measure/wake.py", "measure/noise_bench.py", "model/converter.py")
 LABEL = "CI run of commit 0123456, 2026-12-24, .ci/run on a clean clone"
 
 
@@ -374,6 +374,54 @@ def test_noise_by_source_and_its_dominant_term(record_folder, model, design):
     assert "give 350.9 uV rms (signoff sim of the noise bench at fast_hot with avdd and vdd_pix at 3.0 V" in text
 
 
+def test_noise_section_gives_the_bench_fd_levels(record_folder, model, design, tmp_path):
+    text = "\n".join(datasheet.section_noise(context_of(record_folder, model, design)))
+    assert "holds the floating diffusion at vdd - 1.1 V in auto-zero and vdd - 1.6 V in amplify, below" in text
+
+    # unequal levels, so a swap or the amplify drop at the wrong gain shows
+    bench = tmp_path / "tree" / "measure" / "noise_bench.py"
+    bench.write_text(bench.read_text().replace("FD_RESET = 1.1", "FD_RESET = 1.3").replace("FD_SIGNAL = 0.5",
+                                                                                         "FD_SIGNAL = 0.2"))
+    moved = datasheet.Design(datasheet.Sources(tmp_path / "tree"))
+    text = "\n".join(datasheet.section_noise(context_of(record_folder, model, moved)))
+    assert "holds the floating diffusion at vdd - 1.3 V in auto-zero and vdd - 1.5 V in amplify, below" in text
+
+
+def test_missing_fd_level_fails(design, tmp_path):
+    bench = tmp_path / "tree" / "measure" / "noise_bench.py"
+    bench.write_text(bench.read_text().replace("FD_SIGNAL = 0.5", "FD_SIGNAL = FD_RESET / 2"))
+    with pytest.raises(RecordError, match="FD_SIGNAL"):
+        datasheet.Design(datasheet.Sources(tmp_path / "tree"))
+
+
+@pytest.mark.parametrize("name, status, pending, expected", [
+    ("noise_stretch", "pass", "", "missed at the floating diffusion's soft-reset level (stretch, gates nothing)"),
+    ("noise_stretch", "fail", "", "missed (stretch, gates nothing)"),
+    ("noise_stretch", "pass", "no bench yet", "open: no bench yet"),
+    ("wake_stretch", "pass", "", "met (stretch)"),
+    ("wake_stretch", "fail", "", "missed (stretch, gates nothing)"),
+])
+def test_stretch_row_met_only_on_its_bench(name, status, pending, expected):
+    row = {"name": name, "stretch": True}
+    assert datasheet.status_text(row, {"status": status, "stretch": "true", "pending": pending, "text": ""}) == expected
+
+
+def test_row_met_only_on_its_bench_is_listed_in_the_limits(record_folder, model, design):
+    rows = "\n".join(datasheet.section_limits(context_of(record_folder, model, design)))
+    assert "noise_stretch" not in rows
+    design.config["spec"].append({"name": "noise_stretch", "figure": "noise.vn_in_uv", "max": 350, "unit": "uV rms",
+                                  "stretch": True, "corners": ["slow_hot"]})
+    record = record_folder / "rows.csv"
+    record.write_text(record.read_text() + "noise_stretch,pass,true,,312.6 uV rms (at most 350) at slow_hot\n")
+    values = record_folder / "values.csv"
+    values.write_text(values.read_text() + "noise_stretch,slow_hot,312.6,uV rms,extracted\n")
+    context = datasheet.Context(Record(record_folder), model, design, "noise_stretch   fd below its reset level\n",
+                                plots=False)
+    lines = datasheet.section_limits(context)
+    assert ("| noise_stretch (own row) | at most 350 uV rms | 312.6 (slow_hot) | missed at the floating diffusion's "
+            "soft-reset level (stretch, gates nothing): fd below its reset level |") in lines
+
+
 def test_dominant_noise_in_both_orders(record_folder):
     figures = record_folder / "figures.csv"
     figures.write_text(figures.read_text().replace("vn_ota_uv,130", "vn_ota_uv,290"))
@@ -571,7 +619,8 @@ def test_gain_results_known_answers(record_folder, model, design):
     # the output is 0.275 mV at the column at gain 16
     assert "| 4 | 30 at tt | 0.74 | 2.96 |" in lines
     assert "| 16 | 30 at tt | 0.275 | 4.4 |" in lines
-    assert "The total is 282.9 uV rms at gain 16 against 312.6 uV rms at gain 4." in text
+    assert ("The total is 282.9 uV rms at gain 16 against 312.6 uV rms at gain 4, both with the floating diffusion "
+            "held below its soft-reset level (Noise).") in text
     assert "| kT/C of the hold sample, divided by the gain | 18.5 | 4.6 |" in lines
     assert "| total, power sum | 312.6 | 282.9 |" in lines
     assert "| fast_hot | 65.7 (70 MHz) | 52.4 (36 MHz) | 101.8 (8 MHz) | 93.5 (2.5 MHz) |" in lines

@@ -8,7 +8,8 @@ feeds the amplifier and the sink, powers down to leakage between frames and rest
 frame. A small sequencer on the 1.2 V standard cells keeps the stage in reset until the bias has
 started, takes the gain code, then flags ready. A 10-bit single-slope converter, a comparator on
 the held output and a 400 MHz counter, digitises each row. The specification's rows are all held
-at gain 4 with the converter idle.
+at gain 4 with the converter idle, but for the noise stretch row, which is missed at the floating
+diffusion's soft-reset level (Results).
 
 ```
  bench: photodiode charge, rst, vrd, tx, sel, az, hold, vref (0.7 V), clk (20 MHz), pd, gain_1 gain_0
@@ -51,14 +52,15 @@ e0bdc82 on 2026-12-26 (make test 748 s; the three configurations ran side by sid
 signoff/crucds.toml ended 736 s after their start), at the corners of the specification (tt,
 slow_hot, slow_cold, fast_hot). In every column bench the OTA and the bias are their extracted
 netlists (capacitance only), the other blocks their schematics and the column's logic its gate
-netlist in d_cosim; the stability rows run on the extracted OTA and bias with the capacitor
-array's schematic, and the startup row on the extracted bias alone. The verdict of that run is
-SIGNOFF PASS for all three configurations: signoff/crucds.toml (every row below and in the next
-two sections), signoff/ota.toml and signoff/bias.toml (DRC, LVS, their row and their planted
-fault). signoff/pending holds one row, pixel_supply_step, a stretch row of our own that is missed
-(below). The rows at gains 8 and 16 and the converter's rows are in the next two sections. The
-datasheet, doc/datasheet.md, gives the same figures with the model's beside them. Its schematic
-column is empty, since `make core`'s schematic run was not made for this design.
+netlist in d_cosim; the stability rows run on the extracted OTA and bias with the capacitor array's
+schematic, and the startup row on the extracted bias alone. The verdict of that run is SIGNOFF PASS
+for all three configurations: signoff/crucds.toml (every row below and in the next two sections),
+signoff/ota.toml and signoff/bias.toml (DRC, LVS, their row and their planted fault).
+signoff/pending holds two stretch rows that gate nothing: pixel_supply_step, a row of our own that
+is missed, and noise_stretch, which the noise bench meets only with the floating diffusion below
+its soft-reset level (below). The rows at gains 8 and 16 and the converter's rows are in the next
+two sections. The datasheet, doc/datasheet.md, gives the same figures with the model's beside them.
+Its schematic column is empty, since `make core`'s schematic run was not made for this design.
 
 | Row | Limit | Worst figure | Where | Over the corners | Source | Status |
 |---|---|---|---|---|---|---|
@@ -70,8 +72,8 @@ column is empty, since `make core`'s schematic run was not made for this design.
 | wake_fast_cold (own row) | at most 2 us | 0.912 | ff MOS, -40 C, 3.6 V | | extracted OTA and bias, other blocks schematic | met |
 | powerdown_current | at most 300 nA | 19.02 | fast_hot | 0.10 to 19.02 | extracted OTA and bias, other blocks schematic | met |
 | active_current | at most 160 uA | 132.3 | tt | | extracted OTA and bias, other blocks schematic, comparator running | met |
-| noise | at most 500 uV rms | 322.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met |
-| noise_stretch | at most 350 uV rms | 322.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C | met (stretch) |
+| noise | at most 500 uV rms | 322.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C, floating diffusion below its soft-reset level | met |
+| noise_stretch | at most 350 uV rms | 322.6 | slow_hot | | extracted OTA and bias, other blocks schematic; .noise plus kT/C, floating diffusion below its soft-reset level | missed at the soft-reset level (stretch), pending |
 | offset | at most 1.5 mV | 0.88 | tt, sigma of 30 samples | | extracted OTA and bias, other blocks schematic | met |
 | inl | at most 0.2 % of full scale | 0.071 | fast_hot | 0.032 to 0.071 | extracted OTA and bias, other blocks schematic | met |
 | lag (own row) | at most 0.16 mV | 0.0032 | slow_hot | 2.7e-5 to 0.0032 | extracted OTA and bias, other blocks schematic | met |
@@ -110,8 +112,10 @@ stage leaves auto-zero and the row is selected.
 
 The noise figure of 322.6 uV rms at slow_hot in that run, at gain 4, is the power sum of its terms
 by phase (reset sample 259.7 uV, its kT/C 80.7 uV, held sample 172.6 uV, its kT/C 18.5 uV). The
-noise bench also splits it by source, from ngspice's per-device shares of every .noise run, and
-the sources add up to the same total:
+bench holds the floating diffusion at vdd - 1.1 V (vdd - 1.6 V in amplify), below the level that
+the soft reset leaves, and the estimate is higher at that level, so the figure is low. The noise
+bench also splits it by source, from ngspice's per-device shares of every .noise run, and the
+sources add up to the same total:
 
 | Source | uV rms |
 |---|---|
@@ -217,21 +221,22 @@ Figures at each gain, from the CI run above (OTA and bias extracted, the rest sc
 | active current, uA | tt | 132.3 | 132.6 | 133.5 | active_current_gain16, at most 160 |
 | offset sigma at the output, 30 samples, mV | tt | 3.52 | | 2.68 | offset_gain16, at most 6 |
 | offset sigma at the column, mV | tt | 0.880 | | 0.167 | |
-| noise per CDS sample at the column, uV rms | slow_hot | 322.6 | | 302.3 | printed |
+| noise per CDS sample at the column, floating diffusion below its soft-reset level, uV rms | slow_hot | 322.6 | | 302.3 | printed |
 | auto-zero phase margin, hold closed for gain 16, degrees | fast_hot | 66.3 | | 79.0 | stability_autozero_gain16, at least 60 |
 | amplify phase margin, degrees | tt | 99.6 | | 91.6 | stability_amplify_gain16, at least 60 |
 
 Every row at gains 8 and 16 is met. Gain 16 settles slowest, at slow_hot, with a quarter of its
 limit to spare. With the comparator on vout and the logic in d_cosim it went from 0.0665%
-(clean-clone CI run of e3a6dc0) to 0.0752%; the two changes were not run apart. The phase margins at gain 16 are 79.0 to 85.9 degrees in auto-zero and 91.3
-to 93.0 degrees in amplify over the corners. The offset at the column falls with the gain because
-the OTA's offset appears once at the output whatever the gain. The 30-sample sigma at gain 4 moved
-from 0.750 mV (e3a6dc0) to 0.880 mV: every device of the comparator takes its own mismatch draws,
-so the samples' draws for the OTA changed, and a sigma of 30 samples carries about 13% of
-standard error. The 300-sample run in Mismatch below is the better figure. At gain 16 the noise
-per sample at the column is 302.3 uV rms against 322.6 uV at gain 4: the held sample's term falls
-from 172.6 to 132.4 uV, while the reset sample's 259.7 uV stays and the column's 274.0 uV still
-dominates.
+(clean-clone CI run of e3a6dc0) to 0.0752%; the two changes were not run apart. The phase margins
+at gain 16 are 79.0 to 85.9 degrees in auto-zero and 91.3 to 93.0 degrees in amplify over the
+corners. The offset at the column falls with the gain because the OTA's offset appears once at the
+output whatever the gain. The 30-sample sigma at gain 4 moved from 0.750 mV (e3a6dc0) to 0.880 mV:
+every device of the comparator takes its own mismatch draws, so the samples' draws for the OTA
+changed, and a sigma of 30 samples carries about 13% of standard error. The 300-sample run in
+Mismatch below is the better figure. At gain 16 the noise per sample at the column is 302.3 uV rms
+against 322.6 uV at gain 4, both on the noise bench with the floating diffusion below its
+soft-reset level: the held sample's term falls from 172.6 to 132.4 uV, while the reset sample's
+259.7 uV stays and the column's 274.0 uV still dominates.
 
 The two section shifters count in the power-down current. With the code back at gain 4 in
 power-down, each has a 6 um pull-down NMOS, a 1 um output NMOS, a 2 um output PMOS and a 0.3/3 um
@@ -392,7 +397,8 @@ that feeds it, with the follower) is the largest, as the noise bench's column te
 auto-zero term takes in the column's share of the summing node since Design failures, Model). At
 slow_hot the model gives 307 uV against the noise bench's 322.6 uV in the CI run above, its column
 term 270 uV against 284.2 uV and its two OTA terms 88 and 82 uV against 95.3 and 73.2 uV. The
-model has no reference or switch noise, which the bench puts at 25.6 and 31.4 uV. The model's
+model's column copy holds the floating diffusion at vdd - 1.1 V, as the bench does in auto-zero.
+The model has no reference or switch noise, which the bench puts at 25.6 and 31.4 uV. The model's
 wake-up time is the ready flag's, which the wake bench gives as 0.899 us. The model carries no
 mismatch, so its offset is the OTA's systematic offset alone.
 

@@ -116,7 +116,7 @@ Each figure is the worst over the row's corners, with the corner where it was fo
 | powerdown_current | at most 300 nA | not run | 19.02 (fast_hot) | not run | met |
 | active_current | at most 160 uA | not run | 132.3 (tt) | not run | met |
 | noise | at most 500 uV rms | not run | 322.6 (slow_hot) | 306.8 (slow_hot) | met |
-| noise_stretch | at most 350 uV rms | not run | 322.6 (slow_hot) | 306.8 (slow_hot) | met (stretch) |
+| noise_stretch | at most 350 uV rms | not run | 322.6 (slow_hot) | 306.8 (slow_hot) | missed at the floating diffusion's soft-reset level (stretch, gates nothing) |
 | offset | at most 1.5 mV | not run | 0.8796 (tt, sigma of 30 samples) | not run | met |
 | inl | at most 0.2 % of full scale | not run | 0.07125 (fast_hot) | 0.05839 (fast_hot) | met |
 | stability_autozero | at least 60 deg | not run | 66.26 (fast_hot) | not run | met |
@@ -271,7 +271,7 @@ The offset bench prints each sample's offset at the output and referred to the c
 
 (offset bench, OTA and bias extracted, col_sink, comparator, lvlshift and sc_array from the schematic.)
 
-The noise bench runs gain 16 beside gain 4 at slow_hot, with Cs, Cf and Cp measured again with the sections out. Both are referred to the column per CDS sample. No row holds the gain-16 total. The total is 302.3 uV rms at gain 16 against 322.6 uV rms at gain 4.
+The noise bench runs gain 16 beside gain 4 at slow_hot, with Cs, Cf and Cp measured again with the sections out. Both are referred to the column per CDS sample. No row holds the gain-16 total. The total is 302.3 uV rms at gain 16 against 322.6 uV rms at gain 4, both with the floating diffusion held below its soft-reset level (Noise).
 
 | Sample | Gain 4 (uV rms) | Gain 16 (uV rms) |
 |---|---|---|
@@ -344,7 +344,7 @@ The active-current row is set at tt alone (at most 160 uA), but a supply must be
 
 ## Noise
 
-Noise is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis. The noise bench integrates the .noise spectra of the auto-zero and amplify configurations through the CDS transfer function and adds the kT/C of both samples. It is referred to the column line, per CDS sample, at slow_hot. The summing-node capacitances from the same run are Cs 1115 fF, Cf 278.8 fF and Cp 78.55 fF.
+Noise is an estimate from .noise plus kT/C, because ngspice has no periodic noise analysis. The noise bench integrates the .noise spectra of the auto-zero and amplify configurations through the CDS transfer function and adds the kT/C of both samples. It is referred to the column line, per CDS sample, at slow_hot. The summing-node capacitances from the same run are Cs 1115 fF, Cf 278.8 fF and Cp 78.55 fF. The bench holds the floating diffusion at vdd - 1.1 V in auto-zero and vdd - 1.6 V in amplify, below the level that the soft reset leaves, and the estimate is higher at that level, so the figures of this section are low.
 
 The bench splits each spectrum by the device that makes it and groups the devices by source. The first table gives the sources, whose power sum is the total, and the second the same total by sample. At slow_hot the column gives 77.59% of the noise power, and the bias's noise that the sink takes from vbn makes 94.68% of that.
 
@@ -403,7 +403,7 @@ The supply_step bench reads three rows: one with steady supplies, one with a 50 
 | tt | 0.3923 | 0.02521 | 87.02 | -21.8 | -1.74 | 74.15 |
 | slow_hot | 0.4143 | 0.003189 | 83.19 | -20.99 | -1.664 | 77.57 |
 
-The select device's gate is driven from vdd_pix, so an avdd step leaves the column alone and reaches the output only through the CDS stage. The pixel supply is another matter: the follower's gate-drain overlap couples vdd_pix onto the floating diffusion, and the follower passes it to the column. The vdd_pix sensitivity is the output's move over the step. vdd_pix must therefore be quiet between the samples: noise on it of at most 74.15 uV rms (tt) adds a tenth of the temporal noise's rms at the output (0.1 x 4 x 322.6 uV at slow_hot, over the sensitivity).
+The select device's gate is driven from vdd_pix, so an avdd step leaves the column alone and reaches the output only through the CDS stage. The pixel supply is another matter: the follower's gate-drain overlap couples vdd_pix onto the floating diffusion, and the follower passes it to the column. The vdd_pix sensitivity is the output's move over the step. vdd_pix must therefore be quiet between the samples: noise on it of at most 74.15 uV rms (tt) adds a tenth of the temporal noise's rms at the output (0.1 x 4 x 322.6 uV at slow_hot, over the sensitivity). The noise bench's figure is low (Noise), so this allowance is low too.
 
 The select driver's output stage runs from vdd_pix and its input from avdd, so vdd_pix must not exceed avdd by more than 0.3 V. The corners run both supplies equal; a vdd_pix above avdd was not simulated.
 
@@ -433,6 +433,7 @@ The OTA and the bias are drawn with the kit's PCells by layout/core.py, with a c
 
 | Row | Limit | Best figure | Status |
 |---|---|---|---|
+| noise_stretch | at most 350 uV rms | 322.6 (slow_hot) | missed at the floating diffusion's soft-reset level (stretch, gates nothing): best figure 322.6 uV rms at slow_hot, against 350 uV, but with the floating diffusion held below the level that the soft reset leaves. A .noise estimate of the stage at that level, made outside the project's benches, lies above 350 uV (Design failures, Noise bench below the soft-reset level) |
 | pixel_supply_step (own row) | at most 20 mV | 87.02 (tt) | missed (stretch, gates nothing): best figure 87.0 mV at tt, against 20 mV. The floating diffusion takes 0.43 of vdd_pix through the follower's and the reset device's overlaps, and a smaller follower raises the column noise past the 350 uV stretch row before it brings the step under 20 mV (three attempts in Design failures, Pixel and column) |
 
 The OTA's least small-signal gain over the output swing is 54.34 dB, at fast_hot (model bench, extracted OTA, CI run of commit e0bdc82, 2026-12-26, .ci/run on a clean clone), short of the plan's 66 dB. It is not a row of the specification. The ota_gain row holds the gain over the whole 1.6 V swing, and the function, INL and model rows carry the effect of its variation.
