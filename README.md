@@ -221,7 +221,7 @@ Figures at each gain, from the CI run above (OTA and bias extracted, the rest sc
 | active current, uA | tt | 132.3 | 132.6 | 133.5 | active_current_gain16, at most 160 |
 | offset sigma at the output, 30 samples, mV | tt | 3.52 | | 2.68 | offset_gain16, at most 6 |
 | offset sigma at the column, mV | tt | 0.880 | | 0.167 | |
-| noise per CDS sample at the column, floating diffusion below its soft-reset level, uV rms | slow_hot | 322.6 | | 302.3 | printed |
+| noise per CDS sample at the column, uV rms | slow_hot | 322.6 | | 302.3 | printed |
 | auto-zero phase margin, hold closed for gain 16, degrees | fast_hot | 66.3 | | 79.0 | stability_autozero_gain16, at least 60 |
 | amplify phase margin, degrees | tt | 99.6 | | 91.6 | stability_amplify_gain16, at least 60 |
 
